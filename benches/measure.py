@@ -1,0 +1,134 @@
+"""Waveform measurements of the lane: bit compare, eye, delays and energy."""
+
+import dataclasses
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or a list of bits that can't be measured."""
+
+
+def checked_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and value differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, direction=0):
+    """Times where v crosses level, by linear interpolation. direction +1 rising, -1 falling, 0 both."""
+    t, v = checked_wave(t, v)
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if direction > 0:
+        index = index[rising]
+    elif direction < 0:
+        index = index[~rising]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def values_at(t, v, times):
+    t, v = checked_wave(t, v)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasureError("no sampling time given")
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise MeasureError("a sampling time lies outside the waveform")
+    return np.interp(times, t, v)
+
+
+def bits_at(t, v, times, threshold):
+    return (values_at(t, v, times) > threshold).astype(int)
+
+
+def checked_bits(bits, what):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise MeasureError(f"{what} holds no bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{what} holds a value other than 0 or 1")
+    return bits.astype(int)
+
+
+def bit_errors(sent, received):
+    """Bits that differ, compared by index. Both lists must be whole."""
+    sent = checked_bits(sent, "the sent list")
+    received = checked_bits(received, "the received list")
+    if sent.size != received.size:
+        raise MeasureError(f"{sent.size} bits were sent and {received.size} received")
+    return int(np.sum(sent != received))
+
+
+def delays(start_times, end_times, longest):
+    """For each start event, the time to the first end event after it, which must come within longest."""
+    start_times = np.asarray(start_times, dtype=float)
+    end_times = np.sort(np.asarray(end_times, dtype=float))
+    if start_times.size == 0:
+        raise MeasureError("no start event")
+    found = []
+    for start in start_times:
+        later = end_times[end_times >= start]
+        if later.size == 0 or later[0] - start > longest:
+            raise MeasureError(f"no end event within {longest:.3g} s of the start at {start:.6g} s")
+        found.append(later[0] - start)
+    return np.array(found)
+
+
+@dataclasses.dataclass
+class Eye:
+    height: float       # at the best phase, in the waveform's unit
+    width: float        # open stretch of phase around the best phase, in UI
+    best_phase: float   # from the bit's start, in UI
+
+
+def eye(t, v, starts, bits, ui, threshold, steps=200):
+    """The eye of a known bit sequence. starts holds the expected start time of each bit at this node.
+
+    The height is taken at the best phase within the bit. At each phase the eye is open when every one lies above the
+    threshold and every zero below it, and the width is the open stretch of phase around the best phase.
+    """
+    bits = checked_bits(bits, "the bit list")
+    starts = np.asarray(starts, dtype=float)
+    if starts.shape != bits.shape:
+        raise MeasureError(f"{starts.size} start times for {bits.size} bits")
+    if bits.min() == bits.max():
+        raise MeasureError("an eye needs both ones and zeros")
+    phases = np.linspace(-0.5, 1.5, 2 * steps + 1)
+    samples = values_at(t, v, starts[None, :] + phases[:, None] * ui)
+    lowest_one = samples[:, bits == 1].min(axis=1)
+    highest_zero = samples[:, bits == 0].max(axis=1)
+    height = lowest_one - highest_zero
+    inside = (phases >= 0) & (phases <= 1)
+    best = int(np.argmax(np.where(inside, height, -np.inf)))
+    open_ = (lowest_one > threshold) & (highest_zero < threshold)
+    left = right = best
+    while open_[best] and left > 0 and open_[left - 1]:
+        left -= 1
+    while open_[best] and right < len(phases) - 1 and open_[right + 1]:
+        right += 1
+    width = min(1.0, (right - left) * (phases[1] - phases[0])) if open_[best] else 0.0
+    return Eye(float(height[best]), float(width), float(phases[best]))
+
+
+def energy(t, current, volts, start, stop):
+    """Energy that a supply source delivers between start and stop.
+
+    ngspice gives a source's current flowing into its positive terminal from the circuit, so a supply that
+    delivers power shows a negative current, and its energy is -integral(v i dt).
+    """
+    t, current = checked_wave(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"the window {start:.6g} to {stop:.6g} s lies outside the waveform")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    power = -np.interp(grid, t, current) * volts
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
