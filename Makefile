@@ -5,8 +5,9 @@ PYTHON ?= python3
 
 CELLS := ser2 predrv drv vref dqdly strx gate dline sampler_pair demux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists clean
+.PHONY: all netlists unit channel signoff test lane plots clean
 
 all: netlists
 
@@ -17,6 +18,34 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# UNIT TESTS
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# CHANNEL MODEL
+channel:
+	$(PYTHON) benches/channel_check.py
+
+# SIGN-OFF, EVERY CONFIGURATION
+signoff: netlists
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not sign off"; exit 1; }; \
+	done
+
+test: netlists unit channel signoff
+
+# TRANSISTOR LANE AT TYPICAL
+lane: netlists
+	signoff sim signoff/aargate.toml lane --corner tt
+	@cat build/signoff/aargate.sim.lane/spec/table.md 2>/dev/null || true
+
+# PLOTS (need matplotlib)
+plots:
+	$(PYTHON) benches/plot_channel.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,3 @@
-"""Waveform measurements of the lane: bit compare, eye, delays and energy."""
-
 import dataclasses
 
 import numpy as np
@@ -84,11 +82,32 @@ def delays(start_times, end_times, longest):
     return np.array(found)
 
 
+def since_last(events, references, longest):
+    """For each event, the time since the latest reference at or before it, which must lie within longest."""
+    events = np.asarray(events, dtype=float)
+    references = np.sort(np.asarray(references, dtype=float))
+    if events.size == 0:
+        raise MeasureError("no event")
+    found = []
+    for event in events:
+        earlier = references[references <= event]
+        if earlier.size == 0 or event - earlier[-1] > longest:
+            raise MeasureError(f"no reference within {longest:.3g} s before the event at {event:.6g} s")
+        found.append(event - earlier[-1])
+    return np.array(found)
+
+
 @dataclasses.dataclass
 class Eye:
     height: float       # at the best phase, in the waveform's unit
     width: float        # open stretch of phase around the best phase, in UI
     best_phase: float   # from the bit's start, in UI
+    opens: float = 0.0  # phase where the open stretch starts, in UI
+    closes: float = 0.0 # phase where it ends, in UI
+
+    @property
+    def centre(self):
+        return 0.5 * (self.opens + self.closes)
 
 
 def eye(t, v, starts, bits, ui, threshold, steps=200):
@@ -116,8 +135,10 @@ def eye(t, v, starts, bits, ui, threshold, steps=200):
         left -= 1
     while open_[best] and right < len(phases) - 1 and open_[right + 1]:
         right += 1
-    width = min(1.0, (right - left) * (phases[1] - phases[0])) if open_[best] else 0.0
-    return Eye(float(height[best]), float(width), float(phases[best]))
+    if not open_[best]:
+        return Eye(float(height[best]), 0.0, float(phases[best]), float(phases[best]), float(phases[best]))
+    width = min(1.0, phases[right] - phases[left])
+    return Eye(float(height[best]), float(width), float(phases[best]), float(phases[left]), float(phases[right]))
 
 
 def energy(t, current, volts, start, stop):

@@ -72,6 +72,14 @@ class Crossings(unittest.TestCase):
         found = measure.delays([1e-9, 2e-9], [1.3e-9, 2.1e-9, 2.9e-9], 500e-12)
         np.testing.assert_allclose(found, [300e-12, 100e-12], atol=1e-15)
 
+    def test_since_last_takes_the_latest_reference(self):
+        found = measure.since_last([1.3e-9, 2.1e-9], [0.5e-9, 1e-9, 2e-9], 400e-12)
+        np.testing.assert_allclose(found, [300e-12, 100e-12], atol=1e-15)
+        with self.assertRaises(measure.MeasureError):
+            measure.since_last([1.6e-9], [1e-9], 400e-12)
+        with self.assertRaises(measure.MeasureError):
+            measure.since_last([0.9e-9], [1e-9], 400e-12)
+
     def test_missing_end_event_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.delays([1e-9, 2e-9], [1.3e-9], 500e-12)
@@ -113,6 +121,14 @@ class EyeOpening(unittest.TestCase):
         v = np.interp(t, times, volts)
         found = measure.eye(t, v, starts, bits, UI, 0.2, steps=500)
         self.assertAlmostEqual(found.width, (UI - 80e-12) / UI, delta=0.01)
+        self.assertAlmostEqual(found.opens, 40e-12 / UI, delta=0.01)
+        self.assertAlmostEqual(found.centre, 0.5, delta=0.01)
+
+    def test_centre_follows_a_late_stream(self):
+        bits = prbs7(64)
+        t, v = nrz_wave(bits, start=1e-9 + 150e-12)
+        found = measure.eye(t, v, 1e-9 + np.arange(64) * UI, bits, UI, 0.2)
+        self.assertAlmostEqual(found.centre * UI, 250e-12 + 150e-12, delta=10e-12)
 
     def test_wrong_bits_close_the_eye(self):
         bits = prbs7(64)

@@ -1,0 +1,536 @@
+import dataclasses
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure, spicerun, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+BURST = 64
+
+# BENCH CLOCK PHASES
+# Rising edges of the controller clocks (period, first rising edge). ck1gq is ck1g a quarter period late, so the
+# write strobe is centred on the write data.
+CLOCKS = {"ck250": (4e-9, 0.0), "ck500": (2e-9, 1.1e-9), "ck1g": (1e-9, 0.7e-9), "ck1gq": (1e-9, 0.95e-9)}
+LAUNCH = 1.7e-9         # ck250 edge that takes a word to the ck1g edge that sends its bit 0
+CLOCK_EDGE = 50e-12
+CLOCK_OHMS = 50
+LOGIC_EDGE = 100e-12
+LOGIC_OHMS = 200
+
+# WRITE AND READ TIMES
+# The read arrives off the controller grid on purpose. Both read times differ by whole ck250 periods, so a gate
+# position found on the short read run holds for the lane shifted by exactly 80 UI.
+WRITE_WORD = 2          # first write word is taken by the ck250 edge at 2 x 4 ns
+LANE_READ = 55.137e-9   # memory strobe leaves high impedance
+TIMING_READ = 15.137e-9
+PREAMBLE = 2e-9
+POSTAMBLE = 1e-9
+GATE_OPEN_UI = 2        # opening, in UI after the preamble's start; the preamble is 4 UI
+GATE_AFTER_UI = 1       # closing, in UI after the burst's last bit
+
+SEEDS = {"write": 0x7F, "read": 0x5A, "write_a": 0x13, "write_c": 0x61, "read_a": 0x2C, "read_c": 0x47}
+
+
+class LaneError(RuntimeError):
+    """The lane could not be measured."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddq: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise LaneError(f"the environment lacks {missing}; run the lane through signoff") from None
+
+
+def subckt_ports(netlist, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+((?:.*\n\+.*)*.*)$", netlist.read_text())
+    if not match:
+        raise LaneError(f"the netlist has no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def includes(corner):
+    files = [corner.header, corner.netlist, *(ROOT / "spice" / f"{name}.sp" for name in ("ser8", "dq_path", "strobe_path", "slice")),
+             *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv"))]
+    return [f'.include "{path}"' for path in files]
+
+
+# STIMULUS
+
+def clock(name, positive, negative):
+    """A complementary pair of bench clocks. The first edge comes a whole period late where first is zero."""
+    period, first = CLOCKS[name]
+    delay = (first - CLOCK_EDGE / 2) % period
+    high = period / 2 - CLOCK_EDGE
+    lines = [f"V{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} {period:.6e})",
+             f"V{name}b {name}b_src 0 pulse({{vdd}} 0 {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} {period:.6e})",
+             f"R{name} {name}_src {positive} {CLOCK_OHMS}", f"R{name}b {name}b_src {negative} {CLOCK_OHMS}"]
+    return lines
+
+
+def logic(name, node, points, volts):
+    scaled = [(time, volts * level) for time, level in points]
+    return [f"V{name} {name}_src 0 {stimulus.pwl(scaled)}", f"R{name} {name}_src {node} {LOGIC_OHMS}"]
+
+
+def steps(changes, initial):
+    """PWL corners (time, level 0 or 1) for a logic level that changes at the given times."""
+    points, level = [(0.0, initial)], initial
+    for time, new in sorted(changes):
+        if time - LOGIC_EDGE / 2 <= 0:
+            raise LaneError(f"a logic change at {time:.4g} s comes before the run starts")
+        if new != level:
+            points += [(time - LOGIC_EDGE / 2, level), (time + LOGIC_EDGE / 2, new)]
+            level = new
+    return points
+
+
+def word_sources(prefix, nodes, stream, first_word):
+    """Eight logic sources that hold word j of stream (8 bits a word, bit 0 first) around the ck250 edge
+    first_word + j, changing half a period before it."""
+    period = CLOCKS["ck250"][0]
+    words = len(stream) // 8
+    lines = []
+    for bit, node in enumerate(nodes):
+        changes = [((first_word + j) * period - period / 2, int(stream[8 * j + bit])) for j in range(words)
+                   if first_word + j > 0]
+        changes.append(((first_word + words) * period - period / 2, 0))
+        lines += logic(f"{prefix}{bit}", node, steps(changes, 0), 1.0)
+    return lines
+
+
+def memory_driver(name, pad, bits, start, oe_from, oe_to, rest=0, enabled=True):
+    """A memory-die driver on pad sending bits from start, and the level rest outside them while oe is high."""
+    data = stimulus.nrz_points([rest, *bits, rest], start - UI, UI, LOGIC_EDGE, 0.0, 1.0, before=rest)
+    enable = steps([(oe_from, 1), (oe_to, 0)] if enabled else [], 0)
+    return [*logic(f"{name}d", f"{name}_d", data, 1.0), *logic(f"{name}oe", f"{name}_oe", enable, 1.0),
+            f"X{name} {name}_d {name}_oe {pad} mvio mvdd 0 memdrv"]
+
+
+def gate_words(first_ui, last_ui, stop):
+    """The enable stream for the gate serialiser: ones from UI first_ui to last_ui of the ck1g grid, where UI m
+    leaves at LAUNCH + m UI."""
+    total = 8 * (int(stop / CLOCKS["ck250"][0]) + 2)
+    if not 8 <= first_ui <= last_ui < total:
+        raise LaneError(f"gate window {first_ui}..{last_ui} UI lies outside the run")
+    stream = np.zeros(total, dtype=int)
+    stream[first_ui:last_ui + 1] = 1
+    return stream
+
+
+# DECKS
+
+@dataclasses.dataclass
+class Codes:
+    trim_r: int = 0
+    trim_f: int = 0
+    delay: int = 0
+    gate_open: int = 0
+    gate_close: int = 0
+
+
+def trim_bits(code):
+    """Sign and magnitude: bit 4 set for negative codes, bits 3..0 the magnitude."""
+    if not -15 <= code <= 15:
+        raise LaneError(f"trim code {code} lies outside -15..15")
+    magnitude = abs(code)
+    return [(magnitude >> bit) & 1 for bit in range(4)] + [int(code < 0)]
+
+
+def static_sources(corner, codes, cal, sel_count):
+    lines = []
+    for name, code in (("trim_r", codes.trim_r), ("trim_f", codes.trim_f)):
+        for bit, level in enumerate(trim_bits(code)):
+            lines += [f"V{name}{bit} {name}{bit}_src 0 {corner.vdd * level:.4g}", f"R{name}{bit} {name}{bit}_src {name}{bit} {LOGIC_OHMS}"]
+    for bit in range(sel_count):
+        level = corner.vdd if bit < codes.delay else 0
+        lines += [f"Vsel{bit} sel{bit}_src 0 {level:.4g}", f"Rsel{bit} sel{bit}_src sel{bit} {LOGIC_OHMS}"]
+    lines += [f"Vcal cal_src 0 {corner.vdd * cal:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}"]
+    return lines
+
+
+def slice_instance(sel_count):
+    ports = [*(f"w{k}" for k in range(8)), *(f"g{k}" for k in range(8)),
+             "ck250", "ck250b", "ck500", "ck500b", "ck1g", "ck1gb", "ck1gq", "ck1gqb", "oe_dq", "oe_dqs", "cal", "rstn",
+             *(f"trim_r{k}" for k in range(5)), *(f"trim_f{k}" for k in range(5)), *(f"sel{k}" for k in range(sel_count)),
+             *(f"word{k}" for k in range(8)), "wclk", *(f"edges{k}" for k in range(7)), "dq", "dqs_t", "dqs_c",
+             "vdd", "vddq", "0"]
+    text, line = [], "Xslice"
+    for port in ports:
+        if len(line) + len(port) > 100:
+            text.append(line)
+            line = "+"
+        line += " " + port
+    return text + [line + " slice"]
+
+
+def channel_and_pads():
+    lines = ["Xdq_line nbr_a dq nbr_c far_a far_dq far_c chan3", "Xdqs_t_line dqs_t far_dqs_t chan1", "Xdqs_c_line dqs_c far_dqs_c chan1"]
+    for node in ("dq", "dqs_t", "dqs_c", "nbr_a", "nbr_c"):
+        lines.append(f"Xpad_{node} {node} vddq 0 pad")
+    for node in ("far_dq", "far_dqs_t", "far_dqs_c", "far_a", "far_c"):
+        lines.append(f"Xpad_{node} {node} mvio 0 pad")
+    return lines
+
+
+def supplies():
+    return ["Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vmvdd mvdd 0 {vdd}", "Vmvio mvio 0 {vddq}"]
+
+
+@dataclasses.dataclass
+class Schedule:
+    write: np.ndarray
+    read: np.ndarray
+    neighbours: dict
+    read_preamble: float
+    writes: bool
+
+    @classmethod
+    def make(cls, read_preamble, writes):
+        return cls(stimulus.prbs7(BURST, SEEDS["write"]), stimulus.prbs7(BURST, SEEDS["read"]),
+                   {name: stimulus.prbs7(BURST, SEEDS[name]) for name in ("write_a", "write_c", "read_a", "read_c")},
+                   read_preamble, writes)
+
+    @property
+    def write_launch(self):
+        return WRITE_WORD * CLOCKS["ck250"][0] + LAUNCH
+
+    @property
+    def write_window(self):
+        return self.write_launch - 2e-9, self.write_launch + BURST * UI + 1e-9
+
+    @property
+    def read_first_bit(self):
+        return self.read_preamble + PREAMBLE
+
+    @property
+    def read_end(self):
+        return self.read_first_bit + BURST * UI
+
+    @property
+    def reset_release(self):
+        return self.read_preamble - 5e-9
+
+    @property
+    def stop(self):
+        return self.read_end + POSTAMBLE + 4e-9
+
+
+def lane_deck(corner, schedule, codes, sel_count, saved):
+    lines = [f"aargate lane at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(), *slice_instance(sel_count)]
+    stop = schedule.stop
+
+    # CLOCKS
+    for name in CLOCKS:
+        lines += clock(name, name, f"{name}b")
+
+    # WRITE BURST
+    # Without a write, the data and neighbour drivers stay at high impedance and the words stay zero.
+    write_from, write_to = schedule.write_window
+    drive = int(schedule.writes)
+    stream = schedule.write if schedule.writes else np.zeros(BURST, dtype=int)
+    lines += word_sources("w", [f"w{k}" for k in range(8)], stream, WRITE_WORD)
+    lines += logic("oe_dq", "oe_dq", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
+    lines += logic("oe_dqs", "oe_dqs", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
+    near_start = schedule.write_launch + 250e-12
+    for side in ("a", "c"):
+        lines += memory_driver(f"near_{side}", f"nbr_{side}", schedule.neighbours[f"write_{side}"], near_start,
+                               write_from, write_to, enabled=schedule.writes)
+
+    # READ BURST
+    start, end = schedule.read_first_bit, schedule.read_end + POSTAMBLE
+    strobe = np.tile([1, 0], BURST // 2)
+    lines += memory_driver("mem_dq", "far_dq", schedule.read, start, schedule.read_preamble, end)
+    lines += memory_driver("mem_dqs_t", "far_dqs_t", strobe, start, schedule.read_preamble, end)
+    lines += memory_driver("mem_dqs_c", "far_dqs_c", 1 - strobe, start, schedule.read_preamble, end, rest=1)
+    for side in ("a", "c"):
+        lines += memory_driver(f"far_{side}", f"far_{side}", schedule.neighbours[f"read_{side}"], start,
+                               schedule.read_preamble, end)
+    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(codes.gate_open, codes.gate_close, stop), 0)
+    lines += logic("rstn", "rstn", steps([(schedule.reset_release, 1)], 0), corner.vdd)
+
+    # STATIC CONTROLS
+    lines += static_sources(corner, codes, 0, sel_count)
+
+    # RUN
+    lines += [f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+              f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(xslice.strobe)",
+              "v(xslice.enable)", "v(xslice.ck)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(wclk)",
+              *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)"]
+
+
+def simulate(corner, name, deck, saved, table):
+    spicerun.run(corner.folder, name, deck)
+    return spicerun.read_table(corner.folder / table, saved)
+
+
+def trim_deck(corner, codes, dwell):
+    """dqdly with its cal switch closed and both samplers behind it, the trim codes stepped every dwell."""
+    lines = [f"aargate trim search at {corner.name}", *includes(corner), *supplies(),
+             "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
+             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly",
+             "Xsamp dly_p dly_n ck ckb " + " ".join(f"trim_r{k}" for k in range(5)) + " "
+             + " ".join(f"trim_f{k}" for k in range(5)) + " qr qf vdd 0 sampler_pair",
+             "Xdemux qr qf ck rstn " + " ".join(f"word{k}" for k in range(8)) + " wclk "
+             + " ".join(f"edges{k}" for k in range(7)) + " vdd 0 demux",
+             f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
+             f"Vrstn rstn_src 0 0", f"Rrstn rstn_src rstn {LOGIC_OHMS}",
+             f"Vck ck_src 0 pulse(0 {{vdd}} 0.5n 40p 40p 460p 1n)", f"Rck ck_src ck {CLOCK_OHMS}",
+             f"Vckb ckb_src 0 pulse({{vdd}} 0 0.5n 40p 40p 460p 1n)", f"Rckb ckb_src ckb {CLOCK_OHMS}"]
+    for name in ("trim_r", "trim_f"):
+        for bit in range(5):
+            changes = [(k * dwell, trim_bits(code)[bit]) for k, code in enumerate(codes)]
+            lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
+    stop = len(codes) * dwell
+    saved = ["v(ck)", "v(qr)", "v(qf)"]
+    lines += [f".tran 5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+              f"wrdata trim.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def search_trims(corner):
+    """The trim code of each sampler at which its decision on shorted inputs turns over."""
+    codes, dwell = list(range(-15, 16)), 8e-9
+    deck, saved = trim_deck(corner, codes, dwell)
+    data = simulate(corner, "trim", deck, saved, "trim.txt")
+    t, threshold = data["time"], corner.vdd / 2
+    found = {}
+    for name, edge in (("trim_r", +1), ("trim_f", -1)):
+        clock_edges = measure.crossings(t, data["v(ck)"], threshold, edge)
+        output = data["v(qr)"] if name == "trim_r" else data["v(qf)"]
+        ones = []
+        for k in range(len(codes)):
+            # The first two decisions of each code are left out while the code settles.
+            edges = clock_edges[(clock_edges > k * dwell + 2e-9) & (clock_edges < (k + 1) * dwell - 1e-9)]
+            ones.append(float(np.mean(measure.bits_at(t, output, edges + 0.9e-9, threshold))))
+        ones = np.array(ones)
+        side = ones >= 0.5
+        turns = np.nonzero(side[1:] != side[:-1])[0]
+        if turns.size == 0:
+            raise LaneError(f"{name}: the decision never turns over between codes -15 and 15 (ones: {ones.round(2).tolist()})")
+        found[name] = codes[int(turns[0]) + 1]
+        print(f"lane: {name} ones by code {dict(zip(codes, ones.round(2).tolist()))}", file=sys.stderr)
+    return found
+
+
+def delay_table(corner, sel_count):
+    """Delay of the strobe from the delay line's input to its out at each code, rising and falling edges, with
+    the samplers and the demux as its load."""
+    period = 4e-9
+    lines = [f"aargate delay table at {corner.name}", *includes(corner), *supplies(),
+             "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
+             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly",
+             f"Xdline gated ck ckb {' '.join(f'sel{k}' for k in range(sel_count))} vdd 0 dline",
+             "Xsamp dly_p dly_n ck ckb " + " ".join(f"trim_r{k}" for k in range(5)) + " "
+             + " ".join(f"trim_f{k}" for k in range(5)) + " qr qf vdd 0 sampler_pair",
+             "Xdemux qr qf ck rstn " + " ".join(f"word{k}" for k in range(8)) + " wclk "
+             + " ".join(f"edges{k}" for k in range(7)) + " vdd 0 demux",
+             f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
+             f"Vrstn rstn_src 0 0", f"Rrstn rstn_src rstn {LOGIC_OHMS}",
+             f"Vin in_src 0 pulse(0 {{vdd}} 1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.4e} {period:.4e})",
+             f"Rin in_src gated {CLOCK_OHMS}"]
+    for name in ("trim_r", "trim_f"):
+        for bit in range(5):
+            lines += [f"V{name}{bit} {name}{bit} 0 0"]
+    for bit in range(sel_count):
+        lines += logic(f"sel{bit}", f"sel{bit}", steps([((bit + 1) * period, 1)], 0), corner.vdd)
+    stop = (sel_count + 1) * period
+    saved = ["v(gated)", "v(ck)"]
+    lines += [f".tran 5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+              f"wrdata delay.txt {' '.join(saved)}", ".endc", ".end"]
+    data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
+    t, threshold = data["time"], corner.vdd / 2
+    table = {}
+    for edge, name in ((+1, "rise"), (-1, "fall")):
+        start = measure.crossings(t, data["v(gated)"], threshold, edge)
+        table[name] = measure.delays(start, measure.crossings(t, data["v(ck)"], threshold, edge), UI)
+        if table[name].size != sel_count + 1:
+            raise LaneError(f"the delay table has {table[name].size} {name} delays for {sel_count + 1} codes")
+    return table
+
+
+# ANALYSIS
+
+def edges_in(t, v, level, direction, start, stop):
+    found = measure.crossings(t, v, level, direction)
+    return found[(found >= start) & (found <= stop)]
+
+
+def read_timing(corner, data, schedule, codes):
+    """Strobe and DQ delays, relative insertion, the read eye at the sampler input and the gate timing, from a
+    read at code 0 with the gate opened early."""
+    t = data["time"]
+    first, end = schedule.read_first_bit, schedule.read_end
+    strobe_pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    half = corner.vdd / 2
+    result = {}
+
+    # STROBE PATH
+    pad_edges = {edge: edges_in(t, strobe_pad, 0.0, edge, first - 0.3e-9, end + 0.2e-9) for edge in (+1, -1)}
+    clock_edges = {edge: edges_in(t, data["v(xslice.ck)"], half, edge, first - 0.3e-9, end + 1.5e-9) for edge in (+1, -1)}
+    for edge in (+1, -1):
+        if pad_edges[edge].size != BURST // 2 or clock_edges[edge].size != BURST // 2:
+            raise LaneError(f"the strobe shows {pad_edges[edge].size} pad and {clock_edges[edge].size} sampler clock "
+                            f"{'rising' if edge > 0 else 'falling'} edges, {BURST // 2} expected")
+    strobe_delay = {edge: measure.delays(pad_edges[edge], clock_edges[edge], 2 * UI) for edge in (+1, -1)}
+
+    # DQ PATH
+    vref = corner.vddq / 2
+    dq_delays = []
+    for edge in (+1, -1):
+        pad = edges_in(t, data["v(dq)"], vref, edge, first - 0.3e-9, end + 0.2e-9)
+        inside = edges_in(t, data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"], 0.0, edge, first - 0.3e-9, end + 2e-9)
+        dq_delays.append(measure.delays(pad, inside, 2 * UI))
+    dq_delay = float(np.mean(np.concatenate(dq_delays)))
+    result["relative_insertion_ps"] = (float(np.mean(strobe_delay[+1])) - dq_delay) * 1e12
+
+    # READ EYE AT THE SAMPLER INPUT
+    pad_order = np.sort(np.concatenate([pad_edges[+1], pad_edges[-1]]))
+    starts = pad_order + dq_delay
+    inner = data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"]
+    eye = measure.eye(t, inner, starts, schedule.read, UI, 0.0)
+    clock_order = np.sort(np.concatenate([clock_edges[+1], clock_edges[-1]]))
+    sampling = float(np.mean(clock_order - starts))
+    result["read_eye_mv"] = eye.height * 1e3
+    result["read_eye_ui"] = eye.width
+    result["wanted_delay"] = eye.centre * UI - sampling
+    result["sampling_phase_ui"] = sampling / UI
+
+    # GATE TIMING
+    strobe = data["v(xslice.strobe)"]
+    preamble = edges_in(t, strobe, half, -1, schedule.read_preamble - 1e-9, first)
+    if preamble.size == 0:
+        raise LaneError("the receiver shows no falling edge at the start of the preamble")
+    enable = edges_in(t, data["v(xslice.enable)"], half, +1, 0, first)
+    if enable.size != 1:
+        raise LaneError(f"the gate enable rose {enable.size} times before the burst, once expected")
+    enable_delay = enable[0] - (LAUNCH + codes.gate_open * UI)
+    result["preamble_at_gate"] = preamble[0]
+    result["enable_delay"] = enable_delay
+    return result
+
+
+def choose_codes(corner, timing, table, trims, sel_count):
+    """Delay code nearest the wanted delay, and the gate opening in the middle of the preamble's low period."""
+    rise = table["rise"] - table["rise"][0]
+    delay = int(np.argmin(np.abs(rise - timing["wanted_delay"])))
+    opening = timing["preamble_at_gate"] + GATE_OPEN_UI * UI - timing["enable_delay"]
+    gate_open = int(round((opening - LAUNCH) / UI)) + round((LANE_READ - TIMING_READ) / UI)
+    gate_close = gate_open + (PREAMBLE / UI - GATE_OPEN_UI) + BURST + GATE_AFTER_UI - 1
+    return Codes(trims["trim_r"], trims["trim_f"], delay, gate_open, int(gate_close))
+
+
+def analyse_write(corner, data, schedule):
+    t = data["time"]
+    launch = schedule.write_launch
+    window = (launch - 0.2e-9, launch + BURST * UI + 0.5e-9)
+    half = corner.vdd / 2
+
+    # Bit k leaves at the k-th ck1g edge after the launch; the analog delay to the far pad is taken in two parts
+    # that each lie inside one UI, so no transition can be paired with the wrong bit.
+    clock_edges = edges_in(t, data["v(ck1g)"], half, 0, *window)
+    serial = data["v(xslice.dq_serial)"]
+    serial_edges = {edge: edges_in(t, serial, half, edge, *window) for edge in (+1, -1)}
+    clock_to_q = measure.since_last(np.concatenate(list(serial_edges.values())), clock_edges, UI)
+    far = data["v(far_dq)"]
+    to_pad = np.concatenate([measure.delays(serial_edges[edge], edges_in(t, far, corner.vddq / 2, edge, window[0], window[1] + 1e-9), 2 * UI)
+                             for edge in (+1, -1)])
+    launches = np.array([clock_edges[np.argmin(np.abs(clock_edges - (launch + k * UI)))] for k in range(BURST)])
+    starts = launches + float(np.mean(clock_to_q)) + float(np.mean(to_pad))
+    eye = measure.eye(t, far, starts, schedule.write, UI, corner.vddq / 2)
+    received = measure.bits_at(t, far, starts + eye.best_phase * UI, corner.vddq / 2)
+    return {"write_errors": measure.bit_errors(schedule.write, received), "write_bits": BURST,
+            "write_eye_mv": eye.height * 1e3, "write_eye_ui": eye.width}
+
+
+def analyse_read(corner, data, schedule):
+    t = data["time"]
+    half = corner.vdd / 2
+    clocks = edges_in(t, data["v(wclk)"], half, +1, schedule.reset_release, t[-1])
+    received = []
+    for clock_edge in clocks[:BURST // 8]:
+        received += list(measure.bits_at(t, data[f"v(word{k})"], [clock_edge + 1e-9], half)[0] for k in range(8))
+    compared = min(len(received), BURST)
+    errors = measure.bit_errors(schedule.read[:compared], received[:compared]) if compared else 0
+    # A missing or extra word is counted as eight wrong bits.
+    errors += 8 * abs(len(clocks) - BURST // 8)
+    last = [int(data[f"v(edges{k})"][-1] > half) for k in range(7)]
+    return {"read_errors": errors, "read_bits": BURST, "read_words": len(clocks),
+            "read_edges": sum(bit << k for k, bit in enumerate(last))}
+
+
+def lane_energy(corner, data, schedule):
+    t = data["time"]
+    windows = [(schedule.write_launch, schedule.write_launch + BURST * UI),
+               (schedule.read_first_bit, schedule.read_end)]
+    total = 0.0
+    for start, stop in windows:
+        total += measure.energy(t, data["i(Vvdd)"], corner.vdd, start, stop)
+        total += measure.energy(t, data["i(Vvddq)"], corner.vddq, start, stop)
+    return total / (2 * BURST) * 1e12
+
+
+# MAIN
+
+def main():
+    corner = Corner.from_environment()
+    sel_count = sum(port.startswith("sel") for port in subckt_ports(corner.netlist, "dline"))
+
+    trims = search_trims(corner)
+    table = delay_table(corner, sel_count)
+
+    probe = Schedule.make(TIMING_READ, writes=False)
+    wide_open = int((TIMING_READ - 4e-9 - LAUNCH) / UI)
+    wide_close = int(round((probe.read_end + 0.5e-9 - LAUNCH) / UI))
+    wide = Codes(trims["trim_r"], trims["trim_f"], 0, wide_open, wide_close)
+    timing = read_timing(corner, simulate(corner, "timing", lane_deck(corner, probe, wide, sel_count, LANE_SAVED), LANE_SAVED, "lane.txt"),
+                         probe, wide)
+    codes = choose_codes(corner, timing, table, trims, sel_count)
+    print(f"lane: codes {codes}", file=sys.stderr)
+
+    schedule = Schedule.make(LANE_READ, writes=True)
+    data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, LANE_SAVED), LANE_SAVED, "lane.txt")
+    figures = {**analyse_write(corner, data, schedule), **analyse_read(corner, data, schedule)}
+    figures["errors"] = figures["write_errors"] + figures["read_errors"]
+    figures["bits"] = figures["write_bits"] + figures["read_bits"]
+    figures["energy_pj_per_bit"] = lane_energy(corner, data, schedule)
+    figures["relative_insertion_ps"] = timing["relative_insertion_ps"]
+    figures["read_eye_mv"] = timing["read_eye_mv"]
+    figures["read_eye_ui"] = timing["read_eye_ui"]
+    figures |= {"trim_r_code": codes.trim_r, "trim_f_code": codes.trim_f, "delay_code": codes.delay,
+                "gate_open_ui": codes.gate_open, "gate_close_ui": codes.gate_close}
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, spicerun.SimulationError, measure.MeasureError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        sys.exit(1)
