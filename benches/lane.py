@@ -16,8 +16,8 @@ BURST = 64
 # BENCH CLOCK PHASES
 # Rising edges of the controller clocks (period, first rising edge). ck1gq is ck1g a quarter period late, so the
 # write strobe is centred on the write data.
-CLOCKS = {"ck250": (4e-9, 0.0), "ck500": (2e-9, 1.1e-9), "ck1g": (1e-9, 0.7e-9), "ck1gq": (1e-9, 0.95e-9)}
-LAUNCH = 1.7e-9         # ck250 edge that takes a word to the ck1g edge that sends its bit 0
+CLOCKS = {"ck250": (4e-9, 0.0), "ck500": (2e-9, 1.05e-9), "ck1g": (1e-9, 0.6e-9), "ck1gq": (1e-9, 0.85e-9)}
+LAUNCH = 1.6e-9         # ck250 edge that takes a word to the ck1g edge that sends its bit 0
 CLOCK_EDGE = 50e-12
 CLOCK_OHMS = 50
 LOGIC_EDGE = 100e-12
