@@ -69,7 +69,7 @@ def subckt_ports(netlist, name):
 
 def includes(corner):
     files = [corner.header, corner.netlist, *(ROOT / "spice" / f"{name}.sp" for name in ("ser8", "dq_path", "strobe_path", "slice")),
-             *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv"))]
+             *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv", "loads"))]
     return [f'.include "{path}"' for path in files]
 
 
@@ -234,6 +234,21 @@ class Schedule:
         return self.read_end + POSTAMBLE + 4e-9
 
 
+def read_sources(corner, schedule, codes, stop):
+    """The memory die's read burst with its neighbours, the gate enable words and the reset."""
+    start, end = schedule.read_first_bit, schedule.read_end + POSTAMBLE
+    strobe = np.tile([1, 0], BURST // 2)
+    lines = memory_driver("mem_dq", "far_dq", schedule.read, start, schedule.read_preamble, end)
+    lines += memory_driver("mem_dqs_t", "far_dqs_t", strobe, start, schedule.read_preamble, end)
+    lines += memory_driver("mem_dqs_c", "far_dqs_c", 1 - strobe, start, schedule.read_preamble, end, rest=1)
+    for side in ("a", "c"):
+        lines += memory_driver(f"far_{side}", f"far_{side}", schedule.neighbours[f"read_{side}"], start,
+                               schedule.read_preamble, end)
+    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(codes.gate_open, codes.gate_close, stop), 0)
+    lines += logic("rstn", "rstn", steps([(schedule.reset_release, 1)], 0), corner.vdd)
+    return lines
+
+
 def lane_deck(corner, schedule, codes, sel_count, saved):
     lines = [f"aargate lane at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(), *slice_instance(sel_count)]
     stop = schedule.stop
@@ -256,31 +271,44 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
                                write_from, write_to, enabled=schedule.writes)
 
     # READ BURST
-    start, end = schedule.read_first_bit, schedule.read_end + POSTAMBLE
-    strobe = np.tile([1, 0], BURST // 2)
-    lines += memory_driver("mem_dq", "far_dq", schedule.read, start, schedule.read_preamble, end)
-    lines += memory_driver("mem_dqs_t", "far_dqs_t", strobe, start, schedule.read_preamble, end)
-    lines += memory_driver("mem_dqs_c", "far_dqs_c", 1 - strobe, start, schedule.read_preamble, end, rest=1)
-    for side in ("a", "c"):
-        lines += memory_driver(f"far_{side}", f"far_{side}", schedule.neighbours[f"read_{side}"], start,
-                               schedule.read_preamble, end)
-    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(codes.gate_open, codes.gate_close, stop), 0)
-    lines += logic("rstn", "rstn", steps([(schedule.reset_release, 1)], 0), corner.vdd)
+    lines += read_sources(corner, schedule, codes, stop)
 
     # STATIC CONTROLS
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    lines += [f".tran 2p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+              f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_deck(corner, schedule, codes, sel_count, saved):
+    """The read path alone, of leaf cells: drivers held off on the pads, the DQ receive path up to the samplers,
+    and the strobe path with its enable serialiser. Logic loads stand for the demux."""
+    sels = " ".join(f"sel{k}" for k in range(sel_count))
+    lines = [f"aargate read timing at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(),
+             "Xvref vref bias_hi bias_lo vddq 0 vref"]
+    for pad in ("dq", "dqs_t", "dqs_c"):
+        lines += [f"Xpre_{pad} 0 0 pu_{pad} pd_{pad} vdd 0 predrv", f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vddq 0 drv"]
+    lines += ["Xdly dq vref cal dly_p dly_n vdd 0 dqdly", *sampler_lines("ck", "ckb"), "Xload_ck ck vdd 0 small_load",
+              "Xrx dqs_t dqs_c strobe bias_hi bias_lo vdd 0 strx",
+              "Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vdd 0 ser8",
+              "Xgate strobe enable rstn gated vdd 0 gate", f"Xdline gated ck ckb {sels} vdd 0 dline"]
+    stop = schedule.stop
+    for name in ("ck250", "ck500", "ck1g"):
+        lines += clock(name, name, f"{name}b")
+    lines += read_sources(corner, schedule, codes, stop)
+    lines += static_sources(corner, codes, 0, sel_count)
+    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # RUNS
 
-LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(xslice.strobe)",
-              "v(xslice.enable)", "v(xslice.ck)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(wclk)",
+LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
               *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)"]
+TIMING_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(strobe)", "v(enable)", "v(ck)", "v(dly_p)", "v(dly_n)"]
 
 
 def simulate(corner, name, deck, saved, table):
@@ -288,17 +316,19 @@ def simulate(corner, name, deck, saved, table):
     return spicerun.read_table(corner.folder / table, saved)
 
 
+def sampler_lines(clock, clock_bar):
+    trims = " ".join(f"trim_r{k}" for k in range(5)) + " " + " ".join(f"trim_f{k}" for k in range(5))
+    return [f"Xsamp dly_p dly_n {clock} {clock_bar} {trims} qr qf vdd 0 sampler_pair",
+            "Xload_r qr vdd 0 logic_load", "Xload_f qf vdd 0 logic_load"]
+
+
 def trim_deck(corner, codes, dwell):
-    """dqdly with its cal switch closed and both samplers behind it, the trim codes stepped every dwell."""
+    """dqdly with its cal switch closed and both samplers behind it, the trim codes stepped every dwell. The
+    demux inputs are stood for by logic loads, because the search reads qr and qf directly."""
     lines = [f"aargate trim search at {corner.name}", *includes(corner), *supplies(),
              "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
-             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly",
-             "Xsamp dly_p dly_n ck ckb " + " ".join(f"trim_r{k}" for k in range(5)) + " "
-             + " ".join(f"trim_f{k}" for k in range(5)) + " qr qf vdd 0 sampler_pair",
-             "Xdemux qr qf ck rstn " + " ".join(f"word{k}" for k in range(8)) + " wclk "
-             + " ".join(f"edges{k}" for k in range(7)) + " vdd 0 demux",
+             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly", *sampler_lines("ck", "ckb"),
              f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
-             f"Vrstn rstn_src 0 0", f"Rrstn rstn_src rstn {LOGIC_OHMS}",
              f"Vck ck_src 0 pulse(0 {{vdd}} 0.5n 40p 40p 460p 1n)", f"Rck ck_src ck {CLOCK_OHMS}",
              f"Vckb ckb_src 0 pulse({{vdd}} 0 0.5n 40p 40p 460p 1n)", f"Rckb ckb_src ckb {CLOCK_OHMS}"]
     for name in ("trim_r", "trim_f"):
@@ -307,14 +337,14 @@ def trim_deck(corner, codes, dwell):
             lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
     stop = len(codes) * dwell
     saved = ["v(ck)", "v(qr)", "v(qf)"]
-    lines += [f".tran 5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata trim.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
 
 def search_trims(corner):
     """The trim code of each sampler at which its decision on shorted inputs turns over."""
-    codes, dwell = list(range(-15, 16)), 8e-9
+    codes, dwell = list(range(-15, 16)), 4e-9
     deck, saved = trim_deck(corner, codes, dwell)
     data = simulate(corner, "trim", deck, saved, "trim.txt")
     t, threshold = data["time"], corner.vdd / 2
@@ -324,8 +354,8 @@ def search_trims(corner):
         output = data["v(qr)"] if name == "trim_r" else data["v(qf)"]
         ones = []
         for k in range(len(codes)):
-            # The first two decisions of each code are left out while the code settles.
-            edges = clock_edges[(clock_edges > k * dwell + 2e-9) & (clock_edges < (k + 1) * dwell - 1e-9)]
+            # The first decision of each code is left out while the code settles.
+            edges = clock_edges[(clock_edges > k * dwell + 1e-9) & (clock_edges < (k + 1) * dwell - 0.9e-9)]
             ones.append(float(np.mean(measure.bits_at(t, output, edges + 0.9e-9, threshold))))
         ones = np.array(ones)
         side = ones >= 0.5
@@ -337,39 +367,39 @@ def search_trims(corner):
     return found
 
 
-def delay_table(corner, sel_count):
-    """Delay of the strobe from the delay line's input to its out at each code, rising and falling edges, with
-    the samplers and the demux as its load."""
-    period = 4e-9
+def delay_table(corner, sel_count, stride=4):
+    """Delay of the strobe from the delay line's input to its out at every stride-th code, rising and falling
+    edges, with the sampler pair as its load and a small load for the demux clock input. Codes in between are
+    interpolated, since the thermometer steps are nearly even."""
+    period = 3e-9
+    codes = sorted(set(range(0, sel_count + 1, stride)) | {sel_count})
     lines = [f"aargate delay table at {corner.name}", *includes(corner), *supplies(),
              "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
              "Xdly dq vref cal dly_p dly_n vdd 0 dqdly",
              f"Xdline gated ck ckb {' '.join(f'sel{k}' for k in range(sel_count))} vdd 0 dline",
-             "Xsamp dly_p dly_n ck ckb " + " ".join(f"trim_r{k}" for k in range(5)) + " "
-             + " ".join(f"trim_f{k}" for k in range(5)) + " qr qf vdd 0 sampler_pair",
-             "Xdemux qr qf ck rstn " + " ".join(f"word{k}" for k in range(8)) + " wclk "
-             + " ".join(f"edges{k}" for k in range(7)) + " vdd 0 demux",
+             *sampler_lines("ck", "ckb"), "Xload_ck ck vdd 0 small_load",
              f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
-             f"Vrstn rstn_src 0 0", f"Rrstn rstn_src rstn {LOGIC_OHMS}",
              f"Vin in_src 0 pulse(0 {{vdd}} 1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.4e} {period:.4e})",
              f"Rin in_src gated {CLOCK_OHMS}"]
     for name in ("trim_r", "trim_f"):
         for bit in range(5):
             lines += [f"V{name}{bit} {name}{bit} 0 0"]
     for bit in range(sel_count):
-        lines += logic(f"sel{bit}", f"sel{bit}", steps([((bit + 1) * period, 1)], 0), corner.vdd)
-    stop = (sel_count + 1) * period
+        slot = next(k for k, code in enumerate(codes) if code > bit)
+        lines += logic(f"sel{bit}", f"sel{bit}", steps([(slot * period, 1)], 0), corner.vdd)
+    stop = len(codes) * period + 1e-9
     saved = ["v(gated)", "v(ck)"]
-    lines += [f".tran 5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata delay.txt {' '.join(saved)}", ".endc", ".end"]
     data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
     t, threshold = data["time"], corner.vdd / 2
     table = {}
     for edge, name in ((+1, "rise"), (-1, "fall")):
-        start = measure.crossings(t, data["v(gated)"], threshold, edge)
-        table[name] = measure.delays(start, measure.crossings(t, data["v(ck)"], threshold, edge), UI)
-        if table[name].size != sel_count + 1:
-            raise LaneError(f"the delay table has {table[name].size} {name} delays for {sel_count + 1} codes")
+        start = measure.crossings(t, data["v(gated)"], threshold, edge)[:len(codes)]
+        found = measure.delays(start, measure.crossings(t, data["v(ck)"], threshold, edge), period - 0.2e-9)
+        if found.size != len(codes):
+            raise LaneError(f"the delay table has {found.size} {name} delays for {len(codes)} codes")
+        table[name] = np.interp(np.arange(sel_count + 1), codes, found)
     return table
 
 
@@ -391,7 +421,7 @@ def read_timing(corner, data, schedule, codes):
 
     # STROBE PATH
     pad_edges = {edge: edges_in(t, strobe_pad, 0.0, edge, first - 0.3e-9, end + 0.2e-9) for edge in (+1, -1)}
-    clock_edges = {edge: edges_in(t, data["v(xslice.ck)"], half, edge, first - 0.3e-9, end + 1.5e-9) for edge in (+1, -1)}
+    clock_edges = {edge: edges_in(t, data["v(ck)"], half, edge, first - 0.3e-9, end + 1.5e-9) for edge in (+1, -1)}
     for edge in (+1, -1):
         if pad_edges[edge].size != BURST // 2 or clock_edges[edge].size != BURST // 2:
             raise LaneError(f"the strobe shows {pad_edges[edge].size} pad and {clock_edges[edge].size} sampler clock "
@@ -403,7 +433,7 @@ def read_timing(corner, data, schedule, codes):
     dq_delays = []
     for edge in (+1, -1):
         pad = edges_in(t, data["v(dq)"], vref, edge, first - 0.3e-9, end + 0.2e-9)
-        inside = edges_in(t, data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"], 0.0, edge, first - 0.3e-9, end + 2e-9)
+        inside = edges_in(t, data["v(dly_p)"] - data["v(dly_n)"], 0.0, edge, first - 0.3e-9, end + 2e-9)
         dq_delays.append(measure.delays(pad, inside, 2 * UI))
     dq_delay = float(np.mean(np.concatenate(dq_delays)))
     result["relative_insertion_ps"] = (float(np.mean(strobe_delay[+1])) - dq_delay) * 1e12
@@ -411,7 +441,7 @@ def read_timing(corner, data, schedule, codes):
     # READ EYE AT THE SAMPLER INPUT
     pad_order = np.sort(np.concatenate([pad_edges[+1], pad_edges[-1]]))
     starts = pad_order + dq_delay
-    inner = data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"]
+    inner = data["v(dly_p)"] - data["v(dly_n)"]
     eye = measure.eye(t, inner, starts, schedule.read, UI, 0.0)
     clock_order = np.sort(np.concatenate([clock_edges[+1], clock_edges[-1]]))
     sampling = float(np.mean(clock_order - starts))
@@ -421,11 +451,11 @@ def read_timing(corner, data, schedule, codes):
     result["sampling_phase_ui"] = sampling / UI
 
     # GATE TIMING
-    strobe = data["v(xslice.strobe)"]
+    strobe = data["v(strobe)"]
     preamble = edges_in(t, strobe, half, -1, schedule.read_preamble - 1e-9, first)
     if preamble.size == 0:
         raise LaneError("the receiver shows no falling edge at the start of the preamble")
-    enable = edges_in(t, data["v(xslice.enable)"], half, +1, 0, first)
+    enable = edges_in(t, data["v(enable)"], half, +1, 0, first)
     if enable.size != 1:
         raise LaneError(f"the gate enable rose {enable.size} times before the burst, once expected")
     enable_delay = enable[0] - (LAUNCH + codes.gate_open * UI)
@@ -507,8 +537,8 @@ def main():
     wide_open = int((TIMING_READ - 4e-9 - LAUNCH) / UI)
     wide_close = int(round((probe.read_end + 0.5e-9 - LAUNCH) / UI))
     wide = Codes(trims["trim_r"], trims["trim_f"], 0, wide_open, wide_close)
-    timing = read_timing(corner, simulate(corner, "timing", lane_deck(corner, probe, wide, sel_count, LANE_SAVED), LANE_SAVED, "lane.txt"),
-                         probe, wide)
+    deck = read_deck(corner, probe, wide, sel_count, TIMING_SAVED)
+    timing = read_timing(corner, simulate(corner, "timing", deck, TIMING_SAVED, "lane.txt"), probe, wide)
     codes = choose_codes(corner, timing, table, trims, sel_count)
     print(f"lane: codes {codes}", file=sys.stderr)
 

@@ -1,0 +1,50 @@
+# sampler_pair: read samplers with offset trim
+
+sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a NOR output latch and a capacitive offset trim on its integrating nodes. Sampler R is clocked by ckb and decides when ck rises, sampler F is clocked by ck and decides when ck falls, so F sits in its evaluate phase while ck idles low. The schematic has 164 MOSFETs and 26 wire loads.
+
+## Ports
+
+| port | direction | function | load it presents |
+|---|---|---|---|
+| inp, inn | in | dqdly outputs, common mode about 90 mV | 46 fF each at tt, one sampler evaluating |
+| ck, ckb | in | complementary strobe pair from the delay line | 19.1 fF and 19.2 fF at tt, 19.4 fF at most |
+| trim_r0 to trim_r4 | in | sampler R trim, trim_r4 the sign (1 = negative code), trim_r0 the LSB | static |
+| trim_f0 to trim_f4 | in | sampler F trim, same coding | static |
+| qr, qf | out | 1 when inp > inn at the decision, held until the next decision of the same sampler | drives about 10 fF plus wire |
+| vdd, vss | supply | 1.8 V core | |
+
+The clock figure is the charge drawn over one edge divided by vdd, including the 2 fF wire estimate. The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset, and includes 3 fF of wire.
+
+## Design
+
+The core of each sampler is a PMOS tail switch (W=11), a PMOS input pair (W=16, four fingers), a cross-coupled PMOS pair (W=5) fed from the integrating nodes d1 and d2, and a cross-coupled lvt NMOS pair (W=1). All four internal nodes reset to vss. d1 and d2 reset through W=1 switches and the outputs o1 and o2 through W=0.6 switches, so the integrating nodes always discharge first. An equalizer shorts o1 and o2 during reset.
+
+Two dummy PMOS per sampler (0.45 of the pair width, gate to one input, source and drain on the opposite integrating node) cancel most of the differential charge that a sampler pushes into the shared inputs when it resets. That reset falls exactly on the decision of the other sampler.
+
+The outputs go through isolation inverters (a1, a2, NMOS-heavy) and a second pair (b1, b2, PMOS-heavy) into the NOR latch. q is also set directly by a PMOS gated by a2, so it rises in two gate delays and falls in three. The NOR latch NMOS on the feedback input are 0.42 um keepers that lose to both drivers.
+
+The trim capacitors are PMOS gate capacitors, gate on d1 or d2 and source and drain on an enable. An enabled group is inverted through the whole integration (d below vdd - |Vtp|), a disabled one is depleted. The unit is 0.44 x 0.15 um, about 0.5 fF, which is one step of about 3.1 mV at tt. A minimum cap_mim_m3_1 is about 2.8 fF, five units, so MOS capacitors are used. Groups of 1, 2, 4 and 8 units sit on d2 for positive codes and on d1 for negative codes. The decode is one inverter per trim input and one NOR per group (cn = sign and magnitude bit, cp = not sign and magnitude bit). The NOR pull-up width grows with the bit weight (0.84, 1.2, 2.4 and 4.8 um) so every group draws its channel charge within the integration time.
+
+For the layout the matched groups are: the two input pairs with their dummies, the two latch cores, and the trim array of each sampler (15 units per side, d1 and d2 interleaved). R and F are mirror copies.
+
+## Results
+
+Bench sampler, schematic with junction areas and wire estimates, clocks from 50 ohm with 40 ps edges, inputs through 1 kohm and 15 fF per side at 100 mV common mode, outputs loaded with a kit inverter and 5 fF. The resolve time runs from the clock edge at 50 % to q at 90 % of vdd (10 % for a falling q), for +-20 mV at code 0, worst of both samplers and both signs. The thresholds come from a successive-approximation search in the bench at every code from -15 to +15 on both samplers at once (0.06 mV resolution).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| resolve_ps | 311 | 376 | 247 |
+| trim_pos_mv (threshold at +15) | 46.1 | 47.1 | 50.0 |
+| trim_neg_mv (threshold at -15) | -46.5 | -47.1 | -50.3 |
+| trim_step_max_mv | 3.35 | 3.54 | 3.85 |
+| trim_lsb_mv (mean) | 3.09 | 3.14 | 3.34 |
+| threshold at code 0 (mV) | 0.12 | 0.14 | 0.12 |
+| ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 19.3, 19.4 | 19.2, 19.3 |
+
+The specification's resolve limit is 500 ps at ss. Our own target of 350 ps at ss is missed by 26 ps (see sampler_pair-resolve). A run takes about 90 s of CPU.
+
+## Limits and open points
+
+- A decision still shifts the next threshold of the same or the other sampler by up to about 0.3 mV (ramp tests, all corners). The bench thresholds carry this, so single steps scatter by a few tenths of a mV.
+- The largest trim steps are at ff near code 0 (3.85 mV in the bench run), because the trim is most sensitive there and compresses slightly towards the top codes. Little margin is left on the 4 mV step at ff.
+- No mismatch run was made on this block alone. By area, the input pair alone gives about 4.8 mV sigma.
