@@ -12,6 +12,7 @@ from benches import measure, spicerun, stimulus
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 BURST = 64
+TIMING_BURST = 32       # read bits of the short run that places the gate and the delay code
 
 # BENCH CLOCK PHASES
 # Rising edges of the controller clocks (period, first rising edge). ck1gq is ck1g a quarter period late, so the
@@ -25,10 +26,10 @@ LOGIC_OHMS = 200
 
 # WRITE AND READ TIMES
 # The read arrives off the controller grid on purpose. Both read times differ by whole ck250 periods, so a gate
-# position found on the short read run holds for the lane shifted by exactly 80 UI.
+# position found on the short read run holds for the lane shifted by exactly 72 UI.
 WRITE_WORD = 2          # first write word is taken by the ck250 edge at 2 x 4 ns
-LANE_READ = 55.137e-9   # memory strobe leaves high impedance
-TIMING_READ = 15.137e-9
+LANE_READ = 47.137e-9   # memory strobe leaves high impedance
+TIMING_READ = 11.137e-9
 PREAMBLE = 2e-9
 POSTAMBLE = 1e-9
 GATE_OPEN_UI = 2        # opening, in UI after the preamble's start; the preamble is 4 UI
@@ -103,7 +104,7 @@ def steps(changes, initial):
     return points
 
 
-def word_sources(prefix, nodes, stream, first_word):
+def word_sources(prefix, nodes, stream, first_word, volts):
     """Eight logic sources that hold word j of stream (8 bits a word, bit 0 first) around the ck250 edge
     first_word + j, changing half a period before it."""
     period = CLOCKS["ck250"][0]
@@ -113,15 +114,16 @@ def word_sources(prefix, nodes, stream, first_word):
         changes = [((first_word + j) * period - period / 2, int(stream[8 * j + bit])) for j in range(words)
                    if first_word + j > 0]
         changes.append(((first_word + words) * period - period / 2, 0))
-        lines += logic(f"{prefix}{bit}", node, steps(changes, 0), 1.0)
+        lines += logic(f"{prefix}{bit}", node, steps(changes, 0), volts)
     return lines
 
 
-def memory_driver(name, pad, bits, start, oe_from, oe_to, rest=0, enabled=True):
-    """A memory-die driver on pad sending bits from start, and the level rest outside them while oe is high."""
+def memory_driver(name, pad, bits, start, oe_from, oe_to, volts, rest=0, enabled=True):
+    """A memory-die driver on pad sending bits from start, and the level rest outside them while oe is high. Its
+    data and enable are logic at volts."""
     data = stimulus.nrz_points([rest, *bits, rest], start - UI, UI, LOGIC_EDGE, 0.0, 1.0, before=rest)
     enable = steps([(oe_from, 1), (oe_to, 0)] if enabled else [], 0)
-    return [*logic(f"{name}d", f"{name}_d", data, 1.0), *logic(f"{name}oe", f"{name}_oe", enable, 1.0),
+    return [*logic(f"{name}d", f"{name}_d", data, volts), *logic(f"{name}oe", f"{name}_oe", enable, volts),
             f"X{name} {name}_d {name}_oe {pad} mvio mvdd 0 memdrv"]
 
 
@@ -204,10 +206,16 @@ class Schedule:
     writes: bool
 
     @classmethod
-    def make(cls, read_preamble, writes):
-        return cls(stimulus.prbs7(BURST, SEEDS["write"]), stimulus.prbs7(BURST, SEEDS["read"]),
-                   {name: stimulus.prbs7(BURST, SEEDS[name]) for name in ("write_a", "write_c", "read_a", "read_c")},
+    def make(cls, read_preamble, writes, length=BURST):
+        """length is the read burst, in bits; the write burst is always BURST bits."""
+        return cls(stimulus.prbs7(BURST, SEEDS["write"]), stimulus.prbs7(length, SEEDS["read"]),
+                   {"write_a": stimulus.prbs7(BURST, SEEDS["write_a"]), "write_c": stimulus.prbs7(BURST, SEEDS["write_c"]),
+                    "read_a": stimulus.prbs7(length, SEEDS["read_a"]), "read_c": stimulus.prbs7(length, SEEDS["read_c"])},
                    read_preamble, writes)
+
+    @property
+    def length(self):
+        return len(self.read)
 
     @property
     def write_launch(self):
@@ -223,7 +231,7 @@ class Schedule:
 
     @property
     def read_end(self):
-        return self.read_first_bit + BURST * UI
+        return self.read_first_bit + self.length * UI
 
     @property
     def reset_release(self):
@@ -237,14 +245,15 @@ class Schedule:
 def read_sources(corner, schedule, codes, stop):
     """The memory die's read burst with its neighbours, the gate enable words and the reset."""
     start, end = schedule.read_first_bit, schedule.read_end + POSTAMBLE
-    strobe = np.tile([1, 0], BURST // 2)
-    lines = memory_driver("mem_dq", "far_dq", schedule.read, start, schedule.read_preamble, end)
-    lines += memory_driver("mem_dqs_t", "far_dqs_t", strobe, start, schedule.read_preamble, end)
-    lines += memory_driver("mem_dqs_c", "far_dqs_c", 1 - strobe, start, schedule.read_preamble, end, rest=1)
+    strobe = np.tile([1, 0], schedule.length // 2)
+    volts = corner.vdd
+    lines = memory_driver("mem_dq", "far_dq", schedule.read, start, schedule.read_preamble, end, volts)
+    lines += memory_driver("mem_dqs_t", "far_dqs_t", strobe, start, schedule.read_preamble, end, volts)
+    lines += memory_driver("mem_dqs_c", "far_dqs_c", 1 - strobe, start, schedule.read_preamble, end, volts, rest=1)
     for side in ("a", "c"):
         lines += memory_driver(f"far_{side}", f"far_{side}", schedule.neighbours[f"read_{side}"], start,
-                               schedule.read_preamble, end)
-    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(codes.gate_open, codes.gate_close, stop), 0)
+                               schedule.read_preamble, end, volts)
+    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(codes.gate_open, codes.gate_close, stop), 0, volts)
     lines += logic("rstn", "rstn", steps([(schedule.reset_release, 1)], 0), corner.vdd)
     return lines
 
@@ -262,13 +271,13 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     write_from, write_to = schedule.write_window
     drive = int(schedule.writes)
     stream = schedule.write if schedule.writes else np.zeros(BURST, dtype=int)
-    lines += word_sources("w", [f"w{k}" for k in range(8)], stream, WRITE_WORD)
+    lines += word_sources("w", [f"w{k}" for k in range(8)], stream, WRITE_WORD, corner.vdd)
     lines += logic("oe_dq", "oe_dq", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
     lines += logic("oe_dqs", "oe_dqs", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
     near_start = schedule.write_launch + 250e-12
     for side in ("a", "c"):
         lines += memory_driver(f"near_{side}", f"nbr_{side}", schedule.neighbours[f"write_{side}"], near_start,
-                               write_from, write_to, enabled=schedule.writes)
+                               write_from, write_to, corner.vdd, enabled=schedule.writes)
 
     # READ BURST
     lines += read_sources(corner, schedule, codes, stop)
@@ -277,7 +286,7 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -299,7 +308,7 @@ def read_deck(corner, schedule, codes, sel_count, saved):
         lines += clock(name, name, f"{name}b")
     lines += read_sources(corner, schedule, codes, stop)
     lines += static_sources(corner, codes, 0, sel_count)
-    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -337,7 +346,7 @@ def trim_deck(corner, codes, dwell):
             lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
     stop = len(codes) * dwell
     saved = ["v(ck)", "v(qr)", "v(qf)"]
-    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata trim.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
@@ -389,7 +398,7 @@ def delay_table(corner, sel_count, stride=4):
         lines += logic(f"sel{bit}", f"sel{bit}", steps([(slot * period, 1)], 0), corner.vdd)
     stop = len(codes) * period + 1e-9
     saved = ["v(gated)", "v(ck)"]
-    lines += [f".tran 10p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata delay.txt {' '.join(saved)}", ".endc", ".end"]
     data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
     t, threshold = data["time"], corner.vdd / 2
@@ -423,10 +432,11 @@ def read_timing(corner, data, schedule, codes):
     pad_edges = {edge: edges_in(t, strobe_pad, 0.0, edge, first - 0.3e-9, end + 0.2e-9) for edge in (+1, -1)}
     clock_edges = {edge: edges_in(t, data["v(ck)"], half, edge, first - 0.3e-9, end + 1.5e-9) for edge in (+1, -1)}
     for edge in (+1, -1):
-        if pad_edges[edge].size != BURST // 2 or clock_edges[edge].size != BURST // 2:
+        if pad_edges[edge].size != schedule.length // 2 or clock_edges[edge].size != schedule.length // 2:
             raise LaneError(f"the strobe shows {pad_edges[edge].size} pad and {clock_edges[edge].size} sampler clock "
-                            f"{'rising' if edge > 0 else 'falling'} edges, {BURST // 2} expected")
-    strobe_delay = {edge: measure.delays(pad_edges[edge], clock_edges[edge], 2 * UI) for edge in (+1, -1)}
+                            f"{'rising' if edge > 0 else 'falling'} edges, {schedule.length // 2} expected")
+    # The counts agree, so the k-th pad edge is paired with the k-th sampler clock edge of the same direction.
+    strobe_delay = {edge: clock_edges[edge] - pad_edges[edge] for edge in (+1, -1)}
 
     # DQ PATH
     vref = corner.vddq / 2
@@ -455,7 +465,7 @@ def read_timing(corner, data, schedule, codes):
     preamble = edges_in(t, strobe, half, -1, schedule.read_preamble - 1e-9, first)
     if preamble.size == 0:
         raise LaneError("the receiver shows no falling edge at the start of the preamble")
-    enable = edges_in(t, data["v(enable)"], half, +1, 0, first)
+    enable = edges_in(t, data["v(enable)"], half, +1, schedule.reset_release, first)
     if enable.size != 1:
         raise LaneError(f"the gate enable rose {enable.size} times before the burst, once expected")
     enable_delay = enable[0] - (LAUNCH + codes.gate_open * UI)
@@ -470,7 +480,7 @@ def choose_codes(corner, timing, table, trims, sel_count):
     delay = int(np.argmin(np.abs(rise - timing["wanted_delay"])))
     opening = timing["preamble_at_gate"] + GATE_OPEN_UI * UI - timing["enable_delay"]
     gate_open = int(round((opening - LAUNCH) / UI)) + round((LANE_READ - TIMING_READ) / UI)
-    gate_close = gate_open + (PREAMBLE / UI - GATE_OPEN_UI) + BURST + GATE_AFTER_UI - 1
+    gate_close = gate_open + (PREAMBLE / UI - GATE_OPEN_UI) + BURST + GATE_AFTER_UI - 1  # the lane reads BURST bits
     return Codes(trims["trim_r"], trims["trim_f"], delay, gate_open, int(gate_close))
 
 
@@ -533,7 +543,7 @@ def main():
     trims = search_trims(corner)
     table = delay_table(corner, sel_count)
 
-    probe = Schedule.make(TIMING_READ, writes=False)
+    probe = Schedule.make(TIMING_READ, writes=False, length=TIMING_BURST)
     wide_open = int((TIMING_READ - 4e-9 - LAUNCH) / UI)
     wide_close = int(round((probe.read_end + 0.5e-9 - LAUNCH) / UI))
     wide = Codes(trims["trim_r"], trims["trim_f"], 0, wide_open, wide_close)

@@ -1,5 +1,3 @@
-"""ngspice runs of the lane's decks, and the waveforms they write."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Bench stimulus: PRBS patterns and PWL sources with real edges."""
-
 import numpy as np
 
 

@@ -1,0 +1,11 @@
+# strx duty cycle with one amplifier
+
+With a single PMOS-input amplifier and one inverter, the difference between rise and fall delay was trimmed to -4 ps at tt but moved to -22 ps at ss and to -20 ps at tt when only the temperature was raised to 125 C. No inverter ratio held it within 10 ps at all three corners.
+
+## Cause
+
+The amplifier output rises through the input device from the tail and falls through the NMOS mirror, so its two edges come from different devices that scale differently with temperature. The output also swings from about 0.1 V to the tail voltage (1.1 to 1.3 V), so the upper half of the swing reaches the inverter threshold slowly, and how slowly depends on the corner.
+
+## Fix
+
+Two identical amplifiers with swapped inputs drive out in parallel, one through one inverter and the other through two. Every edge of out then combines the fast edge of one amplifier with the slow edge of the other. The bench measures 2.7 ps at tt, 0.6 ps at ss and 1.5 ps at ff. The cost is a second amplifier and about 30 ps of delay against the single amplifier at the same current.
