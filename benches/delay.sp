@@ -11,6 +11,8 @@ Vss vss 0 0
 Vstrobe1 strobe1 0 pulse(0 {vdd} 0.5n 50p 50p 450p 4.5n)
 Vstrobe2 strobe strobe1 pulse(0 {vdd} 1.5n 50p 50p 450p 4.5n)
 Rstrobe strobe in 50
+* about 100 um of met2 from the strobe gate, 0.15 fF/um
+Cwin in 0 15f
 
 * SELECTS
 * sel<k> rises at the start of slot k+1 and stays high, so slot c runs code c.
@@ -110,56 +112,11 @@ Vsel46 selsrc46 0 pulse(0 {vdd} 211.5n 100p 100p 1 2)
 Rsel46 selsrc46 sel46 200
 Vsel47 selsrc47 0 pulse(0 {vdd} 216n 100p 100p 1 2)
 Rsel47 selsrc47 sel47 200
-Vsel48 selsrc48 0 pulse(0 {vdd} 220.5n 100p 100p 1 2)
-Rsel48 selsrc48 sel48 200
-Vsel49 selsrc49 0 pulse(0 {vdd} 225n 100p 100p 1 2)
-Rsel49 selsrc49 sel49 200
-Vsel50 selsrc50 0 pulse(0 {vdd} 229.5n 100p 100p 1 2)
-Rsel50 selsrc50 sel50 200
-Vsel51 selsrc51 0 pulse(0 {vdd} 234n 100p 100p 1 2)
-Rsel51 selsrc51 sel51 200
-Vsel52 selsrc52 0 pulse(0 {vdd} 238.5n 100p 100p 1 2)
-Rsel52 selsrc52 sel52 200
-Vsel53 selsrc53 0 pulse(0 {vdd} 243n 100p 100p 1 2)
-Rsel53 selsrc53 sel53 200
-Vsel54 selsrc54 0 pulse(0 {vdd} 247.5n 100p 100p 1 2)
-Rsel54 selsrc54 sel54 200
-Vsel55 selsrc55 0 pulse(0 {vdd} 252n 100p 100p 1 2)
-Rsel55 selsrc55 sel55 200
-Vsel56 selsrc56 0 pulse(0 {vdd} 256.5n 100p 100p 1 2)
-Rsel56 selsrc56 sel56 200
-Vsel57 selsrc57 0 pulse(0 {vdd} 261n 100p 100p 1 2)
-Rsel57 selsrc57 sel57 200
-Vsel58 selsrc58 0 pulse(0 {vdd} 265.5n 100p 100p 1 2)
-Rsel58 selsrc58 sel58 200
-Vsel59 selsrc59 0 pulse(0 {vdd} 270n 100p 100p 1 2)
-Rsel59 selsrc59 sel59 200
-Vsel60 selsrc60 0 pulse(0 {vdd} 274.5n 100p 100p 1 2)
-Rsel60 selsrc60 sel60 200
-Vsel61 selsrc61 0 pulse(0 {vdd} 279n 100p 100p 1 2)
-Rsel61 selsrc61 sel61 200
-Vsel62 selsrc62 0 pulse(0 {vdd} 283.5n 100p 100p 1 2)
-Rsel62 selsrc62 sel62 200
-Vsel63 selsrc63 0 pulse(0 {vdd} 288n 100p 100p 1 2)
-Rsel63 selsrc63 sel63 200
-Vsel64 selsrc64 0 pulse(0 {vdd} 292.5n 100p 100p 1 2)
-Rsel64 selsrc64 sel64 200
-Vsel65 selsrc65 0 pulse(0 {vdd} 297n 100p 100p 1 2)
-Rsel65 selsrc65 sel65 200
-Vsel66 selsrc66 0 pulse(0 {vdd} 301.5n 100p 100p 1 2)
-Rsel66 selsrc66 sel66 200
-Vsel67 selsrc67 0 pulse(0 {vdd} 306n 100p 100p 1 2)
-Rsel67 selsrc67 sel67 200
-Vsel68 selsrc68 0 pulse(0 {vdd} 310.5n 100p 100p 1 2)
-Rsel68 selsrc68 sel68 200
-Vsel69 selsrc69 0 pulse(0 {vdd} 315n 100p 100p 1 2)
-Rsel69 selsrc69 sel69 200
 
 * DEVICE UNDER TEST
-X1 in out outb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 
-+ sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33 sel34 
-+ sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 sel48 sel49 sel50 sel51 sel52 
-+ sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63 sel64 sel65 sel66 sel67 sel68 sel69 vdd vss 
+X1 in out outb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
++ sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47 vdd vss
 + dline
 
 * LOADS
@@ -175,9 +132,8 @@ Cwout out 0 10f
 Cwoutb outb 0 8f
 
 .control
-* A 12 ps step limit keeps every code step within 0.4 ps of a run at reltol=1e-4 and 10 ps.
-* At 20 ps they are off by up to 4 ps.
-tran 12p 319.5n
+* A 12 ps step limit keeps every code step within 0.5 ps of a run at reltol=1e-4 and 10 ps.
+tran 12p 220.5n
 
 let vh = 0.5*mean(v(vdd))
 let v10 = 0.2*vh
@@ -191,21 +147,27 @@ let reversals = 0
 let dcdmax = 0
 let skewmax = 0
 let firstmax = -1000
+let firstcentre = -1000
+let widthmin = 1000
 let i = 0
-while i le 70
+while i le 48
   let t0 = i*4.5e-9
   let inr1 = -1
+  let inf1 = -1
   let inr2 = -1
   let inf2 = -1
   let outr1 = -1
+  let outf1 = -1
   let outr2 = -1
   let outf2 = -1
   let outbf2 = -1
   let outbr2 = -1
   meas tran inr1 when v(in)=$&vh rise=1 td=$&t0 > /dev/null
+  meas tran inf1 when v(in)=$&vh fall=1 td=$&t0 > /dev/null
   meas tran inr2 when v(in)=$&vh rise=2 td=$&t0 > /dev/null
   meas tran inf2 when v(in)=$&vh fall=2 td=$&t0 > /dev/null
   meas tran outr1 when v(out)=$&vh rise=1 td=$&t0 > /dev/null
+  meas tran outf1 when v(out)=$&vh fall=1 td=$&t0 > /dev/null
   meas tran outr2 when v(out)=$&vh rise=2 td=$&t0 > /dev/null
   meas tran outf2 when v(out)=$&vh fall=2 td=$&t0 > /dev/null
   meas tran outbf2 when v(outb)=$&vh fall=2 td=$&t0 > /dev/null
@@ -215,7 +177,11 @@ while i le 70
   let riseb = (outbf2 - inr2)*1e12
   let fallb = (outbr2 - inf2)*1e12
   let first = (outr1 - inr1)*1e12
+  let width = (outf1 - outr1)*1e12
   let lowest = inr1
+  if inf1 lt lowest
+    let lowest = inf1
+  end
   if inr2 lt lowest
     let lowest = inr2
   end
@@ -224,6 +190,9 @@ while i le 70
   end
   if outr1 lt lowest
     let lowest = outr1
+  end
+  if outf1 lt lowest
+    let lowest = outf1
   end
   if outr2 lt lowest
     let lowest = outr2
@@ -263,17 +232,25 @@ while i le 70
   if first gt longest
     let longest = first
   end
-* a missing crossing or an edge taken from the wrong pulse fails the code
+* a missing crossing, a lost first pulse or an edge taken from the wrong pulse fails the code
+  let codefail = 0
   if lowest lt 0
-    let failed = failed + 1
+    let codefail = 1
   else
     if delays le 0
-      let failed = failed + 1
+      let codefail = 1
     end
-    if longest gt 4000
-      let failed = failed + 1
+    if longest gt 2500
+      let codefail = 1
+    end
+    if width le 0
+      let codefail = 1
+    end
+    if width ge 1000
+      let codefail = 1
     end
   end
+  let failed = failed + codefail
   let spread = abs(rise - fall)
   if abs(riseb - fallb) gt spread
     let spread = abs(riseb - fallb)
@@ -290,6 +267,9 @@ while i le 70
   end
   if first - rise gt firstmax
     let firstmax = first - rise
+  end
+  if width lt widthmin
+    let widthmin = width
   end
   if i eq 0
     let rise0 = rise
@@ -319,11 +299,17 @@ while i le 70
       end
     end
   end
+* centring uses up to about 400 ps of added delay
+  if rise - rise0 le 400
+    if first - rise gt firstcentre
+      let firstcentre = first - rise
+    end
+  end
   let riselast = rise
   let falllast = fall
   let risebl = riseb
   let fallbl = fallb
-  if lowest ge 0
+  if codefail eq 0
     echo "delay_rise_$&i = $&rise"
     echo "delay_fall_$&i = $&fall"
   end
@@ -331,15 +317,16 @@ while i le 70
 end
 
 * NODE TIME CONSTANTS AND OUTPUT EDGES AT THE TOP CODE
-* 10-90% times of the burst pulse, a time constant taken as the 10-90% time over 2.2
-let t0 = 70*4.5e-9
+* 10-90% times of the last pulse, a time constant taken as the 10-90% time over 2.2.
+* The first pulse may not reach 90% on n8 at ss, so the crossings are counted from the end.
+let t0 = 48*4.5e-9
 let taumax = 0
 let j = 1
-while j le 14
+while j le 8
   let up = -1
   let down = -1
-  meas tran up trig v(x1.n$&j) val=$&v10 rise=2 td=$&t0 targ v(x1.n$&j) val=$&v90 rise=2 td=$&t0 > /dev/null
-  meas tran down trig v(x1.n$&j) val=$&v90 fall=2 td=$&t0 targ v(x1.n$&j) val=$&v10 fall=2 td=$&t0 > /dev/null
+  meas tran up trig v(x1.n$&j) val=$&v10 rise=last targ v(x1.n$&j) val=$&v90 rise=last > /dev/null
+  meas tran down trig v(x1.n$&j) val=$&v90 fall=last targ v(x1.n$&j) val=$&v10 fall=last > /dev/null
   if up le 0
     let failed = failed + 1
   end
@@ -402,6 +389,8 @@ if failed eq 0
   echo "dcd_max_ps = $&dcdmax"
   echo "skew_max_ps = $&skewmax"
   echo "first_edge_max_ps = $&firstmax"
+  echo "first_edge_centre_ps = $&firstcentre"
+  echo "first_width_min_ps = $&widthmin"
   echo "tau_max_ps = $&taumax"
   echo "edge_max_ps = $&edgemax"
 else

@@ -1,5 +1,7 @@
-# dline: step size grew with node load
+# dline: step size and the first unit on each node
 
-With a minimum switch (W=0.42, about 4.4 kohm at ss) the first unit on each node added about 10 ps at ss and the fifth about 20 ps, so the largest step was twice the mean. The switch and the 10 fF unit made a 45 ps time constant, as long as the edge of a lightly loaded node, so on fast edges part of the unit was hidden behind the switch.
+The first unit on each node (sel0 to sel7) sees the fastest edges, because at low codes the nodes are lightly loaded. With a switch of the same size as the others it added up to 20% less than the later units, and more on one edge than the other. On a fast edge part of the unit stays hidden behind the switch resistance, while on the opposite edge the plate is pushed past the rail and the switch junction clamps it.
 
-The switch is now W=1 with two fingers (1.2 kohm at tt, about 11 ps with the unit). The first unit on a node is still about 10% short, so sel0 to sel13 get 2 x 2.1 um units and the others 2 x 1.9 um. At ss the steps then lie between 15.6 and 19.6 ps.
+The first units now have switches 1.5 times wider, and every unit side was trimmed from an all-code run at ss so that the steps agree. The middle stages use 1.25 um NMOS switches (two fingers) on the nodes that idle low and 2.7 um PMOS switches on the nodes that idle high, and the tapered stages scale both. At ss the steps lie between 13.9 and 22.9 ps, at tt between 10.4 and 17.0 ps.
+
+Wider switches buy little. With all switches 30% wider the code-0 delay rose by 16 ps and the duty error over the codes hardly changed. PMOS switches a quarter narrower than before saved 7 ps at tt and brought the duty error of the three corners closer together, while narrower ones made the units on the high nodes add too little to the rising edge.
