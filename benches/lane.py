@@ -174,7 +174,7 @@ def slice_instance(sel_count):
              "ck250", "ck250b", "ck500", "ck500b", "ck1g", "ck1gb", "ck1gq", "ck1gqb", "oe_dq", "oe_dqs", "cal", "rstn",
              *(f"trim_r{k}" for k in range(5)), *(f"trim_f{k}" for k in range(5)), *(f"sel{k}" for k in range(sel_count)),
              *(f"word{k}" for k in range(8)), "wclk", *(f"edges{k}" for k in range(7)), "dq", "dqs_t", "dqs_c",
-             "vdd", "vddq", "0"]
+             "vcore", "vio", "0"]
     text, line = [], "Xslice"
     for port in ports:
         if len(line) + len(port) > 100:
@@ -187,14 +187,14 @@ def slice_instance(sel_count):
 def channel_and_pads():
     lines = ["Xdq_line nbr_a dq nbr_c far_a far_dq far_c chan3", "Xdqs_t_line dqs_t far_dqs_t chan1", "Xdqs_c_line dqs_c far_dqs_c chan1"]
     for node in ("dq", "dqs_t", "dqs_c", "nbr_a", "nbr_c"):
-        lines.append(f"Xpad_{node} {node} vddq 0 pad")
+        lines.append(f"Xpad_{node} {node} vio 0 pad")
     for node in ("far_dq", "far_dqs_t", "far_dqs_c", "far_a", "far_c"):
         lines.append(f"Xpad_{node} {node} mvio 0 pad")
     return lines
 
 
 def supplies():
-    return ["Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vmvdd mvdd 0 {vdd}", "Vmvio mvio 0 {vddq}"]
+    return ["Vvdd vcore 0 {vdd}", "Vvddq vio 0 {vddq}", "Vmvdd mvdd 0 {vdd}", "Vmvio mvio 0 {vddq}"]
 
 
 @dataclasses.dataclass
@@ -286,7 +286,7 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -296,19 +296,19 @@ def read_deck(corner, schedule, codes, sel_count, saved):
     and the strobe path with its enable serialiser. Logic loads stand for the demux."""
     sels = " ".join(f"sel{k}" for k in range(sel_count))
     lines = [f"aargate read timing at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(),
-             "Xvref vref bias_hi bias_lo vddq 0 vref"]
+             "Xvref vref bias_hi bias_lo vio 0 vref"]
     for pad in ("dq", "dqs_t", "dqs_c"):
-        lines += [f"Xpre_{pad} 0 0 pu_{pad} pd_{pad} vdd 0 predrv", f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vddq 0 drv"]
-    lines += ["Xdly dq vref cal dly_p dly_n vdd 0 dqdly", *sampler_lines("ck", "ckb"), "Xload_ck ck vdd 0 small_load",
-              "Xrx dqs_t dqs_c strobe bias_hi bias_lo vdd 0 strx",
-              "Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vdd 0 ser8",
-              "Xgate strobe enable rstn gated vdd 0 gate", f"Xdline gated ck ckb {sels} vdd 0 dline"]
+        lines += [f"Xpre_{pad} 0 0 pu_{pad} pd_{pad} vcore 0 predrv", f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vio 0 drv"]
+    lines += ["Xdly dq vref cal dly_p dly_n vcore 0 dqdly", *sampler_lines("ck", "ckb"), "Xload_ck ck vcore 0 small_load",
+              "Xrx dqs_t dqs_c strobe bias_hi bias_lo vcore 0 strx",
+              "Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vcore 0 ser8",
+              "Xgate strobe enable rstn gated vcore 0 gate", f"Xdline gated ck ckb {sels} vcore 0 dline"]
     stop = schedule.stop
     for name in ("ck250", "ck500", "ck1g"):
         lines += clock(name, name, f"{name}b")
     lines += read_sources(corner, schedule, codes, stop)
     lines += static_sources(corner, codes, 0, sel_count)
-    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -327,16 +327,16 @@ def simulate(corner, name, deck, saved, table):
 
 def sampler_lines(clock, clock_bar):
     trims = " ".join(f"trim_r{k}" for k in range(5)) + " " + " ".join(f"trim_f{k}" for k in range(5))
-    return [f"Xsamp dly_p dly_n {clock} {clock_bar} {trims} qr qf vdd 0 sampler_pair",
-            "Xload_r qr vdd 0 logic_load", "Xload_f qf vdd 0 logic_load"]
+    return [f"Xsamp dly_p dly_n {clock} {clock_bar} {trims} qr qf vcore 0 sampler_pair",
+            "Xload_r qr vcore 0 logic_load", "Xload_f qf vcore 0 logic_load"]
 
 
 def trim_deck(corner, codes, dwell):
     """dqdly with its cal switch closed and both samplers behind it, the trim codes stepped every dwell. The
     demux inputs are stood for by logic loads, because the search reads qr and qf directly."""
     lines = [f"aargate trim search at {corner.name}", *includes(corner), *supplies(),
-             "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
-             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly", *sampler_lines("ck", "ckb"),
+             "Xvref vref bias_hi bias_lo vio 0 vref", "Xpad dq vio 0 pad",
+             "Xdly dq vref cal dly_p dly_n vcore 0 dqdly", *sampler_lines("ck", "ckb"),
              f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
              f"Vck ck_src 0 pulse(0 {{vdd}} 0.5n 40p 40p 460p 1n)", f"Rck ck_src ck {CLOCK_OHMS}",
              f"Vckb ckb_src 0 pulse({{vdd}} 0 0.5n 40p 40p 460p 1n)", f"Rckb ckb_src ckb {CLOCK_OHMS}"]
@@ -346,7 +346,7 @@ def trim_deck(corner, codes, dwell):
             lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
     stop = len(codes) * dwell
     saved = ["v(ck)", "v(qr)", "v(qf)"]
-    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata trim.txt {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
@@ -383,10 +383,10 @@ def delay_table(corner, sel_count, stride=4):
     period = 3e-9
     codes = sorted(set(range(0, sel_count + 1, stride)) | {sel_count})
     lines = [f"aargate delay table at {corner.name}", *includes(corner), *supplies(),
-             "Xvref vref bias_hi bias_lo vddq 0 vref", "Xpad dq vddq 0 pad",
-             "Xdly dq vref cal dly_p dly_n vdd 0 dqdly",
-             f"Xdline gated ck ckb {' '.join(f'sel{k}' for k in range(sel_count))} vdd 0 dline",
-             *sampler_lines("ck", "ckb"), "Xload_ck ck vdd 0 small_load",
+             "Xvref vref bias_hi bias_lo vio 0 vref", "Xpad dq vio 0 pad",
+             "Xdly dq vref cal dly_p dly_n vcore 0 dqdly",
+             f"Xdline gated ck ckb {' '.join(f'sel{k}' for k in range(sel_count))} vcore 0 dline",
+             *sampler_lines("ck", "ckb"), "Xload_ck ck vcore 0 small_load",
              f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
              f"Vin in_src 0 pulse(0 {{vdd}} 1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.4e} {period:.4e})",
              f"Rin in_src gated {CLOCK_OHMS}"]
@@ -398,7 +398,7 @@ def delay_table(corner, sel_count, stride=4):
         lines += logic(f"sel{bit}", f"sel{bit}", steps([(slot * period, 1)], 0), corner.vdd)
     stop = len(codes) * period + 1e-9
     saved = ["v(gated)", "v(ck)"]
-    lines += [f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
+    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
               f"wrdata delay.txt {' '.join(saved)}", ".endc", ".end"]
     data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
     t, threshold = data["time"], corner.vdd / 2

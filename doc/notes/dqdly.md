@@ -1,6 +1,6 @@
 # dqdly
 
-dqdly delays the DQ bit by about as much as the strobe path takes, so that the first rising strobe edge after the static preamble samples bit 0. It is a chain of seven identical PMOS-input differential stages of DQ against ref, each with a gain of about 1, followed directly by the sampler pair.
+dqdly delays the DQ bit by about as much as the strobe path takes, so that the first rising strobe edge after the static preamble samples bit 0. It is a chain of fourteen identical PMOS-input differential stages of DQ against ref, each with a gain of about 1, followed directly by the sampler pair.
 
 ## Ports
 
@@ -24,24 +24,24 @@ Stage widths and currents are 1.25x what the internal stages alone need, because
 
 ## Results
 
-From the dqdly bench (schematic with wire estimates, loaded by sampler_pair with its clocks running). Delays are the mean over 26 edges of 64 PRBS7 bits at 2 Gb/s from a 48 ohm source with 50 ps edges and 200 fF of pad.
+From the dqdly bench, runs `signoff sim signoff/aargate.toml dqdly --corner tt|ss|ff` of 2026-12-20 (schematic with wire estimates, loaded by sampler_pair with its clocks running). Delays are the mean over 26 edges of 64 PRBS7 bits at 2 Gb/s from a 48 ohm source with 50 ps edges and 200 fF of pad.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain at 1 MHz | 0.940 | 1.127 | 0.889 |
+| gain at 1 MHz | 0.892 | 1.282 | 0.799 |
 | gain of one stage | 0.993 | 1.019 | 0.985 |
-| bandwidth, whole chain (GHz) | 1.39 | 1.00 | 1.93 |
+| bandwidth, whole chain (GHz) | 0.99 | 0.71 | 1.38 |
 | bandwidth, inner stage (GHz) | 4.65 | 3.39 | 6.37 |
 | bandwidth, last stage into the samplers (GHz) | 3.62 | 2.62 | 4.91 |
-| delay dq to outp/outn (ps) | 315 | 412 | 243 |
-| delay spread over the pattern (ps) | 309 to 321 | 404 to 421 | 239 to 247 |
+| delay dq to outp/outn (ps) | 632 | 826 | 482 |
+| delay spread over the pattern (ps) | 625 to 639 | 815 to 836 | 477 to 486 |
 | delay per stage, stage 3 to 4 (ps) | 44.4 | 58.3 | 33.8 |
 | output common mode (mV) | 87 | 104 | 84 |
-| supply current (uA) | 1470 | 1351 | 1758 |
+| supply current (uA) | 2897 | 2663 | 3465 |
 | dq input capacitance at 100 MHz (fF) | 32.1 | 31.0 | 32.8 |
 | offset with cal high (mV) | below 0.001 | below 0.001 | below 0.001 |
 
-The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters with MIM loads scale 1.36x and 0.76x. On a strobe path of 300 to 400 ps that scales like inverters, the relative insertion therefore moves by 15 to 20 ps from tt to ss and by a few ps to ff. The stage count sets the final insertion, at 44 ps a stage at tt.
+The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters with MIM loads scale 1.36x and 0.76x. On a strobe path of 300 to 400 ps that scales like inverters, the relative insertion therefore moves by 15 to 20 ps from tt to ss and by a few ps to ff. The stage count sets the final insertion, at 44 ps a stage at tt; see dqdly-stage-count for why it is fourteen.
 
 ## Limits and open points
 
