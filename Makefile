@@ -7,7 +7,7 @@ CELLS := ser2 predrv drv vref dqdly strx gate dline sampler_pair demux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit channel signoff test lane plots clean
+.PHONY: all netlists unit channel review signoff test lane plots clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ unit:
 channel:
 	$(PYTHON) benches/channel_check.py
 
+# DESIGN REVIEW RUNS THAT NO ROW CARRIES (R2 demux, C4 gate), tt
+review: netlists
+	$(PYTHON) -m benches.review_runs
+
 # SIGN-OFF, EVERY CONFIGURATION
 signoff: netlists
 	@mkdir -p build
@@ -36,12 +40,15 @@ signoff: netlists
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not sign off"; exit 1; }; \
 	done
 
-test: netlists unit channel signoff
+test: netlists unit channel review signoff
 
 # TRANSISTOR LANE AT TYPICAL
+# Prints the table even when a row is unmeasured, then exits with the status of signoff sim: non-zero while
+# any row in the table is not measured (the model agreement rows need the model).
 lane: netlists
-	signoff sim signoff/aargate.toml lane --corner tt
-	@cat build/signoff/aargate.sim.lane/spec/table.md 2>/dev/null || true
+	@status=0; signoff sim signoff/aargate.toml lane --corner tt || status=$$?; \
+	cat build/signoff/aargate.sim.lane/spec/table.md || status=1; \
+	exit $$status
 
 # PLOTS (need matplotlib)
 plots:

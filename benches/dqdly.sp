@@ -64,7 +64,7 @@ print out_cm_mv idd_ua
 ac dec 40 1meg 30g
 let g = (v(outp)-v(outn))/(v(dq)-v(ref))
 let gi = (v(x1.s3p)-v(x1.s3n))/(v(x1.s2p)-v(x1.s2n))
-let gl = (v(outp)-v(outn))/(v(x1.s13p)-v(x1.s13n))
+let gl = (v(outp)-v(outn))/(v(x1.s14p)-v(x1.s14n))
 let gain = -1
 let bw = -1
 let gs = -1

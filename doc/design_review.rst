@@ -24,7 +24,8 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
        at code 0, less DQ pad to sampler input) is held between -100 and +50 ps, so centring lands on the eye
        launched by the same edge.
      - The lane bench compares every read bit with the bit sent by its index, bit 0 and bit 63 included, and prints
-       ``lane.relative_insertion_ps``. The model assertion that the first gated edge samples bit 0 is not built yet.
+       ``lane.relative_insertion_ps`` (+26.7 ps at tt with fifteen dqdly stages, schematic; see the README). The
+       model assertion that the first gated edge samples bit 0 is not built yet.
    * - R2
      - The word clock rose with strobe edges, and none follows bit 63 because the postamble is static, so the last
        word was never written. Closing the gate reset the dividers before the last delayed edges arrived.
@@ -33,7 +34,7 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
        word is written by the delayed copy of its own last falling edge. The gate's closing no longer reaches the
        demux (there is no done input), and the dividers are cleared only by the controller's reset between reads.
      - Bench ``demux``: exactly 64 gated edges and a static postamble, expecting 8 words, ``edges`` = 64 and no word
-       error. The sweep of the gate's closing across the postamble is not needed while the closing does not
+       error; ``make review`` (part of ``make test``) runs it at tt and holds these three figures. The sweep of the gate's closing across the postamble is not needed while the closing does not
        reach the demux.
    * - R3
      - After a driven period the strobe legs relax to vref through a weak bias, so a quiet idle reads as a long
@@ -42,7 +43,8 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
      - Idle bias of 2 to 5 kohm in strx to taps either side of vref, so the idle is a definite high and settles
        within 10 ns. Training reads hold the gate open exactly preamble + BL - 2 UI and are at least 40 ns apart.
        No pass run is an absent-preamble error.
-     - Bench ``strx`` prints the idle difference and its settling time. The model sweep with and without idle
+     - Bench ``strx`` prints the idle difference and its settling time (16.4 ns at tt on the schematic, above the
+       10 ns target and listed as ``strx_idle_settling``). The model sweep with and without idle
        noise and the strobe bench with two reads close together are not built yet.
    * - R4
      - Noise injected at 60 mV at the source reaches the strx pins at only 45 to 57 mV, so the idle-noise row
@@ -82,20 +84,20 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
      - blocks training
      - Gate training must sample the receiver level at each opening and pass a position only when the level is
        low and exactly BL edges return. A pass run shorter than the preamble allows is a preamble error.
-     - Logic bench case, not built yet.
+     - Logic bench case, not built yet; the rule stands in doc/logic.rst.
    * - C2
      - A repeatable idle glitch can add two edges while an early opening loses the last pulse, so early positions
        return BL edges and the gate opens only 100 ps into the preamble.
      - blocks training
      - As C1, the receiver must be low at the opening in all four reads. A pass run longer than the preamble
        allows raises the false-window alarm.
-     - Logic bench case with a repeatable idle glitch, not built yet.
+     - Logic bench case with a repeatable idle glitch, not built yet; the rule stands in doc/logic.rst.
    * - C3
      - Early and late openings lose the same number of edges, so the edge count alone cannot class them.
      - degrades diagnosis
      - Each failing position is read again with the gate held 2 UI longer. A count that rises by two marks an
        early position, an unchanged count a late one.
-     - Logic bench cases, not built yet.
+     - Logic bench cases, not built yet; the rule stands in doc/logic.rst.
    * - C4
      - A late scan position can close while the strobe is back at its idle high. The gate latch is then opaque,
        the enable's fall is ignored and the gate stays open into the next read.
@@ -103,7 +105,8 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
      - The gate and the demux have an asynchronous reset. The training sequence must reset both and flush the read
        FIFO after each training read.
      - Bench ``gate`` shows the gate held open after a late enable fall (``held_high``) and cleared by the reset
-       (``cleared``). The sequence in the logic is not built yet.
+       (``cleared``); ``make review`` runs it at tt and holds both at 1. The sequence in the logic is not built yet;
+       its rule stands in doc/logic.rst.
    * - C5
      - A 50 ohm noise source at the pads sets the idle level itself, so the idle-bias resistors could be missing
        and the idle rows would still pass.

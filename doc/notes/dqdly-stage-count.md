@@ -5,12 +5,15 @@ its pad edge (strx 149 ps, gate 155 ps, dline at code 0 391 ps), while seven dqd
 315 ps. The centred strobe position then lay beyond the delay line's span, so no delay code sampled bit 0 in the
 middle of its eye.
 
-The cause is the plan's budget for the strobe path, which assumed about 300 to 400 ps in all; the gate's latch
-and the 48-unit line came out slower.
+The cause is the plan's budget for the strobe path, which assumed 300 to 500 ps; the gate's latch and the
+48-unit line came out slower.
 
-The fix doubles the chain to fourteen identical stages (xschem/dqdly.sch, stages s0 to s13). The delay is 632 ps
-at tt, 826 ps at ss and 482 ps at ff, and the relative insertion in the lane is now +72 ps, so the trained code
-at tt is about 15 of 47. The costs, from the dqdly bench at tt: the chain bandwidth falls from 1.39 to 0.99 GHz
-(0.71 GHz at ss), the current rises from 1.47 to 2.90 mA, and the read eye at the sampler input falls from 165 to
-114 mV. The ss bandwidth is below the 1 GHz Nyquist frequency, so the read eye at ss must be checked when the
-corners are closed; a faster gate would let the chain shorten again.
+First fix: fourteen identical stages, 632 ps at tt. The lane at tt then ran with 0 errors in 128 bits, but the
+relative insertion was +72 ps, outside the -100 to +50 ps that the plan sets so that the scan sees the eye's
+early edge and centring lands on the eye launched by the same strobe edge.
+
+Second fix: fifteen stages (xschem/dqdly.sch, stages s0 to s14), 677 ps at tt, 884 ps at ss and 516 ps at ff
+from the dqdly bench. Against fourteen stages one more stage moves the insertion by -44 ps at tt. The costs,
+from the dqdly bench at tt against seven stages: chain bandwidth 1.39 to 0.95 GHz (0.69 GHz at ss), current
+1.47 to 3.10 mA. The ss bandwidth is well below the 1 GHz Nyquist frequency, so the read eye at ss has to be
+checked when the corners are closed; a faster gate would let the chain shorten again.

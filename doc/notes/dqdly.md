@@ -1,6 +1,6 @@
 # dqdly
 
-dqdly delays the DQ bit by about as much as the strobe path takes, so that the first rising strobe edge after the static preamble samples bit 0. It is a chain of fourteen identical PMOS-input differential stages of DQ against ref, each with a gain of about 1, followed directly by the sampler pair.
+dqdly delays the DQ bit by about as much as the strobe path takes, so that the first rising strobe edge after the static preamble samples bit 0. It is a chain of fifteen identical PMOS-input differential stages of DQ against ref, each with a gain of about 1, followed directly by the sampler pair.
 
 ## Ports
 
@@ -28,20 +28,20 @@ From the dqdly bench, runs `signoff sim signoff/aargate.toml dqdly --corner tt|s
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| gain at 1 MHz | 0.892 | 1.282 | 0.799 |
+| gain at 1 MHz | 0.886 | 1.305 | 0.787 |
 | gain of one stage | 0.993 | 1.019 | 0.985 |
-| bandwidth, whole chain (GHz) | 0.99 | 0.71 | 1.38 |
+| bandwidth, whole chain (GHz) | 0.95 | 0.69 | 1.33 |
 | bandwidth, inner stage (GHz) | 4.65 | 3.39 | 6.37 |
 | bandwidth, last stage into the samplers (GHz) | 3.62 | 2.62 | 4.91 |
-| delay dq to outp/outn (ps) | 632 | 826 | 482 |
-| delay spread over the pattern (ps) | 625 to 639 | 815 to 836 | 477 to 486 |
+| delay dq to outp/outn (ps) | 677 | 884 | 516 |
+| delay spread over the pattern (ps) | 670 to 684 | 873 to 894 | 512 to 521 |
 | delay per stage, stage 3 to 4 (ps) | 44.4 | 58.3 | 33.8 |
 | output common mode (mV) | 87 | 104 | 84 |
-| supply current (uA) | 2897 | 2663 | 3465 |
+| supply current (uA) | 3101 | 2850 | 3708 |
 | dq input capacitance at 100 MHz (fF) | 32.1 | 31.0 | 32.8 |
 | offset with cal high (mV) | below 0.001 | below 0.001 | below 0.001 |
 
-The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters with MIM loads scale 1.36x and 0.76x. On a strobe path of 300 to 400 ps that scales like inverters, the relative insertion therefore moves by 15 to 20 ps from tt to ss and by a few ps to ff. The stage count sets the final insertion, at 44 ps a stage at tt; see dqdly-stage-count for why it is fourteen.
+The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters with MIM loads scale 1.36x and 0.76x. The strobe path at code 0 (strx, gate and dline at code 0, about 695 ps at tt from their own benches) scales 1.27x at ss and 0.79x at ff, so the chain follows it to within a few percent and the relative insertion moves by some tens of ps between corners. The stage count sets the final insertion, at 44 ps a stage at tt; see dqdly-stage-count for why it is fifteen.
 
 ## Limits and open points
 
