@@ -51,8 +51,11 @@ lane: netlists
 	exit $$status
 
 # PLOTS (need matplotlib)
+# doc/plots/eyes_tt.png is drawn from the lane run that `make lane` leaves in build/.
 plots:
-	$(PYTHON) benches/plot_channel.py
+	$(PYTHON) benches/channel_check.py --plot-data build/channel_check/plot.npz
+	$(PYTHON) benches/plot_channel.py build/channel_check/plot.npz doc/plots/channel_loss.png
+	$(PYTHON) -m benches.plot_eyes build/signoff/aargate.sim.lane/spec/lane/tt tt doc/plots/eyes_tt.png
 
 clean:
 	rm -rf build

@@ -62,6 +62,9 @@ short run and proves no low error rate.
 | energy per bit, every supply, strobe path included (pJ/bit) | 5.14 | 4.59 | 6.19 |
 | codes found by the bench's own search: trim rise, trim fall, delay, gate open and close (UI from the read's start) | 1, 1, 19, 94, 160 | 1, 1, 14, 94, 160 | 1, 1, 25, 94, 160 |
 
+doc/plots/eyes_tt.png shows the write eye at the far pad and the read eye at the controller's DQ pad of the tt
+run above (benches/plot_eyes.py).
+
 Until the logic and the model exist, the lane bench finds the trim codes, the gate position and the delay code by
 its own search at each corner: a trim sweep with the cal switch closed, a delay table, and a read timing run of
 the read path that places the gate inside the preamble and the sampling instant at the eye centre. This stands in
@@ -124,7 +127,7 @@ channel check (about 17 s). The lane is the longest run: 813 s at tt, inside the
 |---|---|
 | `make lane` | netlists the schematics and runs the transistor lane at tt (`signoff sim signoff/aargate.toml lane --corner tt`), then prints its table. It exits non-zero while a row of the table is not measured: the two model agreement rows stay unmeasured until the model exists |
 | `make test` | the test command: netlists every schematic from source, runs the unit tests, the channel check and the review runs (`make review`), then `signoff run` whole on each configuration in signoff/, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make plots` | redraws doc/plots/channel_loss.png (needs matplotlib) |
+| `make plots` | redraws doc/plots/channel_loss.png, and doc/plots/eyes_tt.png from the lane run that `make lane` left (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs
