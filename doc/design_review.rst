@@ -24,8 +24,9 @@ the test or run that covers it. A run marked *not built yet* is listed in signof
        at code 0, less DQ pad to sampler input) is held between -100 and +50 ps, so centring lands on the eye
        launched by the same edge.
      - The lane bench compares every read bit with the bit sent by its index, bit 0 and bit 63 included, and prints
-       ``lane.relative_insertion_ps`` (+26.7 ps at tt with fifteen dqdly stages, schematic; see the README). The
-       model assertion that the first gated edge samples bit 0 is not built yet.
+       ``lane.relative_insertion_ps`` (+26.7, +13.7 and +36.1 ps at tt, ss and ff with fifteen dqdly stages,
+       schematic; see the README). The model assertion that the first gated edge samples bit 0 is not built
+       yet.
    * - R2
      - The word clock rose with strobe edges, and none follows bit 63 because the postamble is static, so the last
        word was never written. Closing the gate reset the dividers before the last delayed edges arrived.
