@@ -258,6 +258,12 @@ def read_sources(corner, schedule, codes, stop):
     return lines
 
 
+def transient(stop, table, saved):
+    """The closing lines of every deck: KLU, a 20 ps step ceiling, and the saved vectors written to table."""
+    return [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=8", "run", f"wrdata {table} {' '.join(saved)}", ".endc", ".end"]
+
+
 def lane_deck(corner, schedule, codes, sel_count, saved):
     lines = [f"aargate lane at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(), *slice_instance(sel_count)]
     stop = schedule.stop
@@ -286,8 +292,7 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
+    lines += transient(stop, "lane.txt", saved)
     return "\n".join(lines) + "\n"
 
 
@@ -308,8 +313,7 @@ def read_deck(corner, schedule, codes, sel_count, saved):
         lines += clock(name, name, f"{name}b")
     lines += read_sources(corner, schedule, codes, stop)
     lines += static_sources(corner, codes, 0, sel_count)
-    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata lane.txt {' '.join(saved)}", ".endc", ".end"]
+    lines += transient(stop, "timing.txt", saved)
     return "\n".join(lines) + "\n"
 
 
@@ -346,8 +350,7 @@ def trim_deck(corner, codes, dwell):
             lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
     stop = len(codes) * dwell
     saved = ["v(ck)", "v(qr)", "v(qf)"]
-    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata trim.txt {' '.join(saved)}", ".endc", ".end"]
+    lines += transient(stop, "trim.txt", saved)
     return "\n".join(lines) + "\n", saved
 
 
@@ -398,8 +401,7 @@ def delay_table(corner, sel_count, stride=4):
         lines += logic(f"sel{bit}", f"sel{bit}", steps([(slot * period, 1)], 0), corner.vdd)
     stop = len(codes) * period + 1e-9
     saved = ["v(gated)", "v(ck)"]
-    lines += [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata delay.txt {' '.join(saved)}", ".endc", ".end"]
+    lines += transient(stop, "delay.txt", saved)
     data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
     t, threshold = data["time"], corner.vdd / 2
     table = {}
@@ -484,11 +486,12 @@ def choose_codes(corner, timing, table, trims, sel_count):
     return Codes(trims["trim_r"], trims["trim_f"], delay, gate_open, int(gate_close))
 
 
-def analyse_write(corner, data, schedule):
+def write_starts(data, schedule, vdd, vddq):
+    """The time at which each write bit starts at the far pad."""
     t = data["time"]
     launch = schedule.write_launch
     window = (launch - 0.2e-9, launch + BURST * UI + 0.5e-9)
-    half = corner.vdd / 2
+    half = vdd / 2
 
     # Bit k leaves at the k-th ck1g edge after the launch; the analog delay to the far pad is taken in two parts
     # that each lie inside one UI, so no transition can be paired with the wrong bit.
@@ -497,10 +500,16 @@ def analyse_write(corner, data, schedule):
     serial_edges = {edge: edges_in(t, serial, half, edge, *window) for edge in (+1, -1)}
     clock_to_q = measure.since_last(np.concatenate(list(serial_edges.values())), clock_edges, UI)
     far = data["v(far_dq)"]
-    to_pad = np.concatenate([measure.delays(serial_edges[edge], edges_in(t, far, corner.vddq / 2, edge, window[0], window[1] + 1e-9), 2 * UI)
+    to_pad = np.concatenate([measure.delays(serial_edges[edge], edges_in(t, far, vddq / 2, edge, window[0], window[1] + 1e-9), 2 * UI)
                              for edge in (+1, -1)])
     launches = np.array([clock_edges[np.argmin(np.abs(clock_edges - (launch + k * UI)))] for k in range(BURST)])
-    starts = launches + float(np.mean(clock_to_q)) + float(np.mean(to_pad))
+    return launches + float(np.mean(clock_to_q)) + float(np.mean(to_pad))
+
+
+def analyse_write(corner, data, schedule):
+    t = data["time"]
+    far = data["v(far_dq)"]
+    starts = write_starts(data, schedule, corner.vdd, corner.vddq)
     eye = measure.eye(t, far, starts, schedule.write, UI, corner.vddq / 2)
     received = measure.bits_at(t, far, starts + eye.best_phase * UI, corner.vddq / 2)
     return {"write_errors": measure.bit_errors(schedule.write, received), "write_bits": BURST,
@@ -548,7 +557,7 @@ def main():
     wide_close = int(round((probe.read_end + 0.5e-9 - LAUNCH) / UI))
     wide = Codes(trims["trim_r"], trims["trim_f"], 0, wide_open, wide_close)
     deck = read_deck(corner, probe, wide, sel_count, TIMING_SAVED)
-    timing = read_timing(corner, simulate(corner, "timing", deck, TIMING_SAVED, "lane.txt"), probe, wide)
+    timing = read_timing(corner, simulate(corner, "timing", deck, TIMING_SAVED, "timing.txt"), probe, wide)
     codes = choose_codes(corner, timing, table, trims, sel_count)
     print(f"lane: codes {codes}", file=sys.stderr)
 

@@ -5,6 +5,7 @@ build/signoff/aargate.sim.lane/spec/lane/tt, and writes one PNG. This file gener
 
 import argparse
 import pathlib
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -13,7 +14,15 @@ import numpy as np
 
 from benches import lane, spicerun
 
-CORNERS = {"tt": (1.8, 0.40), "ss": (1.71, 0.38), "ff": (1.89, 0.42)}
+LIMITS = lane.ROOT / "signoff" / "aargate.limits.toml"
+
+
+def corner_volts(name):
+    """vdd and vddq of a locked corner."""
+    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
+        if corner["name"] == name:
+            return corner["vdd"], corner["params"]["vddq"]
+    raise SystemExit(f"{LIMITS} has no corner {name}")
 
 
 def folded(t, v, starts, window=(-0.25, 1.25), points=150):
@@ -25,24 +34,17 @@ def folded(t, v, starts, window=(-0.25, 1.25), points=150):
 def main():
     parser = argparse.ArgumentParser(description="write and read eyes of one lane run")
     parser.add_argument("run", type=pathlib.Path, help="lane run folder holding lane.txt")
-    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("corner", help="corner name in the limits file, for its supplies")
     parser.add_argument("output", type=pathlib.Path, help="PNG to write")
     args = parser.parse_args()
 
-    vdd, vddq = CORNERS[args.corner]
+    vdd, vddq = corner_volts(args.corner)
     data = spicerun.read_table(args.run / "lane.txt", lane.LANE_SAVED)
     t = data["time"]
     schedule = lane.Schedule.make(lane.LANE_READ, writes=True)
 
-    # WRITE: bit k leaves at the k-th ck1g edge after the launch; the mean clock-to-pad delay is found from the
-    # far-pad crossings, as in the lane bench.
-    launch = schedule.write_launch
-    clocks = lane.edges_in(t, data["v(ck1g)"], vdd / 2, 0, launch - 0.2e-9, launch + lane.BURST * lane.UI + 0.5e-9)
-    launches = np.array([clocks[np.argmin(np.abs(clocks - (launch + k * lane.UI)))] for k in range(lane.BURST)])
-    far = data["v(far_dq)"]
-    crossings = lane.edges_in(t, far, vddq / 2, 0, launches[0], launches[-1] + 2e-9)
-    delay = np.median([c - launches[launches < c].max() for c in crossings if np.any(launches < c)])
-    phase, write = folded(t, far, launches + delay)
+    # WRITE: the bit starts at the far pad that the lane bench itself uses.
+    phase, write = folded(t, data["v(far_dq)"], lane.write_starts(data, schedule, vdd, vddq))
 
     # READ: edge-aligned, so each strobe crossing at the controller pad starts a bit.
     strobe = data["v(dqs_t)"] - data["v(dqs_c)"]

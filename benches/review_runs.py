@@ -8,10 +8,11 @@ seen held open (the fault is real) and then cleared by rstn (the fix is built).
 
 Exits 1 when a figure is missing, out of its bound, or a run fails."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from benches import spicerun
 
 CONFIG = "signoff/aargate.toml"
 OUT = Path("build/review")
@@ -26,36 +27,23 @@ EXPECTED = [
     ("C4", "gate", "cleared", 1, 1),
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
-
 
 class ReviewError(RuntimeError):
-    """A review run that failed or printed no usable figure."""
+    """A review run that failed or left no log."""
 
 
-def figures(log_text):
-    """Figures printed by a deck as 'name = number'; the last value of a name counts. A value that is not a
-    number is an error, not a skip."""
-    found = {}
-    for name, text in FIGURE.findall(log_text):
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise ReviewError(f"figure {name} printed as {text!r}, not a number") from None
-    return found
-
-
-def judge(found, bench, expected):
-    """Lines of a verdict for one bench, and the count of figures missed or out of bounds."""
+def judge(log, bench, expected):
+    """Lines of a verdict for one bench from its deck's log, and the count of figures missed or out of bounds."""
     lines, misses = [], 0
     for finding, name, figure, least, greatest in expected:
         if name != bench:
             continue
-        if figure not in found:
-            lines.append(f"{finding} {bench}.{figure}: not printed, FAIL")
+        try:
+            value = spicerun.values(log, [figure])[figure]
+        except spicerun.SimulationError:
+            lines.append(f"{finding} {bench}.{figure}: not printed as a number, FAIL")
             misses += 1
             continue
-        value = found[figure]
         ok = least <= value <= greatest
         misses += not ok
         bound = f"{least:g}" if least == greatest else f"{least:g} to {greatest:g}"
@@ -79,7 +67,7 @@ def main():
     misses = 0
     for bench in dict.fromkeys(entry[1] for entry in EXPECTED):
         try:
-            lines, missed = judge(figures(run_bench(bench)), bench, EXPECTED)
+            lines, missed = judge(run_bench(bench), bench, EXPECTED)
         except ReviewError as error:
             lines, missed = [f"{bench}: {error}, FAIL"], 1
         print("\n".join(lines))

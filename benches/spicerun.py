@@ -1,3 +1,5 @@
+"""ngspice runs of the lane's decks, and the waveforms they write."""
+
 import os
 import re
 import subprocess
@@ -54,11 +56,15 @@ def read_table(path, names):
 
 
 def values(log, names):
-    """Numbers that a deck printed as 'name = value'."""
+    """Numbers that a deck printed as 'name = value'. A missing name or a value that is not a number is an
+    error."""
     found = {}
     for name in names:
-        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M | re.I)
         if not match:
             raise SimulationError(f"the log holds no value of {name}")
-        found[name] = float(match.group(1))
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise SimulationError(f"{name} is printed as {match.group(1)!r}, not a number") from None
     return found

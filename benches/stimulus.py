@@ -1,3 +1,5 @@
+"""Bench stimulus: PRBS patterns and PWL sources with real edges."""
+
 import numpy as np
 
 
