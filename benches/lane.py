@@ -512,7 +512,7 @@ def analyse_write(corner, data, schedule):
     starts = write_starts(data, schedule, corner.vdd, corner.vddq)
     eye = measure.eye(t, far, starts, schedule.write, UI, corner.vddq / 2)
     received = measure.bits_at(t, far, starts + eye.best_phase * UI, corner.vddq / 2)
-    return {"write_errors": measure.bit_errors(schedule.write, received), "write_bits": BURST,
+    return {"write_errors": measure.bit_errors(schedule.write, received), "write_bits": int(received.size),
             "write_eye_mv": eye.height * 1e3, "write_eye_ui": eye.width}
 
 
@@ -520,16 +520,33 @@ def analyse_read(corner, data, schedule):
     t = data["time"]
     half = corner.vdd / 2
     clocks = edges_in(t, data["v(wclk)"], half, +1, schedule.reset_release, t[-1])
-    received = []
-    for clock_edge in clocks[:BURST // 8]:
-        received += list(measure.bits_at(t, data[f"v(word{k})"], [clock_edge + 1e-9], half)[0] for k in range(8))
-    compared = min(len(received), BURST)
-    errors = measure.bit_errors(schedule.read[:compared], received[:compared]) if compared else 0
-    # A missing or extra word is counted as eight wrong bits.
-    errors += 8 * abs(len(clocks) - BURST // 8)
+    words = [[int(measure.bits_at(t, data[f"v(word{k})"], [clock_edge + 1e-9], half)[0]) for k in range(8)]
+             for clock_edge in clocks]
+    bits, errors = compare_read(schedule.read, words)
     last = [int(data[f"v(edges{k})"][-1] > half) for k in range(7)]
-    return {"read_errors": errors, "read_bits": BURST, "read_words": len(clocks),
+    return {"read_errors": errors, "read_bits": bits, "read_words": len(clocks),
             "read_edges": sum(bit << k for k, bit in enumerate(last))}
+
+
+def compare_read(sent, words):
+    """Bits compared and bit errors of a read burst, from the demux words in the order their word clocks rose.
+
+    Word j holds sent bits 8j to 8j+7. Only bits that arrived are compared; every sent bit with no word is an
+    error too, and so is every bit of a word beyond the burst."""
+    sent = measure.checked_bits(sent, "the sent list")
+    if sent.size % 8:
+        raise measure.MeasureError(f"a burst of {sent.size} bits is no whole number of words")
+    for word in words:
+        if len(word) != 8:
+            raise measure.MeasureError(f"a word of {len(word)} bits")
+    expected = sent.size // 8
+    arrived = list(words[:expected])
+    received = np.array([bit for word in arrived for bit in word], dtype=int)
+    compared = received.size
+    errors = measure.bit_errors(sent[:compared], received) if compared else 0
+    errors += sent.size - compared
+    errors += 8 * max(0, len(words) - expected)
+    return compared, errors
 
 
 def lane_energy(corner, data, schedule):
