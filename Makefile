@@ -50,6 +50,13 @@ lane: netlists
 	cat build/signoff/aargate.sim.lane/spec/table.md || status=1; \
 	exit $$status
 
+# CROSSED CORNERS
+# Every block bench at ss cold, ff hot at low supply, and both passive corners against the transistors, through
+# benches/crossed.toml, two simulations at a time. Outside CI; the table lands in build/crossed/table.md.
+.PHONY: crossed
+crossed: netlists
+	$(PYTHON) -m benches.crossed_table
+
 # PLOTS (need matplotlib)
 # doc/plots/eyes_tt.png is drawn from the lane run that `make lane` leaves in build/.
 plots:

@@ -152,6 +152,39 @@ else
   echo "dqdly: $&nx of 26 delay measures succeeded"
 end
 
+* EYE AT THE SAMPLERS, bits 4 to 63 read at their centres plus the measured delay
+if nx eq 26
+  let one_min = 10
+  let zero_max = -10
+  let bits = 0
+  let kb = 4
+  while kb lt 64
+    let tin = 1.275e-9 + kb*0.5e-9
+    let tout = tin + delay_ps*1e-12
+    let vi = 0
+    let vo = -100
+    meas tran vi find v(din) at=$&tin
+    meas tran vo find v(dout) at=$&tout
+    if (vi ne 0) and (vo gt -10)
+      let bits = bits + 1
+      if vi gt 0
+        let one_min = min(one_min, vo)
+      else
+        let zero_max = max(zero_max, vo)
+      end
+    end
+    let kb = kb + 1
+  end
+  if bits eq 60
+    let eye_mv = 1e3*(one_min - zero_max)
+    let eye_one_mv = 1e3*one_min
+    let eye_zero_mv = 1e3*zero_max
+    print eye_mv eye_one_mv eye_zero_mv
+  else
+    echo "dqdly: $&bits of 60 eye samples taken"
+  end
+end
+
 * OFFSET WITH CAL HIGH, nobody drives the pad
 alter vcal dc = $kvdd
 alter rdq = 1e9

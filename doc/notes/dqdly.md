@@ -40,6 +40,7 @@ From the dqdly bench, runs `signoff sim signoff/aargate.toml dqdly --corner tt|s
 | supply current (uA) | 3101 | 2850 | 3708 |
 | dq input capacitance at 100 MHz (fF) | 32.1 | 31.0 | 32.8 |
 | offset with cal high (mV) | below 0.001 | below 0.001 | below 0.001 |
+| eye at the sampler inputs, bits read at centre plus delay (mV) | 110.4 | 117.6 | 115.1 |
 
 The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters with MIM loads scale 1.36x and 0.76x. The strobe path at code 0 (strx, gate and dline at code 0, about 695 ps at tt from their own benches) scales 1.27x at ss and 0.79x at ff, so the chain follows it to within a few percent and the relative insertion moves by some tens of ps between corners. The stage count sets the final insertion, at 44 ps a stage at tt; see dqdly-stage-count for why it is fifteen.
 
@@ -48,3 +49,4 @@ The delay scales 1.31x at ss and 0.77x at ff against tt, where FO4 inverters wit
 - The offset with cal high is the systematic part only. A 20-seed mismatch run of the chain alone (scratch deck, tt) gave 11 mV sigma referred to dq, of which about 8 mV comes from the short poly loads. With the sampler this uses about a third of the +-45 mV trim range at 3 sigma.
 - The stages limit for the full 0.4 V swing. The output reaches about +-90 mV differential at tt, not +-190 mV, so the read voltage budget must use the compressed eye (see dqdly-swing).
 - The relative insertion itself is measured only in the lane.
+- At the crossed corners the chain gain runs from 0.10 to 1.84 and the eye from 24 to 172 mV, and the passives move the insertion (dqdly-gain-corners, dqdly-insertion-passives).
