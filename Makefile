@@ -57,5 +57,11 @@ plots:
 	$(PYTHON) benches/plot_channel.py build/channel_check/plot.npz doc/plots/channel_loss.png
 	$(PYTHON) -m benches.plot_eyes build/signoff/aargate.sim.lane/spec/lane/tt tt doc/plots/eyes_tt.png
 
+# MODEL
+# Builds the model's check bench in Verilator once, runs its cases and compares two of them with Icarus.
+.PHONY: model-check
+model-check:
+	$(PYTHON) -m unittest tests.test_model -v
+
 clean:
 	rm -rf build
