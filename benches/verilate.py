@@ -15,7 +15,7 @@ MODEL = [ROOT / "model" / "lane_pkg.sv", ROOT / "model" / "lane_model.sv"]
 X_SETTINGS = ["--x-assign", "unique", "--x-initial", "unique"]
 RUN_SETTINGS = ["+verilator+rand+reset+2", "+verilator+seed+1"]
 OPTIMISE = "-O1"
-FAILED = re.compile(r"^%(Error|Fatal)\b|\$fatal|^.*\bfatal\b.*$", re.I | re.M)
+FAILED = re.compile(r"%(Error|Fatal)\b|\$fatal|\$stop")
 
 
 class VerilatorError(RuntimeError):

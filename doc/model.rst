@@ -410,6 +410,10 @@ file):
      - eye 100.0 mV on pin 4 and 110.0 mV on pin 0, margin 242.89 ps, centring 7.11 ps, window 426.6 ps, each as computed
    * - the same with a +30 mV die offset on pin 4's R sampler
      - the margin moves by 50 ps as computed
+   * - memory die settings
+     - a 2 UI preamble gives two low-strobe openings; without a preamble the gate starts at bit 2; two extra
+       beats add two edges; the glitch turns lvl to 0; an inverted pin, a fixed pattern and a stuck pin are
+       read back as sent
    * - 1,000 reads
      - 0 bit errors, 1,000 R1 checks and no failure
    * - DQ tables one UI early (deliberate bug in a copy)

@@ -184,39 +184,47 @@ class ReadTests(unittest.TestCase):
     def test_hand_computed_eye_margin_centring_and_window(self):
         path = ramp_file()
         values = parameters(path)
-        code = nearest_code(values, 1250.0)
-        rise, fall = instant(values, code, "rise"), instant(values, code, "fall")
-        for sampled in (rise, fall):
-            self.assertTrue(1210 <= sampled <= 1290, f"a sampling instant at {sampled:.1f} ps misses the crosstalk box")
-        output = run_case("eye", params=path, extra=[f"+code={code}"]).output
-        self.assertRegex(output, line(r"^words read 8 errors 0 of 576$"))
-        margin, first, checks, failures = figures(
-            output, r"^report gate_margin_ps (\S+) first_bit (\S+) r1_checks (\d+) r1_failures (\d+)$")[0]
-        self.assertAlmostEqual(float(first), (rise - 1000) / UI, places=5)
-        reports = {int(pin): [float(v) for v in rest] for pin, *rest in figures(
-            output, r"^report pin (\d) eye_mv (\S+) margin_ps (\S+) centre_ps (\S+) window_ps (\S+)$")}
-        sampling = min(min(t - 1000, 1500 - t) for t in (rise, fall))
-        centre = max(abs(t - 1250) for t in (rise, fall))
-        window = UI - duty_cycle_error(values, code) - 40 - 14 * 1.5
-        for pin, eye in ((4, 100.0), (0, 110.0)):
-            with self.subTest(pin=pin):
-                self.assertAlmostEqual(reports[pin][0], eye, places=3)
-                self.assertAlmostEqual(reports[pin][1], sampling, places=2)
-                self.assertAlmostEqual(reports[pin][2], centre, places=2)
-                self.assertAlmostEqual(reports[pin][3], window, places=2)
+        # At code 14 the F instant is further from the eye's middle, at code 15 the R instant.
+        for code in (14, 15):
+            rise, fall = instant(values, code, "rise"), instant(values, code, "fall")
+            for sampled in (rise, fall):
+                self.assertTrue(1210 <= sampled <= 1290, f"a sampling instant at {sampled:.1f} ps misses the crosstalk box")
+            with self.subTest(code=code):
+                output = run_case("eye", params=path, extra=[f"+code={code}"]).output
+                self.assertRegex(output, line(r"^words read 8 errors 0 of 576$"))
+                margin, first, checks, failures = figures(
+                    output, r"^report gate_margin_ps (\S+) first_bit (\S+) r1_checks (\d+) r1_failures (\d+)$")[0]
+                self.assertAlmostEqual(float(first), (rise - 1000) / UI, places=5)
+                reports = self.reports(output)
+                sampling = min(min(t - 1000, 1500 - t) for t in (rise, fall))
+                centre = max(abs(t - 1250) for t in (rise, fall))
+                window = UI - duty_cycle_error(values, code) - 40 - 14 * 1.5
+                for pin, eye in ((4, 100.0), (0, 110.0)):
+                    self.assertAlmostEqual(reports[pin][0], eye, places=3)
+                    self.assertAlmostEqual(reports[pin][1], sampling, places=2)
+                    self.assertAlmostEqual(reports[pin][2], centre, places=2)
+                    self.assertAlmostEqual(reports[pin][3], window, places=2)
 
-    def test_die_offset_moves_the_eye_edges(self):
+    def test_die_offsets_move_the_eye_edges(self):
         path = ramp_file()
         values = parameters(path)
         code = nearest_code(values, 1250.0)
         rise, fall = instant(values, code, "rise"), instant(values, code, "fall")
-        output = run_case("eye", params=path, extra=[f"+code={code}", f"+die={CASES / 'model_die_offsets.txt'}"]).output
-        self.assertIn("die offsets " + str(CASES / "model_die_offsets.txt"), output)
-        reports = {int(pin): float(sampling) for pin, sampling in figures(output, r"^report pin (\d) eye_mv \S+ margin_ps (\S+) ")}
-        # A +30 mV threshold on pin 4's R sampler is crossed 50 ps later on rising ramps and 50 ps earlier on
-        # falling ones.
-        self.assertAlmostEqual(reports[4], min(rise - 1050, 1450 - rise, fall - 1000, 1500 - fall), places=2)
-        self.assertAlmostEqual(reports[0], min(min(t - 1000, 1500 - t) for t in (rise, fall)), places=2)
+        die = CASES / "model_die_offsets.txt"
+        output = run_case("eye", params=path, extra=[f"+code={code}", f"+die={die}"]).output
+        self.assertIn(f"die offsets {die}", output)
+        reports = self.reports(output)
+        # A +30 mV threshold is crossed 50 ps later on rising ramps and 50 ps earlier on falling ones, so the eye
+        # of that sampler narrows to 400 ps: R of pin 4 and F of pin 0.
+        window = 400 - duty_cycle_error(values, code) - 40 - 14 * 1.5
+        self.assertAlmostEqual(reports[4][1], min(rise - 1050, 1450 - rise, fall - 1000, 1500 - fall), places=2)
+        self.assertAlmostEqual(reports[0][1], min(rise - 1000, 1500 - rise, fall - 1050, 1450 - fall), places=2)
+        for pin in (0, 4):
+            self.assertAlmostEqual(reports[pin][3], window, places=2)
+
+    def reports(self, output):
+        return {int(pin): [float(v) for v in rest] for pin, *rest in figures(
+            output, r"^report pin (\d) eye_mv (\S+) margin_ps (\S+) centre_ps (\S+) window_ps (\S+)$")}
 
     def test_thousand_reads(self):
         values = parameters(NOMINAL)
@@ -224,6 +232,22 @@ class ReadTests(unittest.TestCase):
         done = run_case("reads", extra=[f"+code={code}", "+reads=1000", "+limit_cycles=20000000"])
         print(f"model_check 1000 reads: {done.cpu_s:.2f} CPU s", file=sys.stderr)
         self.assertRegex(done.output, line(r"^reads 1000 errors 0 r1_checks 1000 r1_failures 0$"))
+
+
+class MemoryDieTests(unittest.TestCase):
+    def test_preamble_beats_glitch_and_failing_pins(self):
+        values = parameters(NOMINAL)
+        code = nearest_code(values, half_crossing(values) + UI / 2)
+        output = run_case("knobs", extra=[f"+code={code}"]).output
+        # A 2 UI preamble leaves two low-strobe openings, and an early opening on the idle high keeps all 64
+        # edges with a 65 UI hold. Without a preamble bit 0's rise is no edge, so the gate starts at bit 2.
+        # Two extra beats add two edges to a gate opened in the idle, and the glitch turns lvl to 0.
+        for expected in ("knob preamble 2 offset_ui -3.5 edges 62 lvl 1", "knob preamble 2 offset_ui -2.5 edges 64 lvl 1",
+                         "knob preamble 2 offset_ui -1.5 edges 64 lvl 0", "knob preamble 2 offset_ui -0.5 edges 64 lvl 0",
+                         "knob preamble 0 offset_ui -0.5 edges 60 lvl 1", "knob beats 2 offset_ui -8.5 edges 66 lvl 1",
+                         "knob glitch offset_ui -5.5 edges 60 lvl 0", "knob failing words 8 errors 0 inverted 1 pattern 1",
+                         "knob stuck words 8 errors 0 high 1"):
+            self.assertRegex(output, line(rf"^{re.escape(expected)}$"))
 
 
 class FirstBitTests(unittest.TestCase):

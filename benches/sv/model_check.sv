@@ -255,6 +255,45 @@ module model_check;
       end
       $display("reads %0d errors %0d r1_checks %0d r1_failures %0d", reads, errors, model.r1_checks, model.r1_failures);
 
+    // Memory die settings, each read with the gate held preamble + BL - 3 UI
+    end else if (name == "knobs") begin
+      die.set_preamble(2);
+      die.set_latency(anchored_latency());
+      for (int x = -3; x <= 0; x++) begin
+        read_burst(ANCHOR_UI + x, 65);
+        $display("knob preamble 2 offset_ui %0.1f edges %0d lvl %0d", x - 0.5, edges, lvl);
+        pulse_rstn();
+      end
+      die.set_preamble(0);
+      die.set_latency(anchored_latency());
+      read_burst(ANCHOR_UI, 61);
+      $display("knob preamble 0 offset_ui -0.5 edges %0d lvl %0d", edges, lvl);
+      pulse_rstn();
+
+      die.clear_knobs();
+      die.set_latency(anchored_latency());
+      die.set_extra_beats(2);
+      read_burst(ANCHOR_UI - 8, 74);
+      $display("knob beats 2 offset_ui -8.5 edges %0d lvl %0d", edges, lvl);
+      pulse_rstn();
+
+      die.clear_knobs();
+      die.set_glitch(-1.6, -1.3);
+      read_burst(ANCHOR_UI - 5, 65);
+      $display("knob glitch offset_ui -5.5 edges %0d lvl %0d", edges, lvl);
+      pulse_rstn();
+
+      die.clear_knobs();
+      die.set_failing_pin(3, 1);
+      die.set_pattern(6, 64'h0123_4567_89AB_CDEF);
+      read_burst(ANCHOR_UI - 1, 66);
+      $display("knob failing words %0d errors %0d inverted %0d pattern %0d", word_count, word_errors(word_count),
+               die.sent[3] === ~die.prbs7(die.prbs_seed[3]), die.sent[6] === 64'h0123_4567_89AB_CDEF);
+      pulse_rstn();
+      die.set_failing_pin(5, 3);
+      read_burst(ANCHOR_UI - 1, 66);
+      $display("knob stuck words %0d errors %0d high %0d", word_count, word_errors(word_count), die.sent[5] === '1);
+
     end else if (name != "start") begin
       $fatal(1, "model_check: no case %s", name);
     end
