@@ -107,7 +107,6 @@ module lane_model
   int   dq_count [0:PINS-1];
   logic [PINS-1:0] dq_state = '0;
   real  strobe_time [0:STROBE_HISTORY-1];
-  real  strobe_tag [0:STROBE_HISTORY-1];
   logic strobe_value [0:STROBE_HISTORY-1];
   int   strobe_count = 0;
   real  enable_time [0:ENABLE_HISTORY-1];
@@ -115,6 +114,9 @@ module lane_model
   int   enable_count = 0;
   real  memory_edge [0:MEMORY_EDGES-1];
   int   memory_edges = 0;
+  real  driver_time [0:MEMORY_EDGES-1];    // memory strobe driver changes and the state they set
+  int   driver_state [0:MEMORY_EDGES-1];
+  int   driver_changes = 0;
   real  pending_burst [0:BURST-1];
   real  log_tag [0:LOG-1];
   logic log_rising [0:LOG-1];
@@ -123,7 +125,7 @@ module lane_model
   int   log_count = 0;
 
   // LAST READ
-  real  read_launch [0:BURST];              // launch of each bit at the memory, and the end of the last
+  real  read_launch [0:BURST-1];            // launch of each bit at the memory
   logic read_bit [0:PINS-1][0:BURST-1];
   logic read_gated [0:BURST-1];
   logic read_rising [0:BURST-1];
@@ -477,6 +479,9 @@ module lane_model
     state = !die_oe ? 0 : die_dqs ? 1 : -1;
     if (state != die_state) begin
       die_state = state;
+      driver_time[driver_changes % MEMORY_EDGES] = now;
+      driver_state[driver_changes % MEMORY_EDGES] = state;
+      driver_changes++;
       delay = state > 0 ? dqs_pad_rise_ps : state < 0 ? dqs_pad_fall_ps : 0.5 * (dqs_pad_rise_ps + dqs_pad_fall_ps);
       schedule_pad(now + delay, MEMORY, state, now);
     end
@@ -594,7 +599,6 @@ module lane_model
     strobe = value;
     strobe_time[strobe_count % STROBE_HISTORY] = at;
     strobe_value[strobe_count % STROBE_HISTORY] = value;
-    strobe_tag[strobe_count % STROBE_HISTORY] = tag;
     strobe_count++;
     gate_clock(at, value, tag);
   endtask
@@ -855,7 +859,6 @@ module lane_model
       read_launch[k] = pending_burst[k];
       read_gated[k] = 0;
     end
-    read_launch[BURST] = 2.0 * pending_burst[BURST - 1] - pending_burst[BURST - 2];
     for (int p = 0; p < PINS; p++)
       for (int k = 0; k < BURST; k++) read_bit[p][k] = dq_level_at(p, read_launch[k] + 1.0);
 
@@ -872,18 +875,15 @@ module lane_model
     first_ck = $realtime;
     for (int k = BURST - 1; k >= 0; k--) if (read_gated[k]) first_ck = read_ck[k];
     read_enable_ps = last_enable_rise(first_ck);
+
+    // The preamble runs from the memory driving the strobe low to bit 0's rise, both taken to the gate's ck.
     read_has_preamble = 0;
-    i = strobe_count - 1;
-    while (i >= 0 && i >= strobe_count - STROBE_HISTORY &&
-           !(strobe_value[i % STROBE_HISTORY] && strobe_tag[i % STROBE_HISTORY] == read_launch[0])) i--;
-    if (i >= 0 && i >= strobe_count - STROBE_HISTORY) begin
-      read_first_rise_ps = strobe_time[i % STROBE_HISTORY];
-      i--;
-      while (i >= 0 && i >= strobe_count - STROBE_HISTORY && strobe_value[i % STROBE_HISTORY]) i--;
-      if (i >= 0 && i >= strobe_count - STROBE_HISTORY) begin
-        read_preamble_ps = strobe_time[i % STROBE_HISTORY];
-        read_has_preamble = 1;
-      end
+    i = driver_changes - 1;
+    while (i > 0 && i > driver_changes - MEMORY_EDGES && driver_time[i % MEMORY_EDGES] != read_launch[0]) i--;
+    if (i > 0 && driver_time[i % MEMORY_EDGES] == read_launch[0] && driver_state[(i - 1) % MEMORY_EDGES] < 0) begin
+      read_preamble_ps = driver_time[(i - 1) % MEMORY_EDGES] + dqs_pad_fall_ps + strx_fall_ps;
+      read_first_rise_ps = read_launch[0] + dqs_pad_rise_ps + strx_rise_ps;
+      read_has_preamble = 1;
     end
 
     // R1: the strobe edge launched with bit 0 must sample bit 0

@@ -245,9 +245,14 @@ class MemoryDieTests(unittest.TestCase):
         for expected in ("knob preamble 2 offset_ui -3.5 edges 62 lvl 1", "knob preamble 2 offset_ui -2.5 edges 64 lvl 1",
                          "knob preamble 2 offset_ui -1.5 edges 64 lvl 0", "knob preamble 2 offset_ui -0.5 edges 64 lvl 0",
                          "knob preamble 0 offset_ui -0.5 edges 60 lvl 1", "knob beats 2 offset_ui -8.5 edges 66 lvl 1",
-                         "knob glitch offset_ui -5.5 edges 60 lvl 0", "knob failing words 8 errors 0 inverted 1 pattern 1",
-                         "knob stuck words 8 errors 0 high 1"):
+                         "knob failing words 8 errors 0 inverted 1 pattern 1", "knob stuck words 8 errors 0 high 1"):
             self.assertRegex(output, line(rf"^{re.escape(expected)}$"))
+        # The glitch's low merges with the preamble at the gate's ck, but the margin still counts from the
+        # preamble's start, 1.5 UI after the opening.
+        margin = float(figures(output, r"^knob glitch offset_ui -5\.5 edges 60 lvl 0 margin_ps (\S+)$")[0])
+        preamble = -4 * UI - values["dqs_pad_rise_ps"] - values["strx_rise_ps"] + values["dqs_pad_fall_ps"] \
+            + values["strx_fall_ps"]
+        self.assertAlmostEqual(margin, -5.5 * UI - preamble, places=3)
 
 
 class FirstBitTests(unittest.TestCase):

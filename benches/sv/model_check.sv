@@ -280,7 +280,7 @@ module model_check;
       die.clear_knobs();
       die.set_glitch(-1.6, -1.3);
       read_burst(ANCHOR_UI - 5, 65);
-      $display("knob glitch offset_ui -5.5 edges %0d lvl %0d", edges, lvl);
+      $display("knob glitch offset_ui -5.5 edges %0d lvl %0d margin_ps %0.4f", edges, lvl, model.gate_margin_ps());
       pulse_rstn();
 
       die.clear_knobs();
