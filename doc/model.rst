@@ -295,9 +295,11 @@ Reports for the benches
 -----------------------
 
 A read is the last 64 edges of the memory strobe before it is released, and it is closed once its last edge
-can have reached the samplers (reads_done then counts up). For each read the model keeps the strobe edges at
-the gate's ck, the enable's rise at the gate and the nominal sampling instant (jitter left out) of every
-gated edge, matched to the memory edge that launched it. A bench calls the functions below through a
+can have reached the samplers (reads_done then counts up). For each read the model keeps the preamble's low
+period at the gate's ck, the enable's last rise at the gate before the first gated edge of the burst, and the
+nominal sampling instant (jitter left out) of every gated edge, matched to the memory edge that launched it.
+The preamble's low period runs from the memory driving the strobe low to bit 0's rise, both carried to the
+gate's ck through the pad and strx delays, so an idle glitch that merges with it does not move it. A bench calls the functions below through a
 hierarchical reference (``tb.model.gate_margin_ps()``). A figure that cannot be made counts a model error,
 prints why and returns -1e9.
 
