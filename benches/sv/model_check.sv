@@ -138,13 +138,14 @@ module model_check;
     write_origin = 1.0e12;
   endtask
 
+  // A missing or extra word counts as 72 wrong bits.
   function automatic int word_errors(int count);
     int errors;
-    errors = 0;
-    for (int k = 0; k < count; k++)
+    errors = count > 8 ? 72 * (count - 8) : 72 * (8 - count);
+    for (int k = 0; k < count && k < 8; k++)
       for (int p = 0; p < PINS; p++)
         for (int j = 0; j < 8; j++) if (words[k][8 * p + j] !== die.sent[p][8 * k + j]) errors++;
-    return errors + 72 * (8 - count);
+    return errors;
   endfunction
 
   task automatic print_reports(input int pin);
