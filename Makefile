@@ -58,7 +58,7 @@ plots:
 	$(PYTHON) -m benches.plot_eyes build/signoff/aargate.sim.lane/spec/lane/tt tt doc/plots/eyes_tt.png
 
 # MODEL
-# Builds the model's check bench in Verilator once, runs its cases and compares two of them with Icarus.
+# Builds the model's check bench in Verilator once, runs its cases and compares three of them with Icarus.
 .PHONY: model-check
 model-check:
 	$(PYTHON) -m unittest tests.test_model -v

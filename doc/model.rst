@@ -428,7 +428,7 @@ file):
      - reported, code 2 taken
    * - missing, repeated, garbled, unknown and out-of-range names, in small files and in table elements
      - the run stops with the file and the parameter named
-   * - Icarus on the noise and calibration cases
+   * - Icarus on the noise, calibration and memory die cases
      - the same output as Verilator
 
 A Verilator build of the model, the memory die and the check bench takes about 40 CPU seconds (two compile

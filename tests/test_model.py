@@ -369,7 +369,7 @@ class IcarusTests(unittest.TestCase):
         compiled = folder / "model_check.vvp"
         subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, SOURCES)], check=True, capture_output=True,
                        text=True, timeout=600)
-        for case in (["+case=noise", "+idle_noise_mv=300"], ["+case=cal"]):
+        for case in (["+case=noise", "+idle_noise_mv=300"], ["+case=cal"], ["+case=knobs", "+code=12"]):
             with self.subTest(case=case):
                 plusargs = [f"+params={NOMINAL}", *case]
                 done = subprocess.run(["vvp", "-n", str(compiled), *plusargs], capture_output=True, text=True, timeout=600)
