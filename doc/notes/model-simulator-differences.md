@@ -7,4 +7,4 @@ The model must give the same output in Verilator (benches) and Icarus (the logic
 - Strings in case statements. Icarus compares a string with a case label as a vector of a different width and never matches. The parameter store and the testbench use if-else chains.
 - `$sscanf`. Verilator returned -1 instead of the count of matched items whenever the format outlasted the line, so the count could not tell a missing value. Lines are split into words by the model's own function.
 
-tests/test_model.py runs the noise and calibration cases in both simulators and requires the same output, which also shows that both draw the same random numbers.
+tests/test_model.py runs the noise, calibration and memory die cases in both simulators and requires the same output, which also shows that both draw the same random numbers.
