@@ -173,7 +173,7 @@ def slice_instance(sel_count):
     ports = [*(f"w{k}" for k in range(8)), *(f"g{k}" for k in range(8)),
              "ck250", "ck250b", "ck500", "ck500b", "ck1g", "ck1gb", "ck1gq", "ck1gqb", "oe_dq", "oe_dqs", "cal", "rstn",
              *(f"trim_r{k}" for k in range(5)), *(f"trim_f{k}" for k in range(5)), *(f"sel{k}" for k in range(sel_count)),
-             *(f"word{k}" for k in range(8)), "wclk", *(f"edges{k}" for k in range(7)), "dq", "dqs_t", "dqs_c",
+             *(f"word{k}" for k in range(8)), "wclk", *(f"edges{k}" for k in range(7)), "lvl", "dq", "dqs_t", "dqs_c",
              "vcore", "vio", "0"]
     text, line = [], "Xslice"
     for port in ports:
@@ -307,7 +307,7 @@ def read_deck(corner, schedule, codes, sel_count, saved):
     lines += ["Xdly dq vref cal dly_p dly_n vcore 0 dqdly", *sampler_lines("ck", "ckb"), "Xload_ck ck vcore 0 small_load",
               "Xrx dqs_t dqs_c strobe bias_hi bias_lo vcore 0 strx",
               "Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vcore 0 ser8",
-              "Xgate strobe enable rstn gated vcore 0 gate", f"Xdline gated ck ckb {sels} vcore 0 dline"]
+              "Xgate strobe enable rstn gated lvl vcore 0 gate", f"Xdline gated ck ckb {sels} vcore 0 dline"]
     stop = schedule.stop
     for name in ("ck250", "ck500", "ck1g"):
         lines += clock(name, name, f"{name}b")

@@ -56,7 +56,7 @@ Ven ensrc 0 {vdd}
 Ren ensrc en 200
 Vrst rstsrc 0 {vdd}
 Rrst rstsrc rstn 200
-Xgate ck en rstn gout vdd 0 gate
+Xgate ck en rstn gout glvl vdd 0 gate
 XLN goutb gout 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0 mult=1 m=1
 XLP goutb gout vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1
 

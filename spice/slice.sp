@@ -7,7 +7,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
 + sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33
 + sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
-+ word0 word1 word2 word3 word4 word5 word6 word7 wclk edges0 edges1 edges2 edges3 edges4 edges5 edges6
++ word0 word1 word2 word3 word4 word5 word6 word7 wclk edges0 edges1 edges2 edges3 edges4 edges5 edges6 lvl
 + dq dqs_t dqs_c vcore vio vss
 
 Xvref vref bias_hi bias_lo vio vss vref
@@ -22,5 +22,5 @@ Xstrobe g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb ck1gq ck1gq
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
 + sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33
 + sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
-+ ck ckb dqs_t dqs_c strobe enable vcore vio vss strobe_path
++ ck ckb dqs_t dqs_c strobe enable lvl vcore vio vss strobe_path
 .ends slice

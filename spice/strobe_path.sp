@@ -9,7 +9,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
 + sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33
 + sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
-+ ck ckb dqs_t dqs_c strobe enable vcore vio vss
++ ck ckb dqs_t dqs_c strobe enable lvl vcore vio vss
 
 * WRITE STROBE
 Xser_t vcore vss ck1gq ck1gqb serial_t vcore vss ser2
@@ -22,7 +22,7 @@ Xdrv_c pu_c pd_c dqs_c vio vss drv
 * READ STROBE
 Xrx dqs_t dqs_c strobe bias_hi bias_lo vcore vss strx
 Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vcore vss ser8
-Xgate strobe enable rstn gated vcore vss gate
+Xgate strobe enable rstn gated lvl vcore vss gate
 Xdline gated ck ckb
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17
 + sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 sel32 sel33

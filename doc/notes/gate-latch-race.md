@@ -1,6 +1,6 @@
 # gate late pulses from the enable latch
 
-The bench sweeps the enable edges across the strobe period in 25 ps steps and counts out pulses narrower than 90 % of the strobe high time. The final cell gives 0 at tt, 1 at ss and 0 at ff. The pulse at ss follows an enable rise 125 ps before the strobe edge. It starts about 175 ps late and is 322 ps wide.
+The bench sweeps the enable edges across the strobe period in 25 ps steps and counts out pulses narrower than 90 % of the strobe high time. The cell gave 0 at tt, 1 at ss and 0 at ff before the lvl flop was added, and gives 0 at every corner with it, because the enable now reaches the latch about 2 ps later and the sweep's grid no longer falls into the band (gate-lvl-clock.md). The pulse at ss followed an enable rise 125 ps before the strobe edge. It started about 175 ps late and was 322 ps wide.
 
 ## Cause
 
