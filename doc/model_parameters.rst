@@ -1,0 +1,251 @@
+Model parameters
+================
+
+The lane model takes every figure of the transistor blocks from a parameter file that benches/blocks.py writes
+at one corner. The script runs short ngspice decks of the real blocks through the corner's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in $SIGNOFF_DIR, and writes params.txt there with one ``name value`` line for each name of the
+interface, under a comment that names the corner. Every figure is measured in the run that writes it; nothing
+is cached or shared between runs. A deck whose measurement fails stops the run with an error, so a missing
+crossing never becomes a zero in the file.
+
+``signoff sim signoff/aargate.toml blocks --corner C`` runs it alone (bench ``blocks``, no rows) and prints a
+few figures and the CPU seconds of each deck. ``make model-nominal`` runs it at tt and copies the file to
+tests/cases/model_nominal.txt, the nominal file of the logic bench. The model bench calls the same function
+(``blocks.write_parameters``) before it builds the model.
+
+Decks
+-----
+
+Two decks run at once, each ngspice on one thread. Clocks and data reach the blocks through 50 ohm and 200 ohm
+source resistors with real edges, and each block is loaded by its next stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - deck
+     - blocks
+     - what it measures, and how
+   * - trim
+     - sampler_pair alone, on a 1 GHz bench clock, input through 1 kohm and 15 fF a side at 90 mV common mode
+     - ``trim_r_mv_N`` and ``trim_f_mv_N`` at all 32 codes. Both samplers search their thresholds at once by
+       successive approximation, R on the rising and F on the falling clock edges, as the sampler bench does:
+       ten decisions over 96 mV for code -15, then five decisions over 4 mV from the last threshold plus 3.2 mV
+       for each code up to +15, so each threshold is found to 0.125 mV. A search that ends at the edge of its
+       reach fails the run.
+   * - delay
+     - gate (enable high), dline, sampler_pair and a small load for the demux clock input
+     - ``dline_rise_ps_C`` and ``dline_fall_ps_C`` at every code 0 to 48, from the gate's out crossing to the
+       sampler ck crossing (vdd/2). Each code has a 5.5 ns slot: the selects change, and after 1 ns a burst of
+       1 GHz pulses follows whose last pulse is measured, the second below code 32 and the third from code 32
+       up (see doc/notes/blocks-delay-table.md). Nothing is interpolated.
+   * - read
+     - memory driver, pads, chan3 with both neighbours, the controller's DQ driver held off, dqdly (cal open,
+       vref from its cell) and sampler_pair with its clocks held
+     - ``dq_rest_mv`` from the operating point, and the four step tables on a 10 ps grid of 350 points
+       (3.5 ns): DQ rising from a long low, DQ falling, and neighbour A rising and falling with DQ driven low.
+       Time zero is the 50 % crossing of the driver's logic input. The steps are 4 ns apart, and a table whose
+       last 500 ps still moves by more than 0.5 mV fails the run.
+   * - strobe
+     - two memory drivers, pads, chan1 each leg, strx with its bias from vref, gate (enable high), dline at
+       code 0
+     - From high impedance: a 2 ns preamble, eight strobe edges, a 1 ns postamble and release, then 16 ns of
+       idle. ``dqs_pad_*`` (driver input to the pad differential zero crossing), ``strx_*`` and ``gate_*`` are
+       means over the burst edges. ``idle_mv`` is the operating point before the drivers turn on,
+       ``dqs_swing_mv`` the largest differential of either sign while driven. ``idle_tau_ps`` is the time
+       constant of an exponential from ``-dqs_swing_mv`` at release (the enable's input crossing) towards
+       ``idle_mv`` that crosses zero when the pads do.
+   * - setup
+     - gate with its enable from a 200 ohm source (60 ps edges), dline at code 0 as its load
+     - ``gate_setup_ps``: isolated strobe pulses at ck, the enable rising (opening) or falling (closing) at a
+       phase before each. A coarse round of 13 phases 25 ps apart, then 10 phases inside the bracket found;
+       the boundary is the midpoint of the measured phases either side. The parameter is the mean of the
+       opening and closing boundaries.
+   * - lvl
+     - gate with the lvl output, as the setup deck
+     - ``lvl_setup_ps``: a first enable pulse sets lvl to the strobe's old level, the strobe changes, and the
+       enable rises again at a phase after the change. Rising and falling strobe changes are searched as the
+       gate setup is, and the parameter is their mean. A gate without the lvl port fails the deck.
+   * - aperture
+     - sampler_pair on a 1 GHz bench clock, input through 1 kohm and 15 fF a side
+     - ``aperture_r_ps``, ``aperture_f_ps``: the input flips between -60 and +60 mV on a 300 ps ramp at a
+       phase from the sampler's own clock crossing, and the trial tells whether the decision still took the
+       old level. The boundary is searched as the gate setup is, for rising and falling flips of each sampler,
+       and their mean takes the threshold out.
+   * - word
+     - demux with its dividers cleared, sampler outputs from logic sources
+     - ``word_ps``: eight clock edges at 1 GHz, static low after them; last falling clock crossing at the
+       demux to the one wclk rise.
+   * - launch
+     - last ser2 stage of the write and of the enable serialiser on ck1g, predrv, drv, pads and chan3 to the
+       memory pads (dqdly and the samplers on the DQ pad), the gate's en
+     - ``write_ps``: ck1g crossing that launches a bit to the far-pad crossing at vddq/2, the mean over the
+       six changes of 01101010. ``enable_ps``: ck1g crossing to the en crossing at vdd/2, the mean of its rise
+       and fall.
+
+CPU
+---
+
+CPU seconds of each deck's ngspice process (user and system, from the process's own accounting, so two decks
+running at once do not mix), as the runs in the results below printed them. Other work kept the machine's load
+average between 3.6 and 4.9 during these runs, and the CPU of a deck moves with that load: an earlier tt run of
+the same netlist took 204 s in all at a lower load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12
+
+   * - deck
+     - tt
+     - ss
+     - ff
+   * - delay
+     - 129
+     - 80
+     - 114
+   * - trim
+     - 31.4
+     - 29.5
+     - 31.8
+   * - setup (two rounds)
+     - 15.7
+     - 13.0
+     - 12.4
+   * - word
+     - 13.9
+     - 10.1
+     - 8.0
+   * - aperture (two rounds)
+     - 13.1
+     - 11.1
+     - 13.1
+   * - read
+     - 11.9
+     - 7.8
+     - 11.9
+   * - strobe
+     - 10.2
+     - 10.1
+     - 13.5
+   * - launch
+     - 9.0
+     - 5.9
+     - 6.4
+   * - lvl (two rounds)
+     - 8.9
+     - 7.1
+     - 7.3
+   * - total
+     - 243
+     - 175
+     - 218
+
+The delay deck is half of it: the sampler pair, which must load the line, regenerates on every edge, and the
+table takes 115 pulses. A corner takes 90 to 130 s of wall time.
+
+Results
+-------
+
+Runs of 2026-12-20 on the schematics, netlisted by xschem with junction areas and estimated wire loads:
+``make model-nominal`` at tt and ``signoff sim signoff/aargate.toml blocks --corner ss|ff``. The gate is the one
+with the lvl output (ports ``ck en rstn out lvl vdd vss``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - parameter
+     - tt
+     - ss
+     - ff
+   * - write_ps
+     - 338.6
+     - 443.5
+     - 267.3
+   * - enable_ps
+     - 29.3
+     - 35.3
+     - 25.2
+   * - dqs_pad_rise_ps, dqs_pad_fall_ps
+     - 273.7, 276.2
+     - 346.9, 349.0
+     - 222.5, 224.3
+   * - dqs_swing_mv
+     - 385.4
+     - 364.0
+     - 410.8
+   * - idle_mv
+     - 133.3
+     - 126.7
+     - 140.0
+   * - idle_tau_ps (zero crossing after release, ns)
+     - 4322 (5.87)
+     - 5330 (7.22)
+     - 3490 (4.78)
+   * - strx_rise_ps, strx_fall_ps
+     - 154.0, 150.0
+     - 198.6, 197.0
+     - 115.0, 112.2
+   * - gate_rise_ps, gate_fall_ps
+     - 154.6, 149.3
+     - 200.4, 192.0
+     - 120.2, 118.6
+   * - gate_setup_ps (opening, closing)
+     - 115.9 (103.4, 128.4)
+     - 143.2 (130.7, 155.7)
+     - 93.2 (82.9, 103.4)
+   * - lvl_setup_ps (strobe rising, falling)
+     - -28.4 (-35.2, -21.6)
+     - -30.7 (-30.7, -30.6)
+     - -23.8 (-32.9, -14.8)
+   * - aperture_r_ps, aperture_f_ps
+     - 54.1, 54.2
+     - 57.9, 57.9
+     - 45.3, 45.3
+   * - word_ps
+     - 1450
+     - 1912
+     - 1125
+   * - dq_rest_mv
+     - -60.9
+     - -83.1
+     - -59.5
+   * - dline_rise_ps at codes 0 and 48, step range
+     - 401.9, 1068.9, 10.7 to 17.0
+     - 518.7, 1460.6, 15.4 to 23.1
+     - 318.0, 771.6, 6.7 to 12.0
+   * - dline_fall_ps at codes 0 and 48, step range
+     - 387.8, 1059.6, 11.9 to 16.1
+     - 494.9, 1414.9, 12.0 to 22.2
+     - 309.9, 766.7, 8.3 to 11.0
+   * - trim_r_mv at codes -15 (31), 0, +15
+     - -46.16, -0.07, 46.46
+     - -46.78, -0.19, 46.91
+     - -50.85, -0.21, 50.11
+   * - trim_f_mv at codes -15 (31), 0, +15
+     - -46.16, -0.07, 46.26
+     - -46.90, -0.13, 46.76
+     - -50.86, 0.03, 50.08
+   * - dq_rise_mv, dq_fall_mv at the end
+     - 121.5, -121.5
+     - 165.8, -165.9
+     - 118.9, -118.8
+   * - xt_rise_mv, xt_fall_mv, peak
+     - 0.088, -0.065
+     - 0.135, -0.091
+     - 0.078, -0.064
+
+A negative ``lvl_setup_ps`` means that lvl still takes a strobe change that comes that long after the enable's
+rising crossing. Every delay-line step is positive at every corner, and the largest trim step is 3.5 mV at tt
+and ss and 4.0 mV at ff.
+
+Limits
+------
+
+- The contract gives the gate one setup time, but the opening and closing boundaries differ by 20 to 25 ps at
+  every corner. The file carries their mean, so the model places each boundary about 12 ps off.
+- At a quiet-low victim the crosstalk tables peak at about 0.1 mV, because dqdly sits at its low limit there
+  and passes almost nothing of the 4.5 mV that reach the controller's pad (tt, same deck with the pad saved).
+  The tables therefore hold little of the crosstalk that a victim meets in its own transitions.
+- The read probe holds the sampler clocks, so its tables carry no kickback, and the aperture deck uses one
+  300 ps input ramp at every corner, while dqdly's own edges are slower at ss.
