@@ -8,7 +8,7 @@ connect to it directly. It is written as the equations below and is event driven
 time the equations give it, to a femtosecond, and no waveform is integrated. It builds in Verilator 5
 (``--binary --timing``) and runs unchanged in Icarus, with the same output for the same seed.
 
-Every figure on this page comes from the model, run by ``make model-check`` on the provisional tt parameter
+Every figure on this page comes from the model, run by ``make model-check`` on the tt parameter
 file in tests/cases/model_nominal.txt, unless it is said to come from the schematic.
 
 Equations
@@ -271,14 +271,8 @@ written at the corner by the block runs (benches/blocks.py).
      - -200 to 200
      - offset
 
-Until the block runs write it, tests/cases/model_nominal.txt is a provisional tt file typed from the README's
-schematic figures: a Gaussian DQ step of 0.95 GHz bandwidth from -60 to +60 mV whose half point lies 977 ps
-after the launch (about 300 ps of pad and 677 ps of dqdly), crosstalk shaped like the step's derivative with a
-6 mV peak (5 % of the step), strx 149 and 147 ps, gate 155 ps, the delay line from 392 ps at code 0 to
-1038 ps at code 48 with the fall 10 ps earlier, trim steps of 3.2 mV with 0.12 mV at code 0, an idle level of
-133 mV, an idle time constant of 4.5 ns (so that the strobe crosses zero about 6 ns after release and is within
-10 mV of its idle level after 18 ns, near the strx bench's 16.4 ns), enable_ps 40, word_ps 1460, dqs_pad
-300 ps, write_ps 400, apertures of 60 ps and setups of 30 ps.
+tests/cases/model_nominal.txt is the tt file that the block runs write (``make model-nominal``, schematic),
+and serves the model check and the logic bench.
 
 Noise and jitter
 ----------------
@@ -391,8 +385,8 @@ VerilatorError on a build error, a non-zero exit, a fatal message or a missing e
 its own run by a cycle count; the wall-clock guard of ``run`` only catches a hung process.
 
 ``make model-check`` builds benches/sv/model_check.sv once and runs tests/test_model.py. The testbench drives the
-model with a behavioural controller and the memory die. Its cases and what they gave (model, provisional tt
-file):
+model with a behavioural controller and the memory die. Its cases and what they gave (model, tt file of
+the block runs):
 
 .. list-table::
    :header-rows: 1
@@ -406,10 +400,10 @@ file):
      - edges 64 and then 0, lvl 0
    * - openings after the postamble, before and after the return to idle
      - 1 edge and 0 edges, lvl 1 after (the strobe crosses zero 78.5 UI after bit 0)
-   * - read and write-back at the centred code (12)
-     - 0 of 576 bits wrong each; bit 0 sampled at 0.501 of bit 0; eyes 97.1 to 99.8 mV, margins 203 to 220 ps, windows 358 to 392 ps
-   * - linear-ramp steps and a 5 mV crosstalk box (hand computed, code 14)
-     - eye 100.0 mV on pin 4 and 110.0 mV on pin 0, margin 242.89 ps, centring 7.11 ps, window 426.6 ps, each as computed
+   * - read and write-back at the centred code (13)
+     - 0 of 576 bits wrong each; bit 0 sampled at 0.494 of bit 0; eyes 106.8 to 107.1 mV, margins 232.0 to 232.4 ps, windows 416.1 to 416.9 ps
+   * - linear-ramp steps and a 5 mV crosstalk box (hand computed, at two codes, one with R and one with F further from the eye's middle)
+     - eye 100.0 mV on pin 4 and 110.0 mV on pin 0; margin, centring and window each as computed
    * - the same with a +30 mV die offset on pin 4's R sampler
      - the margin moves by 50 ps as computed
    * - memory die settings
@@ -423,7 +417,7 @@ file):
    * - idle noise of 60 and 300 mV peak, gate open in the idle
      - 64 edges, then more than 64, repeated exactly for one seed
    * - cal closed, trim codes 0, 1, 16 and 17
-     - about 45 %, none, about 45 % and all ones of 288 decisions
+     - near half (as the file's threshold at that code predicts against 1 mV of noise), none, near half and all ones of 288 decisions
    * - sel of 0x5
      - reported, code 2 taken
    * - missing, repeated, garbled, unknown and out-of-range names, in small files and in table elements

@@ -184,11 +184,16 @@ class ReadTests(unittest.TestCase):
     def test_hand_computed_eye_margin_centring_and_window(self):
         path = ramp_file()
         values = parameters(path)
-        # At code 14 the F instant is further from the eye's middle, at code 15 the R instant.
-        for code in (14, 15):
+        # Two codes whose instants both lie in the crosstalk box, one with F and one with R further from the eye's
+        # middle, so the worst of the two is picked in both orders.
+        inside = [code for code in range(49)
+                  if all(1210 <= instant(values, code, edge) <= 1290 for edge in ("rise", "fall"))]
+        further = {edge: [code for code in inside if abs(instant(values, code, edge) - 1250)
+                          > abs(instant(values, code, other) - 1250)]
+                   for edge, other in (("rise", "fall"), ("fall", "rise"))}
+        self.assertTrue(further["rise"] and further["fall"], f"no pair of codes in the box: {inside}")
+        for code in (further["fall"][0], further["rise"][0]):
             rise, fall = instant(values, code, "rise"), instant(values, code, "fall")
-            for sampled in (rise, fall):
-                self.assertTrue(1210 <= sampled <= 1290, f"a sampling instant at {sampled:.1f} ps misses the crosstalk box")
             with self.subTest(code=code):
                 output = run_case("eye", params=path, extra=[f"+code={code}"]).output
                 self.assertRegex(output, line(r"^words read 8 errors 0 of 576$"))
@@ -289,11 +294,15 @@ class CalibrationTests(unittest.TestCase):
         output = run_case("cal").output
         counts = {int(code): (int(r), int(f)) for code, r, f in figures(output, r"^cal code (\d+) ones_r (\d+) ones_f (\d+) of 288$")}
         self.assertEqual(sorted(counts), [0, 1, 16, 17])
-        # Thresholds of 0.12 mV (codes 0 and 16), +3.32 mV (1) and -3.08 mV (17) against 1 mV rms of noise:
-        # 45 % ones, none, and all.
-        for code in (0, 16):
-            for ones in counts[code]:
-                self.assertTrue(100 <= ones <= 160, (code, ones))
+        # Each count of 288 decisions against 1 mV rms of noise, from the file's threshold at that code, to within
+        # five binomial sigma: near half at codes 0 and 16, none at +1 and all at -1 (about 3.2 mV off).
+        values = parameters(NOMINAL)
+        for code, found in counts.items():
+            for sampler, ones in zip("rf", found):
+                share = 0.5 * math.erfc(values[f"trim_{sampler}_mv_{code}"] / math.sqrt(2))
+                spread = 5 * math.sqrt(288 * share * (1 - share)) + 2
+                with self.subTest(code=code, sampler=sampler):
+                    self.assertLessEqual(abs(ones - 288 * share), spread, (share, ones))
         self.assertTrue(all(ones <= 2 for ones in counts[1]), counts[1])
         self.assertTrue(all(ones >= 286 for ones in counts[17]), counts[17])
 
