@@ -1,6 +1,6 @@
 # strx delay above its target
 
-The receiver takes 149 ps from the pad crossing to out at tt, 193 ps at ss and 111 ps at ff (bench strx). The targets were about 60 ps at tt and 80 ps at ss, so the strobe path is about 110 ps longer at ss than planned, and dqdly has to match the measured figures.
+The receiver takes 153 ps from the pad crossing to a rising out at tt, 197 ps at ss and 114 ps at ff (bench strx, with the gate and its lvl flop as the load). The targets were about 60 ps at tt and 80 ps at ss, so the strobe path is about 110 ps longer at ss than planned, and dqdly has to match the measured figures.
 
 ## Cause
 

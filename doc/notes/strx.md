@@ -10,7 +10,7 @@ The idle bias is a res_high_po of W=1, L=5 from each pad to its tap, 2.0 kohm at
 |---|---|---|---|
 | inp | in | DQS_t pad | 17.5 fF at idle besides its 2 kohm bias resistor |
 | inn | in | DQS_c pad | as inp |
-| out | out | strobe, high when inp > inn | drives the gate ck input (12.4 fF) |
+| out | out | strobe, high when inp > inn | drives the gate ck input (15.2 fF) |
 | bias_hi | in | idle-bias tap from vref | 2 kohm to inp |
 | bias_lo | in | idle-bias tap from vref | 2 kohm to inn |
 | vdd, vss | supply | 1.8 V core | about 420 uA at tt (scratch run) |
@@ -19,13 +19,13 @@ The inp capacitance comes from a scratch AC run at 1 GHz with the taps held at t
 
 ## Results
 
-From the strx bench: the memory-die driver of benches/memdrv.sp on each leg, the channel model of benches/channel.sp with a pad at each end, the real vref cell on the taps and the real gate cell on out. The strobe idles at high impedance, drives a 2 ns preamble, 16 cycles at 1 GHz and a low postamble, and returns to high impedance at 24 ns. Delays are the mean over burst edges 4 to 13, from the crossing of inp and inn to out at vdd/2.
+From the strx bench, runs of `signoff sim signoff/aargate.toml strx --corner tt|ss|ff` on the schematic: the memory-die driver of benches/memdrv.sp on each leg, the channel model of benches/channel.sp with a pad at each end, the real vref cell on the taps and the real gate cell, with its lvl flop, on out. The flop's input added about 2.8 fF to out and 2.4 to 4.7 ps to the delay. The strobe idles at high impedance, drives a 2 ns preamble, 16 cycles at 1 GHz and a low postamble, and returns to high impedance at 24 ns. Delays are the mean over burst edges 4 to 13, from the crossing of inp and inn to out at vdd/2.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| delay, out rising (ps) | 149.2 | 192.8 | 110.8 |
-| delay, out falling (ps) | 146.5 | 192.2 | 109.4 |
-| duty-cycle error (ps) | 2.7 | 0.6 | 1.5 |
+| delay, out rising (ps) | 153.0 | 197.5 | 114.3 |
+| delay, out falling (ps) | 149.4 | 196.3 | 111.8 |
+| duty-cycle error (ps) | 3.6 | 1.2 | 2.5 |
 | idle difference (mV) | 133.2 | 126.1 | 140.0 |
 | return to within 10 mV of idle (ns) | 16.4 | 19.8 | 13.5 |
 | out during idle (V) | 1.80 | 1.71 | 1.89 |
