@@ -147,21 +147,17 @@ let lvl_cleared_en_low = (lvhigh gt 0.9*vddv) * (lvclr_low lt 0.1*vddv)
 let lvl_cleared_en_high = (lvset gt 0.9*vddv) * (lvclr_high lt 0.1*vddv)
 
 * LEVEL SETUP FROM THE SWEEP
-* Each en rise k reads the strobe at a phase 25 ps later in its period; lvl is read just
-* before the next rise. Around the rising strobe edge lvl turns from 0 to 1, and around the
-* falling edge from 1 to 0. The setup is the middle of the phases on either side of each
-* turn, so its resolution is 25 ps; turns counts how often lvl changes inside each window
-* and must be 1 for both.
+* Each rise of en comes 25 ps later in the strobe period than the one before, and lvl is
+* read just before the next rise. Within 250 ps of a rising strobe edge lvl turns from 0 to
+* 1, and within 250 ps of a falling edge from 1 to 0. The setup is the middle of the two
+* phases on either side of each turn, so it is known to 25 ps. lvl_sweep_ok is 1 only when
+* each window holds readings of both levels and all of one level lie on one side.
 meas tran tck_rise when v(ck)=$&half rise=1
 meas tran tck_fall when v(ck)=$&half fall=1
 let last_low_r = -1
 let first_high_r = 1
 let last_high_f = -1
 let first_low_f = 1
-let turns_r = 0
-let turns_f = 0
-let prev_r = -1
-let prev_f = -1
 let k = 1
 while k <= 40
   meas tran ten when v(en)=$&half rise=$&k
@@ -199,10 +195,11 @@ end
 let lvl_setup_rise_ps = (last_low_r + first_high_r)/2*1e12
 let lvl_setup_fall_ps = (last_high_f + first_low_f)/2*1e12
 let lvl_setup_ps = (lvl_setup_rise_ps + lvl_setup_fall_ps)/2
-let lvl_sweep_ordered = (last_low_r lt first_high_r) * (last_high_f lt first_low_f)
+let found = (last_low_r gt -1) * (first_high_r lt 1) * (last_high_f gt -1) * (first_low_f lt 1)
+let lvl_sweep_ok = found * (last_low_r lt first_high_r) * (last_high_f lt first_low_f)
 
 print pulses full runts delay_rise_ps delay_fall_ps delay_ps dcd_ps ck_cap_ff en_cap_ff held_high cleared
 print lvl_idle lvl_preamble lvl_burst_low lvl_burst_high lvl_cleared_en_low lvl_cleared_en_high
-print lvl_setup_rise_ps lvl_setup_fall_ps lvl_setup_ps lvl_sweep_ordered
+print lvl_setup_rise_ps lvl_setup_fall_ps lvl_setup_ps lvl_sweep_ok
 .endc
 .end
