@@ -59,3 +59,65 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC
+# Every RTL file is named here, so a missing one stops the build. Benches are linted for widths only, because
+# their stand-ins mix integer and vector arithmetic freely.
+RTL_MODULES := aargate_ctrl seq regs prbs dbi gearbox rdfifo offset_cal gate_train centre_train dline_code \
+               burst mission reset_sync bit_sync
+RTL_FILES := $(RTL_MODULES:%=rtl/%.sv)
+UNIT_BENCHES := prbs dbi dline_code gearbox rdfifo gate_train offset_cal aargate_ctrl
+UNIT_FLAGS := --binary --timing --timescale 1ns/1ps -Wno-BLKSEQ -Wno-ZERODLY -Wno-WIDTH
+LATCHES := t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_* t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr
+SYNTH_SCRIPT := read_slang $(RTL_FILES) --top aargate_ctrl; synth -top aargate_ctrl; check -assert; \
+                tee -o build/rtl/synth.stat stat; select -assert-none $(LATCHES)
+
+.PHONY: rtl-files rtl-icarus rtl-synth rtl-lint rtl-unit
+
+rtl-files: $(RTL_FILES)
+	@extra=$$(ls rtl/*.sv | grep -v -x -F $(RTL_FILES:%=-e %)); \
+	test -z "$$extra" || { echo "rtl files not in RTL_MODULES: $$extra"; exit 1; }
+
+# Icarus notes that a constant select widens the sensitivity of an always_comb block. The note changes no
+# result, so it is counted rather than printed; anything else it says is shown and any error fails.
+rtl-icarus: rtl-files
+	@mkdir -p build/rtl
+	@iverilog -g2012 -s aargate_ctrl -o build/rtl/aargate_ctrl.vvp $(RTL_FILES) > build/rtl/icarus.log 2>&1; \
+	status=$$?; \
+	grep -v 'sorry: constant selects in always_\* processes' build/rtl/icarus.log; \
+	echo "rtl-icarus: iverilog -g2012 exit $$status, $$(grep -c 'sorry: constant selects' build/rtl/icarus.log) sensitivity notes"; \
+	exit $$status
+
+rtl-lint: rtl-icarus
+	verilator --lint-only -Wall --top-module aargate_ctrl $(RTL_FILES)
+
+rtl-synth: rtl-icarus
+	@start=$$(date +%s.%N); \
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p '$(SYNTH_SCRIPT)' \
+	  || { echo "rtl-synth: yosys failed, see build/rtl/synth.log"; exit 1; }; \
+	end=$$(date +%s.%N); \
+	cells=$$(awk '/^ +[0-9]+ +cells$$/ {n = $$1} END {print n}' build/rtl/synth.stat); \
+	flops=$$(awk '/\$$_(S)?DFF/ {n += $$1} END {print n + 0}' build/rtl/synth.stat); \
+	test -n "$$cells" || { echo "rtl-synth: no cell count in build/rtl/synth.stat"; exit 1; }; \
+	awk -v c=$$cells -v f=$$flops -v s=$$start -v e=$$end 'BEGIN {printf "rtl-synth: %s cells, %s flip-flops, 0 latches, %.1f s\n", c, f, e - s}'
+
+build/rtl-unit/prbs7.txt: benches/stimulus.py
+	@mkdir -p $(@D)
+	$(PYTHON) -c 'from benches.stimulus import prbs7; print("\n".join(str(b) for b in prbs7(254)))' > $@
+
+define UNIT_BUILD
+build/rtl-unit/$(1)_tb/$(1)_tb: benches/logic/unit/$(1)_tb.sv $(RTL_FILES)
+	@mkdir -p build/rtl-unit
+	verilator $(UNIT_FLAGS) --top-module $(1)_tb -Mdir build/rtl-unit/$(1)_tb -o $(1)_tb $$< $(RTL_FILES) \
+	  > build/rtl-unit/$(1)_tb.log 2>&1 || { cat build/rtl-unit/$(1)_tb.log; exit 1; }
+endef
+$(foreach bench,$(UNIT_BENCHES),$(eval $(call UNIT_BUILD,$(bench))))
+
+rtl-unit: build/rtl-unit/prbs7.txt $(foreach b,$(UNIT_BENCHES),build/rtl-unit/$(b)_tb/$(b)_tb)
+	@status=0; \
+	for bench in $(UNIT_BENCHES); do \
+	  build/rtl-unit/$${bench}_tb/$${bench}_tb +prbs7=build/rtl-unit/prbs7.txt > build/rtl-unit/$$bench.log 2>&1 \
+	    || { status=1; cat build/rtl-unit/$$bench.log; }; \
+	  grep -E '^[a-z_]+_tb: ' build/rtl-unit/$$bench.log || { echo "$$bench: no result line"; status=1; }; \
+	done; \
+	exit $$status

@@ -1,0 +1,126 @@
+// Bring-up sequencer: reset, vref settling, offset calibration, gate training, centring.
+module seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        restart,
+  input  logic [2:0]  skip,             // offset, gate, centre
+  input  logic [31:0] vref_wait,
+  input  logic [31:0] timeout_offset,
+  input  logic [31:0] timeout_gate,
+  input  logic [31:0] timeout_centre,
+
+  // STEPS
+  output logic        clear,            // trainers, engine and flags back to idle
+  output logic        offset_start,
+  output logic        gate_start,
+  output logic        centre_start,
+  input  logic        offset_done,
+  input  logic        offset_fail,
+  input  logic        gate_done,
+  input  logic        gate_fail,
+  input  logic        centre_done,
+  input  logic        centre_fail,
+
+  output logic [2:0]  step,
+  output logic        ready,
+  output logic        slice_hold,       // slice reset held
+  output logic [2:0]  timeout           // offset, gate, centre; one cycle
+);
+
+  localparam logic [2:0] RESET = 3'd0, IDLE = 3'd1, VREF = 3'd2, OFFSET = 3'd3, GATE = 3'd4,
+                         CENTRE = 3'd5, DONE = 3'd6, ERROR = 3'd7;
+
+  logic [2:0]  state;
+  logic [31:0] elapsed;
+  logic        entered;                   // first cycle of a step
+  logic        rerun;                     // leave RESET for VREF
+  logic [31:0] limit;
+  logic        step_done, step_fail;
+  logic [2:0]  after;
+
+  assign step       = state;
+  assign ready      = state == DONE;
+  assign slice_hold = state == RESET;
+  assign clear      = state == RESET;
+
+  assign offset_start = state == OFFSET && entered;
+  assign gate_start   = state == GATE   && entered;
+  assign centre_start = state == CENTRE && entered;
+
+  always_comb begin
+    limit     = 32'd0;
+    step_done = 1'b0;
+    step_fail = 1'b0;
+    case (state)
+      OFFSET: begin limit = timeout_offset; step_done = offset_done; step_fail = offset_fail; end
+      GATE:   begin limit = timeout_gate;   step_done = gate_done;   step_fail = gate_fail;   end
+      CENTRE: begin limit = timeout_centre; step_done = centre_done; step_fail = centre_fail; end
+      default: ;
+    endcase
+  end
+
+  // NEXT STEP, SKIPS APPLIED
+  always_comb
+    case (state)
+      VREF:    after = !skip[0] ? OFFSET : !skip[1] ? GATE : !skip[2] ? CENTRE : DONE;
+      OFFSET:  after = !skip[1] ? GATE : !skip[2] ? CENTRE : DONE;
+      GATE:    after = !skip[2] ? CENTRE : DONE;
+      default: after = DONE;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state   <= RESET;
+      elapsed <= '0;
+      entered <= 1'b0;
+      rerun   <= 1'b0;
+      timeout <= '0;
+    end else if (restart) begin
+      state   <= RESET;
+      elapsed <= '0;
+      entered <= 1'b0;
+      rerun   <= 1'b1;
+      timeout <= '0;
+    end else begin
+      timeout <= '0;
+      entered <= 1'b0;
+      if (elapsed != 32'hffff_ffff) elapsed <= elapsed + 32'd1;
+
+      case (state)
+        // The slices are held in reset for four cycles.
+        RESET:
+          if (elapsed == 32'd3) begin
+            state   <= rerun ? VREF : IDLE;
+            rerun   <= 1'b0;
+            elapsed <= '0;
+          end
+
+        IDLE:
+          if (start) begin
+            state   <= VREF;
+            elapsed <= '0;
+          end
+
+        VREF:
+          if (elapsed >= vref_wait) begin
+            state   <= after;
+            entered <= 1'b1;
+            elapsed <= '0;
+          end
+
+        OFFSET, GATE, CENTRE:
+          if (step_done) begin
+            state   <= step_fail ? ERROR : after;
+            entered <= 1'b1;
+            elapsed <= '0;
+          end else if (elapsed >= limit) begin
+            timeout <= state == OFFSET ? 3'b001 : state == GATE ? 3'b010 : 3'b100;
+            state   <= ERROR;
+          end
+
+        default: ;
+      endcase
+    end
+
+endmodule
