@@ -1,33 +1,699 @@
-Controller logic (not built yet)
-================================
+Controller logic
+================
 
-The logic is not built yet; it stands in signoff/pending under ``logic``. Until it exists the lane bench finds
-the trim codes, the gate position and the delay code by its own search at each corner (see the README). This
-page holds the rules that the logic must keep, so that the cases found against the plan are designed in from
-the start. Each rule names the design review case that it answers (doc/design_review.rst).
+The controller logic brings the lane up and then carries host bursts. After a controller reset and a vref
+settling wait it calibrates the offset of every sampler, places the read gate with a preamble-checked scan, and
+centres the strobe in the read eye with the delay line. It then serves 64-bit write and read bursts for eight DQ
+bits with DBI-DC on pin 8, and a PRBS write and read loop on all nine pins. The logic is synthesisable
+SystemVerilog in ``rtl/``, one module a file, on clk (125 MHz) and clk2x (250 MHz) from one source, with the
+read FIFO written by the slices' word clock.
+
+We count everything in clk cycles and in UI positions. The training rules below are the ones built, and each
+names the design review case that it answers (doc/design_review.rst).
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - module
+     - function
+   * - ``aargate_ctrl``
+     - Top. Routes the burst engine to the step that owns it, drives the static outputs (sel, trims, cal)
+       between bursts, holds the PRBS units and the DBI path.
+   * - ``seq``
+     - Bring-up sequencer: reset, vref wait, offset calibration, gate training, centring, then done or error,
+       with a time-out on every step.
+   * - ``regs``
+     - Register file: control, status, flags, trained codes and overrides, curve dumps, PRBS counters and timing.
+   * - ``burst``
+     - Burst engine shared by every step: read, write and calibration bursts, read spacing, the edge and level
+       capture after a read, the slice reset and the FIFO flush.
+   * - ``offset_cal``
+     - Sampler offset calibration over trim codes -15 to +15.
+   * - ``gate_train``
+     - Gate scan over 32 positions, run rules, early and late classes, curve store.
+   * - ``centre_train``
+     - PRBS write, delay sweep 0 to 48, pin mask and longest pass run.
+   * - ``mission``
+     - Host bursts and the PRBS loop after bring-up.
+   * - ``prbs``
+     - PRBS7, PRBS15 or PRBS31 generator and checker of one pin, 16 bits a cycle.
+   * - ``dbi``
+     - DBI-DC encode and decode of the 16 bytes of a beat.
+   * - ``gearbox``
+     - 16-bit beats on clk to 8-bit words on clk2x, and read words paired back into beats.
+   * - ``rdfifo``
+     - 16-word Gray-pointer FIFO from wclk to clk2x.
+   * - ``dline_code``
+     - Delay code to the 48 thermometer selects.
+   * - ``reset_sync``, ``bit_sync``
+     - Reset release and two-flop synchroniser.
+
+Ports
+-----
+
+Pin p of a 72-bit bus is bits [8p+7:8p], of a 45-bit bus bits [5p+4:5p], and of a 128-bit host beat bits
+[16p+15:16p], bit 0 first on the wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 7 12 61
+
+   * - port
+     - dir
+     - width
+     - clock
+     - meaning
+   * - clk
+     - in
+     - 1
+     -
+     - 125 MHz
+   * - clk2x
+     - in
+     - 1
+     -
+     - 250 MHz, rising edges on clk's
+   * - rst_n
+     - in
+     - 1
+     - async
+     - controller reset, low active, at any time
+   * - reg_addr
+     - in
+     - 8
+     - clk
+     - register word address
+   * - reg_write
+     - in
+     - 1
+     - clk
+     - write strobe
+   * - reg_wdata
+     - in
+     - 32
+     - clk
+     - write data
+   * - reg_rdata
+     - out
+     - 32
+     - clk
+     - data of reg_addr, combinational from the registers
+   * - host_write
+     - in
+     - 1
+     - clk
+     - starts a write burst, beats on host_wdata in this and the next 3 cycles
+   * - host_read
+     - in
+     - 1
+     - clk
+     - starts a read burst
+   * - host_wdata
+     - in
+     - 128
+     - clk
+     - write beat
+   * - host_ready
+     - out
+     - 1
+     - clk
+     - bring-up done, no burst in flight and the PRBS loop off
+   * - host_rdata
+     - out
+     - 128
+     - clk
+     - read beat after DBI decoding
+   * - host_rvalid
+     - out
+     - 1
+     - clk
+     - high in each cycle that carries one of the 4 read beats
+   * - ready
+     - out
+     - 1
+     - clk
+     - bring-up done
+   * - error
+     - out
+     - 1
+     - clk
+     - any error flag set
+   * - alarm
+     - out
+     - 1
+     - clk
+     - any alarm flag set
+   * - mem_read, mem_write
+     - out
+     - 1 each
+     - clk
+     - one-cycle commands to the bench memory die
+   * - w
+     - out
+     - 72
+     - clk2x
+     - write words
+   * - g
+     - out
+     - 8
+     - clk2x
+     - gate enable, one bit a UI
+   * - oe_dq, oe_dqs
+     - out
+     - 1 each
+     - clk2x
+     - write drivers on, for the word on w in the same cycle
+   * - sel
+     - out
+     - 48
+     - static
+     - delay-line thermometer code
+   * - trim_r, trim_f
+     - out
+     - 45 each
+     - static
+     - sampler trims, bit 4 set for negative codes
+   * - cal
+     - out
+     - 1
+     - static
+     - cal switches closed
+   * - slice_rstn
+     - out
+     - 1
+     - async
+     - slice reset, low while rst_n is low
+   * - word
+     - in
+     - 72
+     - wclk
+     - read words
+   * - wclk
+     - in
+     - 1
+     -
+     - word clock of slice 0
+   * - edges
+     - in
+     - 7
+     - settled
+     - gated edge count of the last read
+   * - lvl
+     - in
+     - 1
+     - settled
+     - strobe level at the enable's last rising edge
+
+Burst timing and gate positions
+-------------------------------
+
+A burst is 64 bits a pin: four clk beats of 16 bits, or eight clk2x words. The engine registers beat n of a
+burst on the n-th clk edge after it starts. The gearbox loads the first word of a beat at the clk2x edge in the
+middle of the next clk cycle and the second word at the edge after, which coincides with clk, so the serialiser
+takes the two words one and one and a half clk periods after the beat was registered.
+
+Let T\ :sub:`r` be the clk rising edge at which mem_read is high when sampled, one clk period after the edge that
+raises it. Gate position p is the UI counted from T\ :sub:`r` at which the first enable one leaves the gate
+serialiser:
+
+    t(p) = T\ :sub:`r` + LAUNCH + p UI, with LAUNCH = 1.6 ns and UI = 0.5 ns.
+
+The enable bit of UI p is bit (p mod 8) of the g word that the serialiser takes at T\ :sub:`r` + 4 ns ×
+floor(p / 8). The enable stays high for the hold that the read asks for and the stream ends with the beat that
+holds its last one. Positions run from 0 to 255. The scan covers positions ``scan_first`` to ``scan_first`` + 31,
+where ``scan_first`` is a register that the testbench sets from its read latency.
+
+Writes keep the same grid. Bit 0 of a write burst leaves at T\ :sub:`w` + LAUNCH, where T\ :sub:`w` is the clk
+edge that samples mem_write high, and oe_dq and oe_dqs are high with the eight words of the burst. A calibration
+burst has no command. Its enable ones and oe_dqs cover UI 0 to 63 counted the same way from one clk period after
+its first beat.
+
+The testbench must give clk and clk2x rising edges in the same time step (both set in the active region, for
+example from one process). The gearbox finds the phase of clk by comparing a clk-domain toggle with its last
+clk2x sample, and every clk2x register that the clk domain reads changes only on the mid-cycle edge.
+
+Bring-up sequence
+-----------------
+
+After rst_n the sequencer holds the slices in reset for four cycles and waits in IDLE for ``start``. ``restart``
+clears every trainer and flag from any state and runs the sequence again from the vref wait. The ``mode`` bits
+of CONTROL skip steps, and a skipped step leaves its codes at zero unless an override is set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 52 20
+
+   * - step
+     - name
+     - what happens
+     - limit (clk cycles)
+   * - 0
+     - RESET
+     - slice_rstn low, trainers, burst engine, FIFO and flags cleared
+     - 4
+   * - 1
+     - IDLE
+     - waits for ``start``
+     -
+   * - 2
+     - VREF
+     - waits for vref to settle
+     - ``vref_wait``, 250
+   * - 3
+     - OFFSET
+     - offset calibration, cal closed
+     - ``timeout_offset``, 4096
+   * - 4
+     - GATE
+     - gate training
+     - ``timeout_gate``, 32768
+   * - 5
+     - CENTRE
+     - read centring
+     - ``timeout_centre``, 8192
+   * - 6
+     - DONE
+     - ready high, host bursts and the PRBS loop
+     -
+   * - 7
+     - ERROR
+     - ready low, error high, no bursts until a restart
+     -
+
+A time-out sets the error flag of its step and ends the sequence in ERROR. A step that ends with an error flag
+does the same. Alarms and a masked pin are flagged and the sequence goes on. On the testbench stand-in the
+steps took about 700, 3,200 and 1,300 cycles, so the defaults leave a margin of about six.
+
+A reset at any time returns every trainer, the burst engine and the sequencer to idle with nothing kept, and
+slice_rstn goes low at once.
+
+Burst engine
+------------
+
+Every step asks the engine for bursts, and only the owner of the current step is heard. A read registers
+mem_read and the first enable beat on the same clk edge. The engine then waits ``settle`` cycles (default 8)
+after its last enable beat, takes edges and lvl from their synchronisers, holds slice_rstn low for two cycles
+and, for training reads, flushes the read FIFO and the gearbox pairing for four. Only then does it report the
+read done.
+
+Read commands are at least ``read_gap`` + 5 cycles apart. A preamble and its burst last 34 ns, under five
+cycles, so the bus is idle for at least 8 ns × ``read_gap`` + 6 ns between the end of one burst and the next
+preamble (46 ns at the default of 5). The same spacing holds before calibration bursts.
+
+Offset calibration
+------------------
+
+With cal closed and oe_dq low, each burst holds oe_dqs and the gate enable high over the same 64 UI, so the
+controller's own strobe driver clocks every sampler 32 times on each edge. All 18 trims step together from -15
+to +15. For each sampler the ones are counted over its 32 decisions, the rising-edge sampler (R) from the even
+word bits and the falling-edge sampler (F) from the odd ones.
+
+- The code kept is the first one that gives exactly 16 ones, or of the two codes about the first crossing of 16
+  the one nearer to 16 (the earlier one on a tie). The rule does not depend on the direction of the trim.
+- A sampler without a crossing in range keeps code 0 and is marked in CAL_FAIL, which is a calibration error.
+- A burst that returns fewer than four beats sets its own error flag.
+- slice_rstn is pulsed and the FIFO flushed after each burst.
 
 Gate training
 -------------
 
-The scan steps the gate enable over 32 positions in 1 UI steps, with four training reads at each position and
-the reads at least 40 ns apart. Each training read holds the gate open for exactly preamble + BL - 2 UI.
+The scan reads four times at each of the 32 positions, with the enable held for ``train_hold`` UI (default 65,
+preamble + BL - 3, see doc/notes/gate-train-hold.md). A position passes when lvl is 0 and edges is exactly 64 in
+all four reads (C1, C2, R5). The curve keeps, for every position, the edge count of its last read, lvl (1 when
+any read saw the strobe high at the opening) and the pass bit. After every training read slice_rstn is pulsed
+and the FIFO and the gearbox pairing are flushed, once edges and lvl have been taken (C4).
 
-- At each opening of the enable the logic samples the strobe receiver output (strx). A position passes only if
-  the receiver is low at the opening in all four reads and every read returns exactly BL gated edges. An
-  opening while the strobe idles high is never a pass, because the gate latch would only take effect when the
-  preamble falls (C1, C2).
-- A pass run shorter than the specified preamble allows is a preamble error (C1). A pass run longer than the
-  preamble allows raises the false-window alarm (C2). No pass run is an absent-preamble error.
-- A failing position is read again with the gate held 2 UI longer. A count that rises by two marks the
-  position early (the lost pulse was at the end); an unchanged count marks it late (C3). The dumped curve
-  carries these labels, not ones inferred from the count alone.
-- After every training read, once the edge count has been taken and the enable is low, the sequence pulses
-  rstn to the gate and the demux and flushes the read FIFO and the gearbox pairing before the next read. A late
-  position can close while the strobe is back at its idle high, and the gate latch then holds the gate open
-  into the next read (C4; the gate bench shows the held-open output and its clearing by rstn).
+The rules are counted in positions (D1):
 
-Reset
------
+- A run is a stretch of consecutive passing positions. The low openings of a run are the stretch of
+  consecutive lvl 0 positions that holds it.
+- No run is an absent-preamble error (R3).
+- One run is taken whatever its length. A run of five or more raises the false-window alarm (C2), and a run of
+  one position raises the isolated-point alarm.
+- Several runs raise the false-window alarm. The run taken is the last run of 2 to 4 positions whose low stretch
+  follows an opening on the idle high, which is any stretch that does not start at the first scan position
+  (D3). The last is taken because an opening after the preamble falls inside the burst and cannot pass, so a
+  run made by an idle glitch always comes earlier. Several runs with none to take is an error.
+- A taken run with fewer than three low openings is a preamble error (C1).
+- The gate opens at the lower middle of the taken run, position ``first`` + (length - 1) / 2.
+- With a run taken, failing positions ahead of it are early and those after it late (C3). Without one, each
+  failing position is read once more with the gate held 2 UI longer. A count that rises by exactly two marks it
+  early and any other change, none included, marks it late (D2).
 
-A reset at any time returns every trainer to its idle state with nothing kept, and drives rstn of the gate and
-the demux low.
+The classes are 1 pass, 2 early, 3 late, and 0 for a position not judged.
+
+Read centring
+-------------
+
+With the gate fixed, centring loads the PRBS7 generators of all nine pins with their seeds, writes one burst to
+the memory die through the normal write path (mem_write and four beats, DBI bypassed, so that pin 8 also
+carries PRBS), and then reads it back at every delay code from 0 to 48 with the mission gate.
+
+- A code passes for a pin when all four beats arrive and every bit matches at zero shift, beat 0 included (R5).
+- Pins that pass at no code are set in PIN_MASK and left out, which is an error flag that does not stop the
+  sequence. A code passes when every pin left in passes.
+- The code is the lower middle of the longest pass run (the first of equal runs). There is no unwrap (R6). A run
+  that touches code 0 or 48 raises an alarm (D4). No passing code, or every pin masked, is an error.
+
+Mission mode
+------------
+
+When ready is high, host_write and host_read start a burst on the clk edge that samples them, and host_ready
+stays low until the burst is done. A host write takes its four beats from host_wdata in the cycle of host_write
+and the next three. Each byte (the eight DQ pins in one UI) with more than four zeros is sent inverted with pin 8
+low, so no more than four of the nine pins are low in any UI. With DBI off, pin 8 stays high and nothing is
+inverted. A host read returns its beats on host_rdata with host_rvalid high, decoded the same way.
+
+Mission reads open the gate at the trained position, or its override, for ``mission_hold`` UI (default 67). A
+gate at the middle of the preamble then closes in the middle of the 2 UI postamble. slice_rstn is pulsed after
+every mission read (L4). The FIFO is not flushed in mission mode.
+
+With ``prbs_run`` set the host port is closed and the loop writes a PRBS burst on all nine pins and reads it
+back, over and over. The generator of each pin runs on from burst to burst. The checker is the same register,
+restored to the state that started the write, because the memory returns the burst written last. Each read
+adds 64 to PRBS_BITS and the errors of each pin to its counter, with 16 errors for every beat that never came.
+The counters saturate and are cleared when a run starts or by ``prbs_clear``. Seeds are all ones with the low 4
+bits inverted by the pin number, so pin 0 starts from 0x7F like the bench stimulus.
+
+Registers
+---------
+
+32-bit registers at word addresses. W1C flags clear where a one is written. A write of a code out of range is
+refused, the old value stays, and the range alarm is set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 14 10 52
+
+   * - address
+     - register
+     - field
+     - reset
+     - meaning
+   * - 0x00
+     - CONTROL
+     - [0] start
+     - 0
+     - starts bring-up from IDLE, reads 0
+   * -
+     -
+     - [1] restart
+     - 0
+     - clears and reruns bring-up from any state, reads 0
+   * -
+     -
+     - [4:2] mode
+     - 0
+     - skip offset calibration (bit 2), gate training (bit 3), centring (bit 4)
+   * -
+     -
+     - [5] dbi
+     - 1
+     - DBI-DC on host bursts
+   * -
+     -
+     - [7:6] prbs_select
+     - 0
+     - 0 PRBS7, 1 PRBS15, 2 PRBS31
+   * -
+     -
+     - [8] prbs_run
+     - 0
+     - PRBS loop in mission mode
+   * -
+     -
+     - [9] prbs_clear
+     - 0
+     - clears the PRBS counters, reads 0
+   * - 0x01
+     - STATUS
+     - [0] ready, [1] error, [2] alarm, [3] host_ready, [4] busy, [10:8] step
+     - 0
+     - busy is a burst in flight, step as in the sequence table
+   * - 0x02
+     - ERRORS (W1C)
+     - [0] offset time-out, [1] gate time-out, [2] centre time-out
+     - 0
+     - step time-outs
+   * -
+     -
+     - [3] calibration, [4] short burst
+     - 0
+     - a sampler without a crossing, a calibration burst under four beats
+   * -
+     -
+     - [5] absent, [6] short preamble, [7] no window
+     - 0
+     - gate training errors
+   * -
+     -
+     - [8] no centre, [9] pin masked
+     - 0
+     - no passing delay code, a pin left out (does not stop the sequence)
+   * - 0x03
+     - ALARMS (W1C)
+     - [0] false window, [1] isolated point, [2] run at an end, [3] range
+     - 0
+     - none stops the sequence
+   * - 0x04
+     - CAL_FAIL
+     - [17:0]
+     - 0
+     - R of pin p at bit p, F of pin p at bit 9 + p
+   * - 0x05
+     - GATE_RESULT
+     - [7:0] position, [15:8] first, [23:16] last, [24] taken
+     - 0
+     - trained gate position and the taken run
+   * - 0x06
+     - GATE_COUNTS
+     - [5:0] runs, [13:8] low openings
+     - 0
+     - runs in the scan (saturating), low openings of the taken run
+   * - 0x07
+     - CENTRE_RESULT
+     - [5:0] code, [13:8] first, [21:16] last, [24] at end
+     - 0
+     - trained delay code and its pass run
+   * - 0x08
+     - PIN_MASK
+     - [8:0]
+     - 0
+     - pins left out of centring
+   * - 0x09
+     - CODES
+     - [7:0] gate position, [13:8] delay code
+     - 0
+     - codes in use, overrides applied
+   * - 0x10 + p
+     - TRIMS, p = 0 to 8
+     - [7:0] R, [15:8] F, [20:16] R out, [28:24] F out
+     - 0
+     - trained trims (signed) and the codes on trim_r and trim_f (sign and magnitude)
+   * - 0x20
+     - GATE_OVERRIDE
+     - [7:0] position, [31] use
+     - 0
+     - refused outside ``scan_first`` to ``scan_first`` + 31
+   * - 0x21
+     - DELAY_OVERRIDE
+     - [7:0] code, [31] use
+     - 0
+     - refused above 48
+   * - 0x22 + p
+     - TRIM_R_OVERRIDE
+     - [7:0] trim (signed), [31] use
+     - 0
+     - refused below -15 or above 15
+   * - 0x2B + p
+     - TRIM_F_OVERRIDE
+     - [7:0] trim (signed), [31] use
+     - 0
+     - as TRIM_R_OVERRIDE
+   * - 0x40
+     - SCAN_FIRST
+     - [7:0]
+     - 0
+     - first scan position, refused above 224
+   * - 0x41
+     - HOLDS
+     - [7:0] training, [15:8] mission
+     - 65, 67
+     - enable holds in UI
+   * - 0x42
+     - READ_GAP
+     - [7:0]
+     - 5
+     - clk cycles, read commands at least ``read_gap`` + 5 apart
+   * - 0x43
+     - SETTLE
+     - [7:0]
+     - 8
+     - clk cycles from the last enable beat to taking edges and lvl
+   * - 0x44
+     - VREF_WAIT
+     - [31:0]
+     - 250
+     - clk cycles
+   * - 0x45
+     - TIMEOUT_OFFSET
+     - [31:0]
+     - 4096
+     - clk cycles
+   * - 0x46
+     - TIMEOUT_GATE
+     - [31:0]
+     - 32768
+     - clk cycles
+   * - 0x47
+     - TIMEOUT_CENTRE
+     - [31:0]
+     - 8192
+     - clk cycles
+   * - 0x50
+     - PRBS_BITS
+     - [31:0]
+     - 0
+     - bits checked on each pin
+   * - 0x51 + p
+     - PRBS_ERRORS
+     - [31:0]
+     - 0
+     - bit errors of pin p
+   * - 0x60 + i
+     - GATE_CURVE, i = 0 to 31
+     - [6:0] edges, [7] lvl, [8] pass, [10:9] class, [11] scanned, [22:16] re-read edges, [23] re-read
+     - 0
+     - scan position ``scan_first`` + i
+   * - 0x80 + c
+     - CENTRE_TABLE, c = 0 to 48
+     - [8:0]
+     - 0
+     - pins that passed at delay code c
+
+Other addresses read 0.
+
+Clock crossings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - signal
+     - from, to
+     - how
+   * - tx beats, gate and oe bits
+     - clk, clk2x
+     - same source; the gearbox picks the word by clk phase and samples beats half and one clk period after they
+       are registered
+   * - clk_toggle
+     - clk, clk2x
+     - same source; sampled every clk2x edge to find the mid-cycle edge
+   * - rx beat and its valid
+     - clk2x, clk
+     - same source; changed only on the mid-cycle clk2x edge, so clk samples them half a period later
+   * - flush
+     - clk, clk2x
+     - same source; clears the read pointers and the pairing synchronously
+   * - word
+     - wclk, clk2x
+     - rdfifo: data written on wclk, read after the Gray write pointer has crossed two clk2x flops
+   * - read pointer
+     - clk2x, wclk
+     - Gray code through two wclk flops, for the full flag only
+   * - FIFO write-side reset
+     - clk2x, wclk
+     - asynchronous clear from a clk2x flop, asserted and released only between bursts while wclk has no edges
+   * - edges, lvl
+     - slice, clk
+     - two flops each; quasi-static after a read and taken ``settle`` cycles after the last enable beat
+   * - sel, trim_r, trim_f, cal
+     - clk, slices
+     - static; loaded only while no burst is in flight
+   * - slice_rstn
+     - clk, slices
+     - flop output, cleared at once by rst_n, pulsed two cycles after each read
+   * - rst_n
+     - async, clk and clk2x
+     - asserted at once, released on the second edge of each clock
+
+wclk runs only inside a burst, so the FIFO's write side sees the read pointer only on wclk edges and its copy is
+stale when a burst starts. The FIFO holds 16 words, two bursts, so that a stale full flag can never refuse a word
+of a burst. Its pointers are cleared only by rst_n, a restart or the flush after a training read. If rst_n is
+released while wclk is running, the write side can start out of step; the next training flush puts it right.
+
+Checks
+------
+
+``make rtl-lint`` runs ``verilator --lint-only -Wall`` on the top with no warning and no waiver other than the
+unconnected full flag of the FIFO. ``make rtl-synth`` runs Yosys with read_slang on every file, synthesises
+``aargate_ctrl``, and fails on an error, a missing or unlisted file, a latch cell or a logic loop (``check
+-assert``; an incomplete ``always_comb`` comes out of read_slang as a loop rather than a latch). Both first
+compile every file with ``iverilog -g2012``.
+
+``make rtl-unit`` builds each unit testbench in ``benches/logic/unit`` with ``verilator --binary --timing``,
+runs it, prints its failure count and fails on any failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - testbench
+     - what it checks
+   * - prbs_tb
+     - PRBS7 from 0x7F against 240 bits of the bench stimulus (``benches.stimulus.prbs7``), its period, PRBS15
+       and PRBS31 against a serial register, and the check of a written burst with one error
+   * - dbi_tb
+     - every byte in every UI with DBI on and off: round trip, inversion for more than four zeros, at most four
+       low pins of nine
+   * - dline_code_tb
+     - every 6-bit code
+   * - gearbox_tb
+     - beat to word latency and order, pairing at the word clock rate (eight beats on eight consecutive cycles),
+       random arrivals, a flush of a half pair, and no receive change on a clk edge
+   * - rdfifo_tb
+     - 30 bursts from a word clock of 4.0, 3.87 and 4.21 ns against a 4 ns clk2x, full, a flush with words
+       unread, and a reset mid-burst
+   * - gate_train_tb
+     - a behavioural strobe, gate latch, lvl flop and edge counter: off the grid, on the grid with each tie both
+       ways, a 2 UI preamble, no strobe, no preamble with a noisy return, idle glitches 1.6 and 0.7 UI ahead, a
+       glitch after an idle-high opening, a one-point window, a 6 UI preamble, three given curves for the run
+       rules, a reset and a clear mid-scan
+   * - offset_cal_tb
+     - crossings rising and falling, exactly 16, a tie, none in range either way, both ends of the range, a
+       short burst, a clear and a reset
+   * - aargate_ctrl_tb
+     - the top around a behavioural stand-in of the slices and the memory die: bring-up to the expected gate
+       position, delay code and trims, host bursts with DBI on and off, the PRBS loop at every polynomial with
+       and without a closed eye, refused and accepted overrides, a reset mid-scan, a dead pin, a failed
+       calibration, no strobe and a gate time-out; it also checks the read spacing, a slice reset after every
+       read and no static change during a burst
+
+Results of ``make rtl-synth``, ``make rtl-lint`` and ``make rtl-unit`` on this machine (Yosys 0.69 with
+read_slang, Verilator 5.046, Icarus 13.0):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - check
+     - result
+   * - rtl-synth
+     - 26,772 cells (generic Yosys gates), 5,043 flip-flops, no latch, no logic loop, 17 s
+   * - rtl-lint
+     - no warning
+   * - rtl-unit
+     - 8 testbenches, 0 failures
+
+What is not built
+-----------------
+
+The logic has not been taken through the kit's OpenROAD flow, so no slack or area is known, and the cell count
+above is of Yosys's generic gates. The self-checking logic bench around the lane model and the Icarus reset
+test are not part of this directory's checks yet. The behavioural stand-ins in the unit testbenches are ours and
+are no substitute for the model.

@@ -76,14 +76,14 @@ module regs #(
 );
 
   // ADDRESSES
-  localparam logic [7:0] CONTROL        = 8'h00, STATUS         = 8'h01, ERRORS      = 8'h02,
-                         ALARMS         = 8'h03, CAL_FAIL       = 8'h04, GATE_RESULT = 8'h05,
-                         GATE_COUNTS    = 8'h06, CENTRE_RESULT  = 8'h07, PIN_MASK    = 8'h08,
-                         CODES          = 8'h09, TRIMS          = 8'h10, GATE_FORCE  = 8'h20,
-                         DELAY_FORCE    = 8'h21, TRIM_FORCE     = 8'h22, SCAN_FIRST  = 8'h40,
-                         HOLDS          = 8'h41, READ_GAP       = 8'h42, SETTLE      = 8'h43,
-                         VREF_WAIT      = 8'h44, TIMEOUT_OFFSET = 8'h45, TIMEOUT_GATE = 8'h46,
-                         TIMEOUT_CENTRE = 8'h47, PRBS_BITS      = 8'h50, PRBS_ERRORS = 8'h51,
+  localparam logic [7:0] CONTROL        = 8'h00, STATUS         = 8'h01, ERRORS         = 8'h02,
+                         ALARMS         = 8'h03, CAL_FAIL       = 8'h04, GATE_RESULT    = 8'h05,
+                         GATE_COUNTS    = 8'h06, CENTRE_RESULT  = 8'h07, PIN_MASK       = 8'h08,
+                         CODES          = 8'h09, TRIMS          = 8'h10, GATE_OVERRIDE  = 8'h20,
+                         DELAY_OVERRIDE = 8'h21, TRIM_OVERRIDE  = 8'h22, SCAN_FIRST     = 8'h40,
+                         HOLDS          = 8'h41, READ_GAP       = 8'h42, SETTLE         = 8'h43,
+                         VREF_WAIT      = 8'h44, TIMEOUT_OFFSET = 8'h45, TIMEOUT_GATE   = 8'h46,
+                         TIMEOUT_CENTRE = 8'h47, PRBS_BITS      = 8'h50, PRBS_ERRORS    = 8'h51,
                          CURVE          = 8'h60, TABLE          = 8'h80;
 
   logic [9:0]  errors;
@@ -101,10 +101,10 @@ module regs #(
   assign alarm       = |alarms;
   assign curve_index = reg_addr[4:0];
   assign table_index = reg_addr[5:0] - TABLE[5:0];
-  assign trim_address = 5'(reg_addr - TRIM_FORCE);
+  assign trim_address = 5'(reg_addr - TRIM_OVERRIDE);
   assign pin_r        = {1'b0, reg_addr[3:0]};
   assign pin_f        = pin_r + 5'(PINS);
-  assign trim_hit   = reg_addr >= TRIM_FORCE && reg_addr < TRIM_FORCE + 8'(2*PINS);
+  assign trim_hit     = reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'(2*PINS);
 
   // RANGE OF CODE WRITES
   // A gate position must lie inside the scan, a delay code at most 48, a
@@ -112,9 +112,9 @@ module regs #(
   // scan to end by 255. A write outside is refused and flagged.
   always_comb begin
     written_in_range = 1'b1;
-    if (reg_addr == GATE_FORCE)
+    if (reg_addr == GATE_OVERRIDE)
       written_in_range = reg_wdata[7:0] >= scan_first && {1'b0, reg_wdata[7:0]} <= {1'b0, scan_first} + 9'd31;
-    else if (reg_addr == DELAY_FORCE)
+    else if (reg_addr == DELAY_OVERRIDE)
       written_in_range = reg_wdata[7:0] <= 8'd48;
     else if (trim_hit)
       written_in_range = $signed(reg_wdata[7:0]) >= -8'sd15 && $signed(reg_wdata[7:0]) <= 8'sd15;
@@ -164,11 +164,11 @@ module regs #(
             prbs_run    <= reg_wdata[8];
             prbs_clear  <= reg_wdata[9];
           end
-          GATE_FORCE: begin
+          GATE_OVERRIDE: begin
             gate_value    <= reg_wdata[7:0];
             gate_override <= reg_wdata[31];
           end
-          DELAY_FORCE: begin
+          DELAY_OVERRIDE: begin
             delay_value    <= reg_wdata[5:0];
             delay_override <= reg_wdata[31];
           end
@@ -232,8 +232,8 @@ module regs #(
                                    2'd0, centre_trained};
       PIN_MASK:       reg_rdata = {{(32-PINS){1'b0}}, pin_mask};
       CODES:          reg_rdata = {18'd0, delay_code, gate_position};
-      GATE_FORCE:     reg_rdata = {gate_override, 23'd0, gate_value};
-      DELAY_FORCE:    reg_rdata = {delay_override, 25'd0, delay_value};
+      GATE_OVERRIDE:  reg_rdata = {gate_override, 23'd0, gate_value};
+      DELAY_OVERRIDE: reg_rdata = {delay_override, 25'd0, delay_value};
       SCAN_FIRST:     reg_rdata = {24'd0, scan_first};
       HOLDS:          reg_rdata = {16'd0, mission_hold, train_hold};
       READ_GAP:       reg_rdata = {24'd0, read_gap};

@@ -39,6 +39,16 @@ module aargate_ctrl_tb;
     end
   endtask
 
+  // WATCHDOG
+  // A hung handshake ends the run as a failure instead of holding make.
+  initial begin
+    #3_000_000;
+    failures++;
+    $display("FAIL the run did not finish within 3 ms");
+    $display("aargate_ctrl_tb: %0d cases, %0d checks, %0d failures", cases, checks, failures);
+    $fatal(1, "aargate_ctrl_tb failed");
+  end
+
   // CLOCKS
   // clk rises on every second clk2x rise, in the same time step.
   initial begin
@@ -107,6 +117,9 @@ module aargate_ctrl_tb;
       end
     end
     own_driving = oe_dqs;
+    if (oe_dq && capture_left == 64)
+      expect_true($realtime == write_edge, $sformatf("write burst taken %.1f ns after the edge that samples mem_write",
+                                                     $realtime - write_edge));
     if (oe_dq && capture_left > 0) begin
       for (int m = 0; m < 8; m++)
         for (int p = 0; p < PINS; p++) memory[p][64 - capture_left + m] = w[8*p + m];
@@ -128,8 +141,34 @@ module aargate_ctrl_tb;
   endtask
 
   // MEMORY DIE
+  // Bit 0 of a write leaves LAUNCH after the clk edge that samples
+  // mem_write, and the enable one of position p LAUNCH + p UI after the
+  // edge that samples mem_read.
+  real write_edge = 0.0, opening_due = 0.0, closing_due = 0.0;
+  bit  opening_armed = 0;
+
+  always @(posedge enable_line)
+    if (opening_armed) begin
+      expect_true($realtime == opening_due, $sformatf("enable opened at %.2f ns, due at %.2f ns", $realtime, opening_due));
+      opening_armed = 0;
+    end
+
+  always @(negedge enable_line)
+    if (closing_due != 0.0) begin
+      expect_true($realtime == closing_due, $sformatf("enable closed at %.2f ns, due at %.2f ns", $realtime, closing_due));
+      closing_due = 0.0;
+    end
+
   always @(posedge clk) begin
-    if (mem_write) capture_left = 64;
+    if (mem_write) begin
+      capture_left = 64;
+      write_edge   = $realtime;
+    end
+    if (mem_read) begin
+      opening_due   = $realtime + LAUNCH + ENABLE + dut.engine.position_held * UI;
+      closing_due   = opening_due + (dut.engine.stop - dut.engine.position_held) * UI;
+      opening_armed = 1;
+    end
     if (mem_read && strobe_returns) begin
       automatic real start = $realtime + LAUNCH + ENABLE + arrival * UI;
       fork schedule_strobe(start, 1'b0, -1); join_none
