@@ -61,8 +61,9 @@ clean:
 	rm -rf build
 
 # LOGIC
-# Every RTL file is named here, so a missing one stops the build. Benches are linted for widths only, because
-# their stand-ins mix integer and vector arithmetic freely.
+# Every RTL file is named here, so a missing or an unlisted one stops the build. Testbenches are built without
+# the width, blocking and zero-delay warnings, because their stand-ins mix integer and vector arithmetic and
+# drive signals from timed processes.
 RTL_MODULES := aargate_ctrl seq regs prbs dbi gearbox rdfifo offset_cal gate_train centre_train dline_code \
                burst mission reset_sync bit_sync
 RTL_FILES := $(RTL_MODULES:%=rtl/%.sv)
@@ -98,8 +99,10 @@ rtl-synth: rtl-icarus
 	end=$$(date +%s.%N); \
 	cells=$$(awk '/^ +[0-9]+ +cells$$/ {n = $$1} END {print n}' build/rtl/synth.stat); \
 	flops=$$(awk '/\$$_(S)?DFF/ {n += $$1} END {print n + 0}' build/rtl/synth.stat); \
+	latches=$$(awk '/LATCH|\$$_SR_|\$$sr$$/ {n += $$1} END {print n + 0}' build/rtl/synth.stat); \
 	test -n "$$cells" || { echo "rtl-synth: no cell count in build/rtl/synth.stat"; exit 1; }; \
-	awk -v c=$$cells -v f=$$flops -v s=$$start -v e=$$end 'BEGIN {printf "rtl-synth: %s cells, %s flip-flops, 0 latches, %.1f s\n", c, f, e - s}'
+	awk -v c=$$cells -v f=$$flops -v l=$$latches -v s=$$start -v e=$$end \
+	  'BEGIN {printf "rtl-synth: %s cells, %s flip-flops, %s latches, %.1f s\n", c, f, l, e - s}'
 
 build/rtl-unit/prbs7.txt: benches/stimulus.py
 	@mkdir -p $(@D)

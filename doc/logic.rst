@@ -383,7 +383,8 @@ Registers
 ---------
 
 32-bit registers at word addresses. W1C flags clear where a one is written. A write of a code out of range is
-refused, the old value stays, and the range alarm is set.
+refused, the old value stays, and the range alarm is set. The code field is checked whether the use bit is set
+or not, so an override is switched off by writing its use bit low with a code in range.
 
 .. list-table::
    :header-rows: 1
@@ -684,7 +685,7 @@ read_slang, Verilator 5.046, Icarus 13.0):
    * - check
      - result
    * - rtl-synth
-     - 26,772 cells (generic Yosys gates), 5,043 flip-flops, no latch, no logic loop, 17 s
+     - 26,772 cells (generic Yosys gates), 5,043 flip-flops, no latch, no logic loop, about 17 s
    * - rtl-lint
      - no warning
    * - rtl-unit

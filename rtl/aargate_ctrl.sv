@@ -1,4 +1,4 @@
-// Controller logic of aargate: bring-up, training, mission bursts and registers for eight DQ bits and DBI.
+// Controller logic of aargate for eight DQ bits and DBI on one strobe.
 module aargate_ctrl (
   input  logic         clk,
   input  logic         clk2x,
@@ -380,7 +380,8 @@ module aargate_ctrl (
 
   // The FIFO holds two bursts. Its write side sees the read pointer only on
   // wclk edges, so the pointer is stale when a burst starts, and a second
-  // burst of room keeps the full flag from refusing a word.
+  // burst of room keeps the full flag from refusing a word. The flag is left
+  // open here (lint waived) because nothing in clk2x could act on it.
   /* verilator lint_off PINCONNECTEMPTY */
   rdfifo #(.WIDTH(8*PINS), .DEPTH(16)) fifo (
     .rst_n(rst_n), .clk2x(clk2x), .read_rst_n(rst_2x_n), .flush(fifo_flush),

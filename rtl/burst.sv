@@ -1,4 +1,4 @@
-// Burst engine: memory commands, gate enable and write beats, and the slice reset after each read.
+// Burst engine for reads, writes and calibration bursts.
 module burst #(
   parameter int PINS = 9
 ) (

@@ -1,4 +1,4 @@
-// Read centring: a PRBS burst read back at every delay code, centred in the longest pass run.
+// Read centring over the delay codes on a PRBS burst.
 module centre_train #(
   parameter int PINS = 9
 ) (

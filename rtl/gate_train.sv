@@ -1,4 +1,4 @@
-// Gate training: a scan of the gate opening in 1 UI steps, judged by edge count and strobe level.
+// Gate training by a scan of the gate opening in 1 UI steps.
 module gate_train (
   input  logic        clk,
   input  logic        rst_n,

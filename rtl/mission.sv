@@ -1,4 +1,4 @@
-// Mission mode: host bursts and the PRBS write and read loop.
+// Host bursts and the PRBS loop after bring-up.
 module mission (
   input  logic clk,
   input  logic rst_n,

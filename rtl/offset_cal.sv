@@ -1,4 +1,4 @@
-// Sampler offset calibration: one strobe burst per trim code, counting the ones of each sampler.
+// Sampler offset calibration from the ones counted at each trim code.
 module offset_cal #(
   parameter int PINS = 9
 ) (

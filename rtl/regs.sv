@@ -1,4 +1,4 @@
-// Register file: control, status, flags, codes and overrides, curves, PRBS counters and timing.
+// Register file of the controller.
 module regs #(
   parameter int PINS = 9
 ) (

@@ -1,4 +1,4 @@
-// Bring-up sequencer: reset, vref settling, offset calibration, gate training, centring.
+// Bring-up sequencer with a time-out on every step.
 module seq (
   input  logic        clk,
   input  logic        rst_n,

@@ -312,11 +312,15 @@ module aargate_ctrl_tb;
     host_read = 1'b0;
     fork
       begin
+        int gaps;
+        gaps = 0;
         while (back.size() < 4) begin
           @(posedge clk);
           #0.1;
           if (host_rvalid) back.push_back(host_rdata);
+          else if (back.size() != 0) gaps++;
         end
+        expect_true(gaps == 0, $sformatf("%s: read beats not on consecutive cycles", name));
       end
       begin
         repeat (200) @(negedge clk);
