@@ -224,8 +224,9 @@ serialiser:
 
 The enable bit of UI p is bit (p mod 8) of the g word that the serialiser takes at T\ :sub:`r` + 4 ns ×
 floor(p / 8). The enable stays high for the hold that the read asks for and the stream ends with the beat that
-holds its last one. Positions run from 0 to 255. The scan covers positions ``scan_first`` to ``scan_first`` + 31,
-where ``scan_first`` is a register that the testbench sets from its read latency.
+holds its last one. Positions run from 0 to 255. The scan covers positions ``scan_first`` to ``scan_first`` + 31.
+``scan_first`` is a register, 24 after reset, which keeps the whole pass run inside the scan for a preamble that
+reaches the gate about 13 to 27 ns after T\ :sub:`r`. A testbench with another read latency sets it.
 
 Writes keep the same grid. Bit 0 of a write burst leaves at T\ :sub:`w` + LAUNCH, where T\ :sub:`w` is the clk
 edge that samples mem_write high, and oe_dq and oe_dqs are high with the eight words of the burst. A calibration
@@ -518,7 +519,7 @@ or not, so an override is switched off by writing its use bit low with a code in
    * - 0x40
      - SCAN_FIRST
      - [7:0]
-     - 0
+     - 24
      - first scan position, refused above 224
    * - 0x41
      - HOLDS

@@ -134,7 +134,7 @@ module regs #(
       dbi_enable     <= 1'b1;
       prbs_select    <= 2'd0;
       prbs_run       <= 1'b0;
-      scan_first     <= 8'd0;
+      scan_first     <= 8'd24;
       train_hold     <= 8'd65;
       mission_hold   <= 8'd67;
       read_gap       <= 8'd5;
