@@ -287,7 +287,7 @@ of CONTROL skip steps, and a skipped step leaves its codes at zero unless an ove
 
 A time-out sets the error flag of its step and ends the sequence in ERROR. A step that ends with an error flag
 does the same. Alarms and a masked pin are flagged and the sequence goes on. On the testbench stand-in the
-steps took about 700, 3,200 and 1,300 cycles, so the defaults leave a margin of about six.
+steps took about 700, 3,200 and 1,300 cycles, so the defaults leave a margin of six or more.
 
 A reset at any time returns every trainer, the burst engine and the sequencer to idle with nothing kept, and
 slice_rstn goes low at once.
@@ -309,8 +309,8 @@ Offset calibration
 ------------------
 
 With cal closed and oe_dq low, each burst holds oe_dqs and the gate enable high over the same 64 UI, so the
-controller's own strobe driver clocks every sampler 32 times on each edge. All 18 trims step together from -15
-to +15. For each sampler the ones are counted over its 32 decisions, the rising-edge sampler (R) from the even
+controller's own strobe driver gives each sampler 32 decisions with its input tied to vref. All 18 trims step
+together from -15 to +15. For each sampler the ones are counted over its 32 decisions, the rising-edge sampler (R) from the even
 word bits and the falling-edge sampler (F) from the odd ones.
 
 - The code kept is the first one that gives exactly 16 ones, or of the two codes about the first crossing of 16
@@ -340,7 +340,7 @@ The rules are counted in positions (D1):
   (D3). The last is taken because an opening after the preamble falls inside the burst and cannot pass, so a
   run made by an idle glitch always comes earlier. Several runs with none to take is an error.
 - A taken run with fewer than three low openings is a preamble error (C1).
-- The gate opens at the lower middle of the taken run, position ``first`` + (length - 1) / 2.
+- The gate opens at the lower middle of the taken run, its first position plus (length - 1) / 2 rounded down.
 - With a run taken, failing positions ahead of it are early and those after it late (C3). Without one, each
   failing position is read once more with the gate held 2 UI longer. A count that rises by exactly two marks it
   early and any other change, none included, marks it late (D2).
