@@ -319,8 +319,10 @@ def read_deck(corner, schedule, codes, sel_count, saved):
 
 # RUNS
 
+READ_SAVED = ["time", "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
-              *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)"]
+              *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)",
+              "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 TIMING_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(strobe)", "v(enable)", "v(ck)", "v(dly_p)", "v(dly_n)"]
 
 
@@ -547,6 +549,132 @@ def compare_read(sent, words):
     errors += sent.size - compared
     errors += 8 * max(0, len(words) - expected)
     return compared, errors
+
+
+# READ FIGURES AT THE CODES
+# The read eye height and the sampling margin as the lane model defines them, at the sampler input and at the
+# codes that the lane ran with, so that the two can be compared.
+
+def read_parameters(path, needed):
+    """Every value of a parameter file of 'name value' lines with '#' comments. A line that is not a name and
+    one finite number, a repeated name or a missing needed name fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LaneError(f"the parameter file {path} cannot be read: {error}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise LaneError(f"{path} line {number}: {line.strip()!r} is not a name and one value")
+        name, word = words
+        try:
+            value = float(word)
+        except ValueError:
+            raise LaneError(f"{path} line {number}: {name} is {word!r}, not a number") from None
+        if not np.isfinite(value):
+            raise LaneError(f"{path} line {number}: {name} is {word}")
+        if name in values:
+            raise LaneError(f"{path} line {number}: {name} is given twice")
+        values[name] = value
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise LaneError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def trim_number(code):
+    return sum(bit << k for k, bit in enumerate(trim_bits(code)))
+
+
+def figure_parameters(codes):
+    """Names of the parameters that read_figures takes at these codes."""
+    return ["aperture_r_ps", "aperture_f_ps", f"trim_r_mv_{trim_number(codes.trim_r)}",
+            f"trim_f_mv_{trim_number(codes.trim_f)}", "dline_rise_ps_0", f"dline_rise_ps_{codes.delay}"]
+
+
+def burst_edges(times_by_direction, count, what):
+    """Crossings of both directions in time order, with True for rising. There must be count of them, the
+    first rising."""
+    times = np.concatenate([times_by_direction[+1], times_by_direction[-1]])
+    rising = np.concatenate([np.ones(times_by_direction[+1].size, bool), np.zeros(times_by_direction[-1].size, bool)])
+    order = np.argsort(times)
+    times, rising = times[order], rising[order]
+    if times.size != count:
+        raise LaneError(f"{what}: {times.size} edges in the read, {count} expected")
+    if not rising[0]:
+        raise LaneError(f"{what}: the first edge of the read falls")
+    return times, rising
+
+
+def paired(starts, ends, longest, what):
+    """Delays from each start to the end of the same index, which must lie between 0 and longest."""
+    if starts.size != ends.size:
+        raise LaneError(f"{what}: {starts.size} start and {ends.size} end crossings")
+    found = ends - starts
+    if found.size == 0 or np.any(found <= 0) or np.any(found > longest):
+        raise LaneError(f"{what}: delays from {found.min() * 1e12:.1f} to {found.max() * 1e12:.1f} ps"
+                        if found.size else f"{what}: no crossing")
+    return found
+
+
+def read_figures(corner, data, schedule, codes, parameters):
+    """Read eye height (mV) and sampling margin (ps) at the sampling instants of the lane run, and the relative
+    insertion (ps) measured in it. data must hold the lane's slice nets dly_p, dly_n and ck; parameters are the
+    values of a parameter file of the same corner."""
+    missing = [name for name in figure_parameters(codes) if name not in parameters]
+    if missing:
+        raise LaneError(f"the parameters lack {', '.join(missing)}")
+    missing = [name for name in READ_SAVED if name not in data]
+    if missing:
+        raise LaneError(f"the lane run saved no {', '.join(missing)}")
+    t = data["time"]
+    half = corner.vdd / 2
+    inner = data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"]
+    bits = measure.checked_bits(schedule.read, "the read burst")
+
+    # SAMPLING INSTANTS
+    # Gated edge k decides bit k, R on rising and F on falling sampler clock edges.
+    clock = {edge: edges_in(t, data["v(xslice.ck)"], half, edge, schedule.reset_release, t[-1]) for edge in (+1, -1)}
+    clock_times, rising = burst_edges(clock, bits.size, "the sampler clock")
+    aperture = np.where(rising, parameters["aperture_r_ps"], parameters["aperture_f_ps"]) * 1e-12
+    instants = clock_times + aperture
+    thresholds = {"r": parameters[f"trim_r_mv_{trim_number(codes.trim_r)}"] * 1e-3,
+                  "f": parameters[f"trim_f_mv_{trim_number(codes.trim_f)}"] * 1e-3}
+
+    # EYE HEIGHT AND MARGIN
+    result = {"eye_height_mv": measure.eye_height_at(t, inner, instants, bits) * 1e3}
+    for name, chosen in (("r", rising), ("f", ~rising)):
+        margin = measure.sampling_margin(t, inner, instants[chosen], bits[chosen], thresholds[name], UI)
+        result[f"sampling_margin_{name}_ps"] = margin * 1e12
+    result["sampling_margin_ps"] = min(result["sampling_margin_r_ps"], result["sampling_margin_f_ps"])
+
+    # RELATIVE INSERTION
+    # Rising strobe edges, with the delay line's step from code 0 taken out, against DQ through dqdly.
+    strobe_pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    window = (schedule.read_preamble + PREAMBLE / 2, schedule.read_end + POSTAMBLE)
+    pad = {edge: edges_in(t, strobe_pad, 0.0, edge, *window) for edge in (+1, -1)}
+    pad_times, pad_rising = burst_edges(pad, bits.size, "the strobe pads")
+    if np.any(pad_rising != rising):
+        raise LaneError("the strobe pad and sampler clock edges differ in direction")
+    strobe_delay = paired(pad_times[rising], clock_times[rising], 16 * UI, "strobe pad to sampler clock")
+    step = (parameters[f"dline_rise_ps_{codes.delay}"] - parameters["dline_rise_ps_0"]) * 1e-12
+    levels = np.concatenate([[0], bits, [0]])
+    dq_delays = []
+    for edge in (+1, -1):
+        expected = int(np.sum(np.diff(levels) == edge))
+        dq_pad = edges_in(t, data["v(dq)"], corner.vddq / 2, edge, *window)
+        if dq_pad.size != expected:
+            raise LaneError(f"the DQ pad shows {dq_pad.size} {'rising' if edge > 0 else 'falling'} crossings in the "
+                            f"read, {expected} expected")
+        at_sampler = edges_in(t, inner, 0.0, edge, dq_pad[0], dq_pad[-1] + 2 * UI)
+        dq_delays.append(paired(dq_pad, at_sampler, 2 * UI, "DQ pad to sampler input"))
+    dq_delay = float(np.mean(np.concatenate(dq_delays)))
+    result["relative_insertion_ps"] = (float(np.mean(strobe_delay)) - step - dq_delay) * 1e12
+    return result
 
 
 def lane_energy(corner, data, schedule):

@@ -141,6 +141,102 @@ def eye(t, v, starts, bits, ui, threshold, steps=200):
     return Eye(float(height[best]), float(width), float(phases[best]), float(phases[left]), float(phases[right]))
 
 
+# FIGURES AT THE SAMPLING INSTANTS
+# The read eye height and the sampling margin as the lane model defines them: every bit is taken at its own
+# sampler's instant, and an eye edge is the shift of all instants of one sampler together at which a bit first
+# lands on the wrong side of that sampler's threshold.
+
+SCAN_STEP = 2e-12
+BISECTIONS = 16
+
+
+@dataclasses.dataclass
+class Sampler:
+    instants: np.ndarray    # one a bit, in s
+    bits: np.ndarray
+    threshold: float        # input-referred, in the waveform's unit
+
+
+def checked_instants(instants, bits, what="the bit list"):
+    bits = checked_bits(bits, what)
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != bits.shape:
+        raise MeasureError(f"{instants.size} sampling instants for {bits.size} bits")
+    if not np.all(np.isfinite(instants)):
+        raise MeasureError("a sampling instant is not finite")
+    if bits.min() == bits.max():
+        raise MeasureError(f"{what} holds no {'zeros' if bits.min() else 'ones'}")
+    return instants, bits
+
+
+def eye_height_at(t, v, instants, bits):
+    """Lowest one less highest zero, each bit taken at its own instant."""
+    instants, bits = checked_instants(instants, bits)
+    values = values_at(t, v, instants)
+    return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+def eye_open_at(t, v, instants, bits, threshold, shift):
+    """Every one above the threshold and every zero below it, with all instants moved by shift."""
+    values = values_at(t, v, instants + shift)
+    return bool(np.all(values[bits == 1] > threshold) and np.all(values[bits == 0] < threshold))
+
+
+def checked_scan(threshold, ui, step):
+    if not np.isfinite(threshold):
+        raise MeasureError("the threshold is not finite")
+    if not (np.isfinite(ui) and ui > 0 and 0 < step < ui):
+        raise MeasureError(f"a scan of {step:.3g} s steps over a UI of {ui:.3g} s")
+
+
+def eye_edge(t, v, instants, bits, threshold, direction, ui, step=SCAN_STEP):
+    """Shift of all instants to the eye's edge at threshold, direction +1 right and -1 left: a scan in steps,
+    then bisection. The eye must be open at the instants; an eye open for a whole UI gives direction x ui."""
+    instants, bits = checked_instants(instants, bits)
+    checked_scan(threshold, ui, step)
+    if direction not in (-1, +1):
+        raise MeasureError(f"direction {direction} is neither -1 nor +1")
+    if not eye_open_at(t, v, instants, bits, threshold, 0.0):
+        raise MeasureError("the eye is closed at the sampling instants")
+    open_shift = 0.0
+    while open_shift < ui and eye_open_at(t, v, instants, bits, threshold, direction * (open_shift + step)):
+        open_shift += step
+    if open_shift >= ui:
+        return direction * ui
+    closed_shift = open_shift + step
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (open_shift + closed_shift)
+        if eye_open_at(t, v, instants, bits, threshold, direction * middle):
+            open_shift = middle
+        else:
+            closed_shift = middle
+    return direction * 0.5 * (open_shift + closed_shift)
+
+
+def sampling_margin(t, v, instants, bits, threshold, ui, step=SCAN_STEP):
+    """Distance from the instants to the nearer eye edge at threshold. Where the eye is closed at the instants,
+    minus the least shift in whole steps that opens it, and -ui if none within a UI does."""
+    instants, bits = checked_instants(instants, bits)
+    checked_scan(threshold, ui, step)
+    if not eye_open_at(t, v, instants, bits, threshold, 0.0):
+        for n in range(1, int(ui / step + 1e-9) + 1):
+            if any(eye_open_at(t, v, instants, bits, threshold, sign * n * step) for sign in (+1, -1)):
+                return -n * step
+        return -ui
+    return min(-eye_edge(t, v, instants, bits, threshold, -1, ui, step),
+               eye_edge(t, v, instants, bits, threshold, +1, ui, step))
+
+
+def worse_sampling_margin(t, v, samplers, ui, step=SCAN_STEP):
+    """The least sampling margin over the named samplers, and the name of the sampler that has it."""
+    if not samplers:
+        raise MeasureError("no sampler given")
+    margins = {name: sampling_margin(t, v, sampler.instants, sampler.bits, sampler.threshold, ui, step)
+               for name, sampler in samplers.items()}
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst
+
+
 def energy(t, current, volts, start, stop):
     """Energy that a supply source delivers between start and stop.
 

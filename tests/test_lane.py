@@ -1,8 +1,13 @@
+import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
 from benches import lane, measure, stimulus
+from tests.test_measure import table_wave
+
+NOMINAL = Path(__file__).resolve().parent / "cases" / "model_nominal.txt"
 
 
 def words_of(bits):
@@ -48,6 +53,148 @@ class CompareRead(unittest.TestCase):
         words[3][0] = 2
         with self.assertRaises(measure.MeasureError):
             lane.compare_read(self.sent, words)
+
+
+class ParameterFile(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "params.txt"
+        path.write_text(text)
+        return path
+
+    def test_nominal_file(self):
+        codes = lane.Codes(trim_r=1, trim_f=-3, delay=19)
+        values = lane.read_parameters(NOMINAL, lane.figure_parameters(codes))
+        self.assertAlmostEqual(values["aperture_r_ps"], 54.0946)
+        self.assertAlmostEqual(values["dline_rise_ps_19"], 653.668)
+        self.assertIn("trim_f_mv_19", lane.figure_parameters(codes))
+
+    def test_trim_numbers(self):
+        self.assertEqual([lane.trim_number(code) for code in (0, 1, 15, -1, -15)], [0, 1, 15, 17, 31])
+
+    def test_comments_and_blank_lines(self):
+        path = self.write("# corner tt\n\naperture_r_ps 54.1  # mean\naperture_f_ps -2e1\n")
+        self.assertEqual(lane.read_parameters(path, ["aperture_r_ps", "aperture_f_ps"]),
+                         {"aperture_r_ps": 54.1, "aperture_f_ps": -20.0})
+
+    def test_bad_files_fail(self):
+        cases = {"missing": "aperture_r_ps 54.1\n", "garbled": "aperture_r_ps 54.1\naperture_f_ps 5x4\n",
+                 "no value": "aperture_r_ps 54.1\naperture_f_ps\n", "two values": "aperture_r_ps 54.1\naperture_f_ps 1 2\n",
+                 "repeated": "aperture_r_ps 54.1\naperture_f_ps 54\naperture_r_ps 54.1\n",
+                 "not finite": "aperture_r_ps nan\naperture_f_ps 54\n", "empty": ""}
+        for name, text in cases.items():
+            with self.subTest(name=name):
+                with self.assertRaises(lane.LaneError):
+                    lane.read_parameters(self.write(text), ["aperture_r_ps", "aperture_f_ps"])
+        with self.assertRaises(lane.LaneError):
+            lane.read_parameters(NOMINAL.parent / "no_such_file.txt", [])
+
+
+# A SYNTHETIC LANE READ
+# Strobe and DQ reach the controller pads 270 ps after each launch, the sampler clock 930 ps after its pad
+# edge. At the sampler input DQ is the model check's ramp read (0 mV crossing 1000 ps after each launch, so
+# 730 ps after the pad, and the crosstalk box from 1200 to 1300 ps). R samples 1250 ps and F 1150 ps after
+# the launch, and F's threshold is 10 mV, which moves its left edge 16.7 ps later.
+PS = 1e-12
+PAD = 270 * PS
+STROBE = 930 * PS
+APERTURES = {"aperture_r_ps": 50.0, "aperture_f_ps": -50.0}
+EDGE = 20 * PS
+
+
+def square(t, changes, low, high, initial):
+    points, level = [(0.0, initial)], initial
+    for time, new in changes:
+        points += [(time - EDGE / 2, level), (time + EDGE / 2, new)]
+        level = new
+    times, levels = zip(*points)
+    return low + (high - low) * np.interp(t, times, levels)
+
+
+def synthetic_read(drop_last_clock=False, clock_high_first=False):
+    corner = lane.Corner("tt", 1.8, 0.4, Path(), Path(), Path())
+    schedule = lane.Schedule.make(lane.LANE_READ, writes=True)
+    bits = schedule.read
+    launches = schedule.read_first_bit + np.arange(bits.size) * lane.UI
+    t = np.arange(schedule.read_preamble - 2e-9, schedule.stop, PS)
+    toggles = [(launch + PAD, 1 - k % 2) for k, launch in enumerate(launches)]
+    strobe = square(t, [(schedule.read_preamble + PAD, 0), *toggles], -0.2, 0.2, 1)
+    clock = [(time + STROBE, level) for time, level in toggles]
+    if drop_last_clock:
+        clock = clock[:-1]
+    if clock_high_first:
+        clock = [(schedule.read_preamble + 0.5e-9, 0), *clock]
+    previous = np.concatenate([[0], bits[:-1]])
+    changed = bits != previous
+    dq = square(t, [(launch + PAD, bit) for launch, bit, change in zip(launches, bits, changed) if change]
+                + [(schedule.read_end + PAD, 0)] * int(bits[-1]), 0.0, 0.4, 0)
+    ramp = [(900, 0.0), (1100, 120.0)]
+    box = [(1190, 0.0), (1200, 5.0), (1300, 5.0), (1310, 0.0)]
+    ends = list(launches[changed])
+    rising = list(bits[changed] == 1)
+    if bits[-1]:
+        ends.append(schedule.read_end)
+        rising.append(False)
+    inner = -60e-3 + table_wave(t, ends, rising, ramp) + 2 * table_wave(t, ends, [not r for r in rising], box)
+    data = {"time": t, "v(dqs_t)": strobe / 2, "v(dqs_c)": -strobe / 2, "v(dq)": dq,
+            "v(xslice.ck)": square(t, clock, 0.0, 1.8, int(clock_high_first)),
+            "v(xslice.dly_p)": inner / 2, "v(xslice.dly_n)": -inner / 2}
+    codes = lane.Codes(trim_r=1, trim_f=-1, delay=20)
+    parameters = {**APERTURES, "trim_r_mv_1": 0.0, "trim_f_mv_17": 10.0, "dline_rise_ps_0": 400.0,
+                  "dline_rise_ps_20": 550.0}
+    return corner, data, schedule, codes, parameters
+
+
+class ReadFigures(unittest.TestCase):
+    def test_known_read(self):
+        corner, data, schedule, codes, parameters = synthetic_read()
+        even = schedule.read[::2]
+        changed = schedule.read != np.concatenate([[0], schedule.read[:-1]])
+        self.assertTrue(np.any(changed[::2] & (schedule.read[::2] == 1)) and np.any(changed[::2] & (even == 0)))
+        found = lane.read_figures(corner, data, schedule, codes, parameters)
+        self.assertAlmostEqual(found["eye_height_mv"], 100.0, places=3)
+        self.assertAlmostEqual(found["sampling_margin_r_ps"], 250.0, places=1)
+        self.assertAlmostEqual(found["sampling_margin_f_ps"], 150.0 - 50 / 3, places=1)
+        self.assertAlmostEqual(found["sampling_margin_ps"], 150.0 - 50 / 3, places=1)
+        self.assertAlmostEqual(found["relative_insertion_ps"], 930 - 150 - 730, places=1)
+
+    def test_swapped_apertures_swap_the_margins(self):
+        corner, data, schedule, codes, parameters = synthetic_read()
+        parameters |= {"aperture_r_ps": -50.0, "aperture_f_ps": 50.0, "trim_f_mv_17": 0.0, "trim_r_mv_1": 10.0}
+        found = lane.read_figures(corner, data, schedule, codes, parameters)
+        self.assertAlmostEqual(found["sampling_margin_r_ps"], 150.0 - 50 / 3, places=1)
+        self.assertAlmostEqual(found["sampling_margin_f_ps"], 250.0, places=1)
+        self.assertAlmostEqual(found["sampling_margin_ps"], 150.0 - 50 / 3, places=1)
+
+    def test_edge_counts_must_match(self):
+        for case in ({"drop_last_clock": True}, {"clock_high_first": True},
+                     {"drop_last_clock": True, "clock_high_first": True}):
+            corner, data, schedule, codes, parameters = synthetic_read(**case)
+            with self.subTest(**case):
+                with self.assertRaises(lane.LaneError):
+                    lane.read_figures(corner, data, schedule, codes, parameters)
+
+    def test_burst_edges_in_time_order_first_rising(self):
+        times, rising = lane.burst_edges({+1: np.array([1.0, 3.0]), -1: np.array([2.0, 4.0])}, 4, "clock")
+        np.testing.assert_array_equal(times, [1.0, 2.0, 3.0, 4.0])
+        np.testing.assert_array_equal(rising, [True, False, True, False])
+        with self.assertRaises(lane.LaneError):
+            lane.burst_edges({+1: np.array([2.0, 4.0]), -1: np.array([1.0, 3.0])}, 4, "clock")
+        with self.assertRaises(lane.LaneError):
+            lane.burst_edges({+1: np.array([1.0, 3.0]), -1: np.array([2.0])}, 4, "clock")
+
+    def test_missing_parameter_fails(self):
+        corner, data, schedule, codes, parameters = synthetic_read()
+        del parameters["trim_f_mv_17"]
+        with self.assertRaises(lane.LaneError):
+            lane.read_figures(corner, data, schedule, codes, parameters)
+
+    def test_missing_waveform_fails(self):
+        corner, data, schedule, codes, parameters = synthetic_read()
+        del data["v(xslice.ck)"]
+        with self.assertRaises(lane.LaneError):
+            lane.read_figures(corner, data, schedule, codes, parameters)
 
 
 if __name__ == "__main__":
