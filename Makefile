@@ -147,3 +147,9 @@ rtl-unit: build/rtl-unit/prbs7.txt $(foreach b,$(UNIT_BENCHES),build/rtl-unit/$(
 	  grep -E '^[a-z_]+_tb: ' build/rtl-unit/$$bench.log || { echo "$$bench: no result line"; status=1; }; \
 	done; \
 	exit $$status
+
+# BUDGET
+# Read timing and voltage budget at the sampler, from budget/inputs.txt.
+.PHONY: budget
+budget:
+	$(PYTHON) -m budget.budget
