@@ -44,8 +44,8 @@ Gate and lvl
   ``gate_setup_ps`` before that edge. out is ck and the latch, delayed by ``gate_rise_ps`` or ``gate_fall_ps``.
   An enable that falls while ck is high therefore holds the gate until ck falls, so a closing in the high half
   of bit 62 still passes bit 63's falling edge. lvl takes ck as it was ``lvl_setup_ps`` before each rising edge
-  of en. rstn low clears the latch (out falls), lvl, the edge count and the demux phase, and en has no effect
-  while it is low.
+  of en, or after it when the figure is negative (doc/notes/model-lvl-setup.md). rstn low clears the latch (out
+  falls), lvl, the edge count and the demux phase, and en has no effect while it is low.
 
 Delay line
   The code c is the number of ones in sel, which must be a thermometer code. A sampler clock edge follows each

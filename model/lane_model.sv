@@ -409,7 +409,22 @@ module lane_model
     enable_time[enable_count % ENABLE_HISTORY] = at;
     enable_value[enable_count % ENABLE_HISTORY] = value;
     enable_count++;
-    if (value && rstn === 1'b1) lvl = strobe_at(at - lvl_setup_ps);
+    if (value && rstn === 1'b1) begin
+      if (lvl_setup_ps < 0.0) schedule_lvl(at - lvl_setup_ps, demux_epoch);
+      else lvl = strobe_at(at - lvl_setup_ps);
+    end
+  endtask
+
+  // A negative lvl_setup_ps takes the strobe after en's rise, so the level is taken once that time has come and
+  // every strobe edge up to it is in the history; a slice reset in between cancels it.
+  task automatic schedule_lvl(input real at, input int epoch);
+    fork lvl_at(at, epoch); join_none
+    #0;
+  endtask
+
+  task automatic lvl_at(input real at, input int epoch);
+    wait_until(at);
+    if (epoch == demux_epoch && rstn === 1'b1) lvl = strobe_at(at);
   endtask
 
   task automatic schedule_far_dq(input real at, input logic [8:0] bits);
