@@ -22,7 +22,7 @@ module gate_train (
   output logic [7:0]  run_first,
   output logic [7:0]  run_last,
   output logic [5:0]  runs,
-  output logic [5:0]  low_openings,     // lvl 0 stretch holding the taken run
+  output logic [5:0]  low_openings,     // lvl 0 openings of the taken run, up to the one after it
   output logic        absent,           // no pass run
   output logic        preamble_short,   // fewer than three low openings
   output logic        no_window,        // several runs, none taken
@@ -59,7 +59,6 @@ module gate_train (
   logic       in_run, in_stretch;
   logic [4:0] run_start, stretch_start;
   logic [5:0] run_length, stretch_length;
-  logic       stretch_has_first, stretch_has_chosen;
   logic [4:0] first_start, chosen_start;
   logic [5:0] first_length, chosen_length;
   logic [5:0] first_low, chosen_low;
@@ -68,13 +67,13 @@ module gate_train (
   logic       next_in_run, next_in_stretch;
   logic [4:0] next_run_start, next_stretch_start;
   logic [5:0] next_run_length, next_stretch_length;
-  logic       next_has_first, next_has_chosen;
   logic [4:0] next_first_start, next_chosen_start;
   logic [5:0] next_first_length, next_chosen_length;
   logic [5:0] next_first_low, next_chosen_low;
   logic       next_chosen_found;
   logic [5:0] next_runs;
   logic       walk_pass, walk_low;
+  logic [5:0] run_low;
 
   logic [4:0] taken_start;
 
@@ -83,11 +82,15 @@ module gate_train (
   assign walk_low   = !index[5] && !curve_lvl[index[4:0]];
 
   // RUNS AND LOW STRETCHES
-  // One position a cycle, 0 to 31 and then a closing step at 32. A run that
-  // ends here is marked in the stretch that holds it before the stretch is
-  // closed, so its low-opening count is the length of that stretch. A run
-  // whose stretch does not start at the first position follows an opening
-  // on the idle high, because the position before any stretch has lvl 1.
+  // One position a cycle, 0 to 31 and then a closing step at 32. The low
+  // openings of a run are counted when it ends, from the start of its
+  // stretch to the first position after it. Later openings lie in the burst,
+  // and on the grid they can all read low, because the burst's falls reach
+  // the gate a little ahead of its rises. A run whose stretch does not start
+  // at the first position follows an opening on the idle high, because the
+  // position before any stretch has lvl 1.
+  assign run_low = stretch_length + {5'd0, walk_low};
+
   always_comb begin
     next_in_run         = in_run;
     next_run_start      = run_start;
@@ -95,8 +98,6 @@ module gate_train (
     next_in_stretch     = in_stretch;
     next_stretch_start  = stretch_start;
     next_stretch_length = stretch_length;
-    next_has_first      = stretch_has_first;
-    next_has_chosen     = stretch_has_chosen;
     next_first_start    = first_start;
     next_first_length   = first_length;
     next_first_low      = first_low;
@@ -120,13 +121,13 @@ module gate_train (
       if (runs == 6'd0) begin
         next_first_start  = run_start;
         next_first_length = run_length;
-        next_has_first    = 1'b1;
+        next_first_low    = run_low;
       end
       if (run_length >= 6'd2 && run_length <= 6'd4 && stretch_start != 5'd0) begin
         next_chosen_found  = 1'b1;
         next_chosen_start  = run_start;
         next_chosen_length = run_length;
-        next_has_chosen    = 1'b1;
+        next_chosen_low    = run_low;
       end
     end
 
@@ -140,10 +141,6 @@ module gate_train (
       end
     end else if (in_stretch) begin
       next_in_stretch = 1'b0;
-      if (next_has_first)  next_first_low  = stretch_length;
-      if (next_has_chosen) next_chosen_low = stretch_length;
-      next_has_first  = 1'b0;
-      next_has_chosen = 1'b0;
     end
   end
 
@@ -164,8 +161,6 @@ module gate_train (
       run_length         <= '0;
       stretch_start      <= '0;
       stretch_length     <= '0;
-      stretch_has_first  <= 1'b0;
-      stretch_has_chosen <= 1'b0;
       first_start        <= '0;
       first_length       <= '0;
       first_low          <= '0;
@@ -210,8 +205,6 @@ module gate_train (
       run_length         <= '0;
       stretch_start      <= '0;
       stretch_length     <= '0;
-      stretch_has_first  <= 1'b0;
-      stretch_has_chosen <= 1'b0;
       first_start        <= '0;
       first_length       <= '0;
       first_low          <= '0;
@@ -284,8 +277,6 @@ module gate_train (
           in_stretch         <= next_in_stretch;
           stretch_start      <= next_stretch_start;
           stretch_length     <= next_stretch_length;
-          stretch_has_first  <= next_has_first;
-          stretch_has_chosen <= next_has_chosen;
           first_start        <= next_first_start;
           first_length       <= next_first_length;
           first_low          <= next_first_low;
