@@ -147,3 +147,9 @@ rtl-unit: build/rtl-unit/prbs7.txt $(foreach b,$(UNIT_BENCHES),build/rtl-unit/$(
 	  grep -E '^[a-z_]+_tb: ' build/rtl-unit/$$bench.log || { echo "$$bench: no result line"; status=1; }; \
 	done; \
 	exit $$status
+
+# LOGIC BENCH
+# The controller logic around the lane model, every case, and the Icarus reset test, through the logic bench row.
+.PHONY: logic
+logic:
+	signoff sim signoff/aargate.toml logic --corner tt

@@ -330,8 +330,9 @@ and the FIFO and the gearbox pairing are flushed, once edges and lvl have been t
 
 The rules are counted in positions (D1):
 
-- A run is a stretch of consecutive passing positions. The low openings of a run are the stretch of
-  consecutive lvl 0 positions that holds it.
+- A run is a stretch of consecutive passing positions. The low openings of a run are the consecutive lvl 0
+  positions from the start of the stretch that holds it to the first position after the run. Openings further
+  on lie in the burst, and on the grid they can read low as well (doc/notes/gate-low-openings-grid.md).
 - No run is an absent-preamble error (R3).
 - One run is taken whatever its length. A run of five or more raises the false-window alarm (C2), and a run of
   one position raises the isolated-point alarm.
@@ -686,16 +687,163 @@ read_slang, Verilator 5.046, Icarus 13.0):
    * - check
      - result
    * - rtl-synth
-     - 26,772 cells (generic Yosys gates), 5,043 flip-flops, no latch, no logic loop, about 17 s
+     - 26,646 cells (generic Yosys gates), 5,041 flip-flops, no latch, no logic loop, about 20 s
    * - rtl-lint
      - no warning
    * - rtl-unit
      - 8 testbenches, 0 failures
 
+Logic bench
+-----------
+
+The logic bench closes the logic's loops around the lane model (doc/model.rst) and the bench memory die. Its
+testbench, benches/sv/logic_bench.sv, holds ``aargate_ctrl``, ``lane_model`` and ``mem_die``, with clk and clk2x
+set by one process. The model reads the tt parameter file (tests/cases/model_nominal.txt) and the sampler
+offsets of tests/cases/logic_die_spread.txt, which lie between -30 and +30 mV. One Verilator binary runs one
+case a run (``+case=NAME``), bounded by 60,000 clk cycles. Every case starts from a controller reset, runs a
+whole bring-up and checks:
+
+- the flags: ERRORS, ALARMS, the error, alarm and ready outputs, and the step it ends in;
+- the trims: each sampler's code is one of the two about the zero crossing of its trim threshold plus its die
+  offset, the nearer one or either whose threshold lies within 2.5 times the sampler noise (rms) of zero, and a
+  sampler without a crossing keeps code 0 and is marked in CAL_FAIL;
+- the gate training: position, run, number of runs, low openings, and every curve word (edges, lvl, pass,
+  class, re-read count);
+- the centring: the delay code, its run, the at-end flag and the pin mask follow the rules from the table the
+  logic dumps, and that table agrees with the model's eye at the trained code (a code more than 10 ps inside
+  both eye edges of a pin's samplers must pass on that pin, and one more than 10 ps outside must fail);
+- the data: the first mission read returns the burst the die sent, with bit 0 sampled inside bit 0, and a host
+  write of known data is checked at the die for its DBI-DC code and read back equal.
+
+The expected training results are worked out in the testbench from the model's timing. For the die's settings it
+places the strobe's edges at the gate's ck (pad and strx delays, and the return to the idle high after a
+release), then gives each opening its lvl and edge count from the gate's equations, and applies the rules above.
+A case also checks that its set-up gives the scan it is meant to give, for example one run of 3 with 4 low
+openings. At every read command the gate must be closed and the edge count cleared, and model errors and
+overlapping reads at the die are counted as failures.
+
+Positions are placed by the die's read latency, given as the lead of one opening on bit 0's rise at the gate's
+ck. Off the grid the middle of the three passing positions leads by ``gate_setup_ps`` + 750 ps, the middle of
+the pass window. On the grid an opening samples lvl within a few ps of bit 0's rise, and the one four positions
+earlier as close to the preamble's fall. At tt the low period at the gate is 1.5 ps longer than 4 UI, because
+the strobe's fall delays are shorter than its rise delays, so an offset of 0.7 ps puts both ties low, -2 ps
+puts the tie at bit 0's rise high and +3.5 ps the one at the preamble's fall. In the model a released strobe
+relaxes from its full driven level and crosses back to its idle high about 6.3 ns later at the gate, so the
+glitch cases drive their 0.3 UI glitch 12 to 12.5 UI ahead of the preamble for its low to end within the last
+UI before the preamble's fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - case
+     - set-up and what it checks
+     - what it gave
+   * - bringup
+     - off the grid, run about position 40; host write and read of known data
+     - gate 40, run 39 to 41, 4 low openings; no error
+   * - calfail
+     - R sampler of pin 3 at +80 mV (tests/cases/logic_die_calfail.txt), beyond the trim range; the others trained
+     - CAL_FAIL bit 3 alone, calibration error, ERROR; no gate training
+   * - no_preamble
+     - no preamble (C3 as well: early and late without a run, by the re-read)
+     - absent error, ERROR; positions 24 to 38 early, 39 to 55 late
+   * - no_strobe
+     - the die does not answer reads
+     - absent error, ERROR; every position late with 0 edges
+   * - false_window
+     - a glitch whose low ends 140 ps before the preamble's fall; a one-point glitch run at 37 and the preamble's
+       run in one low stretch
+     - 2 runs, false-window alarm, run 39 to 41 taken, gate 40, 16 low openings
+   * - one_point
+     - 1 UI preamble, off the grid
+     - run of 1 at 40, isolated-point alarm, preamble error, ERROR
+   * - step_boundary
+     - on the grid, both lvl ties low (D1)
+     - gate 39, run 38 to 40, 5 low openings; no error
+   * - failing_bit
+     - pin 3 inverted by the die
+     - PIN_MASK 0x008, pin masked error, ready; data right on the other pins
+   * - stuck_bit
+     - pin 6 stuck high
+     - PIN_MASK 0x040, pin masked error, ready; data right on the other pins
+   * - reset_mid_scan
+     - rst_n three cycles after a read command, once ten positions are scanned
+     - slice_rstn low at once, every trainer, the engine and the sequencer idle, no result kept; then a clean
+       bring-up to gate 40
+   * - dbi_prbs
+     - four more host bursts (one with DBI off), then the PRBS loop with PRBS7 and PRBS31 for 2,500 cycles each
+     - data equal; 79 reads and 5,056 bits with 0 errors for each polynomial
+   * - beats_2, beats_4, beats_6
+     - 2, 4 and 6 extra strobe edges ahead of the preamble (R5)
+     - every position ahead of the run early; gate 40
+   * - preamble_2
+     - 2 UI preamble (C1)
+     - run 40 to 41, 2 low openings, preamble error, ERROR
+   * - preamble_1
+     - 1 UI preamble on the grid, both lvl ties low (C1)
+     - run of 1 at 40, 2 low openings, preamble error and isolated-point alarm, ERROR
+   * - glitch_alone
+     - a glitch whose return lies between the openings at 37 and 38, off the grid (C2, D3)
+     - 2 runs, false-window alarm and no isolated-point alarm, run 39 to 41 taken, gate 40, 4 low openings
+   * - reread
+     - 1 UI preamble with no passing opening (C3)
+     - absent error, ERROR; positions 24 to 37 early, 38 to 55 late
+   * - late_open
+     - run about position 33, so that positions 48 to 55 hold the gate open into the strobe's return to its idle
+       high (C4)
+     - gate 33; the late positions' counts include the return's edge and no read found the gate open
+   * - idle_noise
+     - as late_open with 60 mV of idle noise, seed 3 (D2)
+     - gate 33; the late positions stay late, no re-read
+   * - tie_rise_high, tie_fall_high
+     - on the grid, the tie at bit 0's rise or at the preamble's fall high (D1)
+     - gate 39, run 38 to 40, 4 low openings; no error
+   * - tie_setup_pass, tie_setup_fail
+     - on the grid of the gate's setup, 2 ps either side (D1)
+     - run 39 to 41 or 38 to 40; 4 low openings; no error
+
+Every bring-up that reaches DONE chose delay code 14 from a pass run of codes 0 to 29. The run touches code 0,
+so the run-at-an-end alarm is raised in every such case: at tt the model's read eye reaches past the shortest
+delay. The model's pass window is exactly 3 UI, so on the grid the run stays at 3 positions and a setup tie
+moves it by one position. With no preamble (four positions) or a 1 UI preamble (three), the openings up to about
+2 ns ahead of the first strobe edge keep every edge in both reads and are classed late, as the re-read rule
+reads them.
+
+The reset test, benches/sv/reset_test.sv, runs the logic alone in Icarus (``iverilog -g2012``) with every input
+at a known value. It asserts rst_n, releases it, reads every register address, starts a bring-up with word clock
+bursts and a fixed edge count on the slice inputs, asserts rst_n again in the middle of a burst, and runs a
+second bring-up to its end. Each output bit is sampled at every clk2x falling edge from the first reset on, and
+a bit found x or z at any sample counts once.
+
+``make logic`` runs both through ``signoff sim signoff/aargate.toml logic --corner tt``. benches/logic_bench.py
+builds the two benches in its run folder, runs every case and prints logic.failures (failed checks),
+logic.cases and logic.reset_unknowns with a line for each case. A case that crashes or runs out of cycles, or
+whose output cannot be read, stops the bench with a non-zero exit. Its last run on this machine gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - result (model, tt parameter file)
+   * - logic.failures
+     - 0 of 13,546 checks
+   * - logic.cases
+     - 24
+   * - logic.reset_unknowns
+     - 0 of 389 output bits
+   * - CPU
+     - 75 s, of which the Verilator build takes 63 s and the reset test 5 s
+
+The fault fault_logic (tests/faults/logic_gate_upper_middle.patch) opens the gate at the upper middle of the
+taken run. ``signoff run signoff/aargate.toml --only faults`` reports it caught by the logic_failures row: the
+preamble_2 case, whose run has two positions, finds the gate at 41 instead of 40.
+
 What is not built
 -----------------
 
 The logic has not been taken through the kit's OpenROAD flow, so no slack or area is known, and the cell count
-above is of Yosys's generic gates. The self-checking logic bench around the lane model and the Icarus reset
-test are not part of this directory's checks yet. The behavioural stand-ins in the unit testbenches are ours and
-are no substitute for the model.
+above is of Yosys's generic gates. The logic bench runs at the tt parameter file only, and the model has no
+noise or jitter on the strobe or the enable, so on-grid ties are set by latency offsets rather than drawn at
+random. The behavioural stand-ins in the unit testbenches are ours and are no substitute for the model.
