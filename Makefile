@@ -153,3 +153,9 @@ rtl-unit: build/rtl-unit/prbs7.txt $(foreach b,$(UNIT_BENCHES),build/rtl-unit/$(
 .PHONY: budget
 budget:
 	$(PYTHON) -m budget.budget
+
+# LOGIC BENCH
+# The controller logic around the lane model, every case, and the Icarus reset test, through the logic bench row.
+.PHONY: logic
+logic:
+	signoff sim signoff/aargate.toml logic --corner tt
