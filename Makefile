@@ -7,7 +7,7 @@ CELLS := ser2 predrv drv vref dqdly strx gate dline sampler_pair demux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists unit channel review signoff test lane plots clean
+.PHONY: all netlists unit channel review signoff test lane plots clean rtl-checks
 
 all: netlists
 
@@ -40,7 +40,11 @@ signoff: netlists
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not sign off"; exit 1; }; \
 	done
 
-test: netlists unit channel review signoff
+# The logic's own checks come first: lint, synthesis with no latch, and the unit testbenches, built in parallel.
+rtl-checks: rtl-lint rtl-synth
+	$(MAKE) -j4 rtl-unit
+
+test: netlists unit rtl-checks channel review signoff
 
 # TRANSISTOR LANE AT TYPICAL
 # Prints the table even when a row is unmeasured, then exits with the status of signoff sim: non-zero while
