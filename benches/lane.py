@@ -595,6 +595,13 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["model"]:
+        from benches import training
+        training.main()
+        sys.exit(0)
+    if sys.argv[1:]:
+        print(f"lane: unknown arguments {' '.join(sys.argv[1:])}; 'model' runs the model bench", file=sys.stderr)
+        sys.exit(2)
     try:
         main()
     except (LaneError, spicerun.SimulationError, measure.MeasureError) as error:
