@@ -427,3 +427,164 @@ the block runs):
 
 A Verilator build of the model, the memory die and the check bench takes about 40 CPU seconds (two compile
 jobs), and the 1,000-read case 0.7 CPU seconds. The whole check takes about 46 CPU seconds.
+
+Model bench
+-----------
+
+The ``model`` bench trains the controller logic on the model at one corner. ``python3 -m benches.lane model``
+first runs the block decks at the corner through ``blocks.write_parameters``, which writes params.txt into the
+run folder, and then builds benches/sv/model_sweep.sv (``aargate_ctrl``, ``lane_model`` and ``mem_die``) in
+Verilator there. Nothing is taken from another run. The testbench reads every result through the registers and
+the model's report functions, and benches/training.py turns its lines into figures.
+
+Each bring-up starts with a controller reset, so the logic keeps nothing from the arrival before. Start is
+written with DBI off and the default registers: first scan position 24, training hold 65 UI, read gap 5, so read
+commands are 80 ns apart and the bus idles for at least 46 ns between a postamble and the next preamble. Once
+ready is high, one host read is made at the trained codes. Its beats are compared with the bits that the memory
+die sent on all nine pins, and the model's reports of that read are taken: the gate margin, and on every pin the
+centring error, eye height, sampling margin and read window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - run
+     - bring-ups
+   * - quiet
+     - 81 read latencies from 18.0 to 22.0 ns in 50 ps steps, 4 UI preamble, no idle noise
+   * - noise
+     - the same latencies with idle noise of 66 mV peak at the strx pins (seed 7), the level that the strobe
+       bench scales its own noise to
+   * - one_point
+     - 1 UI preamble at four latencies, each placing the enable of gate position 31, 35, 39 or 43 in the middle
+       of the range that both sees the preamble's low at lvl and passes bit 0's rise (from the corner's
+       ``dqs_pad_*``, ``strx_*``, ``lvl_setup_ps`` and ``gate_setup_ps``)
+
+The preamble reaches the gate 18.3 to 24.5 ns after the clk edge that samples mem_read at every corner, so the
+whole pass run and at least ten idle-high openings ahead of it fall inside the scan. The latency steps move the
+arrival across the UI grid ten times, so the ties of review case D1 are covered.
+
+The two sweeps run at once, then the one-point run. The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - figure
+     - meaning
+   * - arrivals
+     - latencies that reach ready with no error flag in both the quiet and the noise sweep
+       (arrivals_quiet and arrivals_noise count each sweep)
+   * - gate_margin_ps
+     - least ``gate_margin_ps()`` over every trained read
+   * - centre_error_ps
+     - largest ``centring_error_ps(pin)`` over pins and trained reads
+   * - false_alarms
+     - 4 UI bring-ups that raised the isolated-point alarm
+   * - missed_alarms
+     - one-point bring-ups without the isolated-point alarm
+   * - one_point_runs
+     - one-point bring-ups whose steps ended without a time-out
+   * - read_margin_ui
+     - least ``read_window_ps(pin)`` over pins and trained reads, in UI, printed with the jitter and sampler noise
+       that the model states
+   * - read_eye_mv, sampling_margin_ps
+     - least eye height and sampling margin over pins and trained reads
+   * - centring_at_end
+     - trained reads whose centring pass run touched code 0 or 48 (D4)
+   * - read_bits, read_errors
+     - bits compared in the reads at the trained codes, and those wrong
+   * - r1_checks, r1_failures
+     - the model's R1 check in the reads at the trained codes
+   * - cpu_blocks_s, cpu_build_s, cpu_sweeps_s, cpu_s
+     - CPU seconds of the block decks, the Verilator build, the sweeps, and of every child process
+
+A line for every bring-up gives the latency, gate position, delay code with its pass run, gate margin,
+centring error, narrowest window, the R1 position of bit 0 and the read errors. A bring-up without ready shows
+its error and alarm flags and its scan, one letter a position: P passed, h failed with lvl 1, l failed with lvl
+0. The run fails on a build error, a crash, a model error, a report line that does not read, or a ready
+bring-up without its reports. During centring the codes past the eye make the model print R1 assertions, because
+the delay line spans more than a UI at tt and ss. Those reads are not the trained ones, so only the R1 counts of
+the reads at the trained codes are figures.
+
+Results of ``signoff sim signoff/aargate.toml model --corner tt|ss|ff`` (runs build/signoff/model_tt,
+model_ss and model_ff), from the model with parameters that the block runs measured on the schematics in the
+same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - arrivals (quiet, noise)
+     - 81 (81, 81)
+     - 81 (81, 81)
+     - 81 (81, 81)
+   * - gate_margin_ps
+     - 648.4
+     - 660.1
+     - 612.4
+   * - centre_error_ps
+     - 27.8
+     - 14.6
+     - 29.1
+   * - false_alarms, missed_alarms, one_point_runs
+     - 0, 0, 4
+     - 0, 0, 4
+     - 0, 0, 4
+   * - read_margin_ui
+     - 0.828
+     - 0.790
+     - 0.856
+   * - read_eye_mv
+     - 108.2
+     - 118.8
+     - 115.6
+   * - sampling_margin_ps
+     - 218.1
+     - 225.9
+     - 219.4
+   * - gate positions, delay codes
+     - 36 to 44, 14 and 15
+     - 36 to 44, 10
+     - 36 to 44, 21 and 22
+   * - centring pass runs
+     - 0 to 29 or 30
+     - 0 to 21
+     - 0 to 43 or 44
+   * - centring_at_end
+     - 162 of 162
+     - 162 of 162
+     - 162 of 162
+   * - read_errors of read_bits
+     - 0 of 93,312
+     - 0 of 93,312
+     - 0 of 93,312
+   * - r1_failures of r1_checks (bit 0 sampled at)
+     - 0 of 162 (0.53, 0.55)
+     - 0 of 162 (0.50)
+     - 0 of 162 (0.54, 0.56)
+   * - cpu_s (blocks, build, sweeps)
+     - 277 (195, 45, 55)
+     - 246 (166, 42, 56)
+     - 260 (184, 42, 51)
+
+The read margin assumes 1.5 ps rms of random jitter and 1 mV rms of sampler noise, with 14 sigma of the jitter
+taken off. Every one-point bring-up found exactly one passing position and ended with the isolated-point alarm
+and the short-preamble error, as the training rules ask.
+
+The pass run of centring begins at code 0 at every corner and every arrival, so the run-at-end alarm is raised
+in every bring-up. With a relative insertion of +14 to +36 ps the code-0 instant already lies inside the eye, and
+the middle of the run sits late by half of what the run loses below code 0. This is the case of review item D4,
+and it is what the centring error above measures. It stays inside the 40 ps of the specification at the three
+corners.
+
+The fault fault_circuit_model (tests/faults/circuit_model.patch) draws the tail of strx's amplifier B 2.8 um wide
+instead of 28 um. The block runs then measure strx at 207 ps rising and 169 ps falling at tt (154 and 150 ps
+clean), and with the two sampler instants skewed the trained code can no longer sit in the middle of both eyes.
+Under ``signoff run signoff/aargate.toml --only faults -j 1`` the row centre_error read 53.4, 56.5 and 45.9 ps at
+tt, ss and ff (clean 27.8, 14.6 and 29.1 ps), so the row fails at every corner, while every other row of the
+bench still passes.
