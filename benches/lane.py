@@ -1,7 +1,6 @@
 import dataclasses
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from benches import measure, spicerun, stimulus
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 BURST = 64
-TIMING_BURST = 32       # read bits of the short run that places the gate and the delay code
 
 # BENCH CLOCK PHASES
 # Rising edges of the controller clocks (period, first rising edge). ck1gq is ck1g a quarter period late, so the
@@ -25,15 +23,11 @@ LOGIC_EDGE = 100e-12
 LOGIC_OHMS = 200
 
 # WRITE AND READ TIMES
-# The read arrives off the controller grid on purpose. Both read times differ by whole ck250 periods, so a gate
-# position found on the short read run holds for the lane shifted by exactly 72 UI.
+# The read arrives off the controller grid on purpose.
 WRITE_WORD = 2          # first write word is taken by the ck250 edge at 2 x 4 ns
 LANE_READ = 47.137e-9   # memory strobe leaves high impedance
-TIMING_READ = 11.137e-9
 PREAMBLE = 2e-9
 POSTAMBLE = 1e-9
-GATE_OPEN_UI = 2        # opening, in UI after the preamble's start; the preamble is 4 UI
-GATE_AFTER_UI = 1       # closing, in UI after the burst's last bit
 
 SEEDS = {"write": 0x7F, "read": 0x5A, "write_a": 0x13, "write_c": 0x61, "read_a": 0x2C, "read_c": 0x47}
 
@@ -296,34 +290,12 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     return "\n".join(lines) + "\n"
 
 
-def read_deck(corner, schedule, codes, sel_count, saved):
-    """The read path alone, of leaf cells: drivers held off on the pads, the DQ receive path up to the samplers,
-    and the strobe path with its enable serialiser. Logic loads stand for the demux."""
-    sels = " ".join(f"sel{k}" for k in range(sel_count))
-    lines = [f"aargate read timing at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(),
-             "Xvref vref bias_hi bias_lo vio 0 vref"]
-    for pad in ("dq", "dqs_t", "dqs_c"):
-        lines += [f"Xpre_{pad} 0 0 pu_{pad} pd_{pad} vcore 0 predrv", f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vio 0 drv"]
-    lines += ["Xdly dq vref cal dly_p dly_n vcore 0 dqdly", *sampler_lines("ck", "ckb"), "Xload_ck ck vcore 0 small_load",
-              "Xrx dqs_t dqs_c strobe bias_hi bias_lo vcore 0 strx",
-              "Xser_en g0 g1 g2 g3 g4 g5 g6 g7 ck250 ck250b ck500 ck500b ck1g ck1gb enable vcore 0 ser8",
-              "Xgate strobe enable rstn gated lvl vcore 0 gate", f"Xdline gated ck ckb {sels} vcore 0 dline"]
-    stop = schedule.stop
-    for name in ("ck250", "ck500", "ck1g"):
-        lines += clock(name, name, f"{name}b")
-    lines += read_sources(corner, schedule, codes, stop)
-    lines += static_sources(corner, codes, 0, sel_count)
-    lines += transient(stop, "timing.txt", saved)
-    return "\n".join(lines) + "\n"
-
-
 # RUNS
 
 READ_SAVED = ["time", "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
               *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)",
               "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
-TIMING_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(strobe)", "v(enable)", "v(ck)", "v(dly_p)", "v(dly_n)"]
 
 
 def simulate(corner, name, deck, saved, table):
@@ -331,161 +303,11 @@ def simulate(corner, name, deck, saved, table):
     return spicerun.read_table(corner.folder / table, saved)
 
 
-def sampler_lines(clock, clock_bar):
-    trims = " ".join(f"trim_r{k}" for k in range(5)) + " " + " ".join(f"trim_f{k}" for k in range(5))
-    return [f"Xsamp dly_p dly_n {clock} {clock_bar} {trims} qr qf vcore 0 sampler_pair",
-            "Xload_r qr vcore 0 logic_load", "Xload_f qf vcore 0 logic_load"]
-
-
-def trim_deck(corner, codes, dwell):
-    """dqdly with its cal switch closed and both samplers behind it, the trim codes stepped every dwell. The
-    demux inputs are stood for by logic loads, because the search reads qr and qf directly."""
-    lines = [f"aargate trim search at {corner.name}", *includes(corner), *supplies(),
-             "Xvref vref bias_hi bias_lo vio 0 vref", "Xpad dq vio 0 pad",
-             "Xdly dq vref cal dly_p dly_n vcore 0 dqdly", *sampler_lines("ck", "ckb"),
-             f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
-             f"Vck ck_src 0 pulse(0 {{vdd}} 0.5n 40p 40p 460p 1n)", f"Rck ck_src ck {CLOCK_OHMS}",
-             f"Vckb ckb_src 0 pulse({{vdd}} 0 0.5n 40p 40p 460p 1n)", f"Rckb ckb_src ckb {CLOCK_OHMS}"]
-    for name in ("trim_r", "trim_f"):
-        for bit in range(5):
-            changes = [(k * dwell, trim_bits(code)[bit]) for k, code in enumerate(codes)]
-            lines += logic(f"{name}{bit}", f"{name}{bit}", steps(changes[1:], changes[0][1]), corner.vdd)
-    stop = len(codes) * dwell
-    saved = ["v(ck)", "v(qr)", "v(qf)"]
-    lines += transient(stop, "trim.txt", saved)
-    return "\n".join(lines) + "\n", saved
-
-
-def search_trims(corner):
-    """The trim code of each sampler at which its decision on shorted inputs turns over."""
-    codes, dwell = list(range(-15, 16)), 4e-9
-    deck, saved = trim_deck(corner, codes, dwell)
-    data = simulate(corner, "trim", deck, saved, "trim.txt")
-    t, threshold = data["time"], corner.vdd / 2
-    found = {}
-    for name, edge in (("trim_r", +1), ("trim_f", -1)):
-        clock_edges = measure.crossings(t, data["v(ck)"], threshold, edge)
-        output = data["v(qr)"] if name == "trim_r" else data["v(qf)"]
-        ones = []
-        for k in range(len(codes)):
-            # The first decision of each code is left out while the code settles.
-            edges = clock_edges[(clock_edges > k * dwell + 1e-9) & (clock_edges < (k + 1) * dwell - 0.9e-9)]
-            ones.append(float(np.mean(measure.bits_at(t, output, edges + 0.9e-9, threshold))))
-        ones = np.array(ones)
-        side = ones >= 0.5
-        turns = np.nonzero(side[1:] != side[:-1])[0]
-        if turns.size == 0:
-            raise LaneError(f"{name}: the decision never turns over between codes -15 and 15 (ones: {ones.round(2).tolist()})")
-        found[name] = codes[int(turns[0]) + 1]
-        print(f"lane: {name} ones by code {dict(zip(codes, ones.round(2).tolist()))}", file=sys.stderr)
-    return found
-
-
-def delay_table(corner, sel_count, stride=4):
-    """Delay of the strobe from the delay line's input to its out at every stride-th code, rising and falling
-    edges, with the sampler pair as its load and a small load for the demux clock input. Codes in between are
-    interpolated, since the thermometer steps are nearly even."""
-    period = 3e-9
-    codes = sorted(set(range(0, sel_count + 1, stride)) | {sel_count})
-    lines = [f"aargate delay table at {corner.name}", *includes(corner), *supplies(),
-             "Xvref vref bias_hi bias_lo vio 0 vref", "Xpad dq vio 0 pad",
-             "Xdly dq vref cal dly_p dly_n vcore 0 dqdly",
-             f"Xdline gated ck ckb {' '.join(f'sel{k}' for k in range(sel_count))} vcore 0 dline",
-             *sampler_lines("ck", "ckb"), "Xload_ck ck vcore 0 small_load",
-             f"Vcal cal_src 0 {corner.vdd:.4g}", f"Rcal cal_src cal {LOGIC_OHMS}",
-             f"Vin in_src 0 pulse(0 {{vdd}} 1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {UI - CLOCK_EDGE:.4e} {period:.4e})",
-             f"Rin in_src gated {CLOCK_OHMS}"]
-    for name in ("trim_r", "trim_f"):
-        for bit in range(5):
-            lines += [f"V{name}{bit} {name}{bit} 0 0"]
-    for bit in range(sel_count):
-        slot = next(k for k, code in enumerate(codes) if code > bit)
-        lines += logic(f"sel{bit}", f"sel{bit}", steps([(slot * period, 1)], 0), corner.vdd)
-    stop = len(codes) * period + 1e-9
-    saved = ["v(gated)", "v(ck)"]
-    lines += transient(stop, "delay.txt", saved)
-    data = simulate(corner, "delay", "\n".join(lines) + "\n", saved, "delay.txt")
-    t, threshold = data["time"], corner.vdd / 2
-    table = {}
-    for edge, name in ((+1, "rise"), (-1, "fall")):
-        start = measure.crossings(t, data["v(gated)"], threshold, edge)[:len(codes)]
-        found = measure.delays(start, measure.crossings(t, data["v(ck)"], threshold, edge), period - 0.2e-9)
-        if found.size != len(codes):
-            raise LaneError(f"the delay table has {found.size} {name} delays for {len(codes)} codes")
-        table[name] = np.interp(np.arange(sel_count + 1), codes, found)
-    return table
-
-
 # ANALYSIS
 
 def edges_in(t, v, level, direction, start, stop):
     found = measure.crossings(t, v, level, direction)
     return found[(found >= start) & (found <= stop)]
-
-
-def read_timing(corner, data, schedule, codes):
-    """Strobe and DQ delays, relative insertion, the read eye at the sampler input and the gate timing, from a
-    read at code 0 with the gate opened early."""
-    t = data["time"]
-    first, end = schedule.read_first_bit, schedule.read_end
-    strobe_pad = data["v(dqs_t)"] - data["v(dqs_c)"]
-    half = corner.vdd / 2
-    result = {}
-
-    # STROBE PATH
-    pad_edges = {edge: edges_in(t, strobe_pad, 0.0, edge, first - 0.3e-9, end + 0.2e-9) for edge in (+1, -1)}
-    clock_edges = {edge: edges_in(t, data["v(ck)"], half, edge, first - 0.3e-9, end + 1.5e-9) for edge in (+1, -1)}
-    for edge in (+1, -1):
-        if pad_edges[edge].size != schedule.length // 2 or clock_edges[edge].size != schedule.length // 2:
-            raise LaneError(f"the strobe shows {pad_edges[edge].size} pad and {clock_edges[edge].size} sampler clock "
-                            f"{'rising' if edge > 0 else 'falling'} edges, {schedule.length // 2} expected")
-    # The counts agree, so the k-th pad edge is paired with the k-th sampler clock edge of the same direction.
-    strobe_delay = {edge: clock_edges[edge] - pad_edges[edge] for edge in (+1, -1)}
-
-    # DQ PATH
-    vref = corner.vddq / 2
-    dq_delays = []
-    for edge in (+1, -1):
-        pad = edges_in(t, data["v(dq)"], vref, edge, first - 0.3e-9, end + 0.2e-9)
-        inside = edges_in(t, data["v(dly_p)"] - data["v(dly_n)"], 0.0, edge, first - 0.3e-9, end + 2e-9)
-        dq_delays.append(measure.delays(pad, inside, 2 * UI))
-    dq_delay = float(np.mean(np.concatenate(dq_delays)))
-    result["relative_insertion_ps"] = (float(np.mean(strobe_delay[+1])) - dq_delay) * 1e12
-
-    # READ EYE AT THE SAMPLER INPUT
-    pad_order = np.sort(np.concatenate([pad_edges[+1], pad_edges[-1]]))
-    starts = pad_order + dq_delay
-    inner = data["v(dly_p)"] - data["v(dly_n)"]
-    eye = measure.eye(t, inner, starts, schedule.read, UI, 0.0)
-    clock_order = np.sort(np.concatenate([clock_edges[+1], clock_edges[-1]]))
-    sampling = float(np.mean(clock_order - starts))
-    result["read_eye_mv"] = eye.height * 1e3
-    result["read_eye_ui"] = eye.width
-    result["wanted_delay"] = eye.centre * UI - sampling
-    result["sampling_phase_ui"] = sampling / UI
-
-    # GATE TIMING
-    strobe = data["v(strobe)"]
-    preamble = edges_in(t, strobe, half, -1, schedule.read_preamble - 1e-9, first)
-    if preamble.size == 0:
-        raise LaneError("the receiver shows no falling edge at the start of the preamble")
-    enable = edges_in(t, data["v(enable)"], half, +1, schedule.reset_release, first)
-    if enable.size != 1:
-        raise LaneError(f"the gate enable rose {enable.size} times before the burst, once expected")
-    enable_delay = enable[0] - (LAUNCH + codes.gate_open * UI)
-    result["preamble_at_gate"] = preamble[0]
-    result["enable_delay"] = enable_delay
-    return result
-
-
-def choose_codes(corner, timing, table, trims, sel_count):
-    """Delay code nearest the wanted delay, and the gate opening in the middle of the preamble's low period."""
-    rise = table["rise"] - table["rise"][0]
-    delay = int(np.argmin(np.abs(rise - timing["wanted_delay"])))
-    opening = timing["preamble_at_gate"] + GATE_OPEN_UI * UI - timing["enable_delay"]
-    gate_open = int(round((opening - LAUNCH) / UI)) + round((LANE_READ - TIMING_READ) / UI)
-    gate_close = gate_open + (PREAMBLE / UI - GATE_OPEN_UI) + BURST + GATE_AFTER_UI - 1  # the lane reads BURST bits
-    return Codes(trims["trim_r"], trims["trim_f"], delay, gate_open, int(gate_close))
 
 
 def write_starts(data, schedule, vdd, vddq):
@@ -662,8 +484,16 @@ def read_figures(corner, data, schedule, codes, parameters):
         raise LaneError("the strobe pad and sampler clock edges differ in direction")
     strobe_delay = paired(pad_times[rising], clock_times[rising], 16 * UI, "strobe pad to sampler clock")
     step = (parameters[f"dline_rise_ps_{codes.delay}"] - parameters["dline_rise_ps_0"]) * 1e-12
+    result["relative_insertion_ps"] = (float(np.mean(strobe_delay)) - step - dq_delay(corner, data, bits, window)) * 1e12
+    return result
+
+
+def dq_delay(corner, data, bits, window):
+    """Mean delay of the read's DQ crossings from the pad (vddq/2) to the sampler input (zero)."""
+    t = data["time"]
+    inner = data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"]
     levels = np.concatenate([[0], bits, [0]])
-    dq_delays = []
+    delays = []
     for edge in (+1, -1):
         expected = int(np.sum(np.diff(levels) == edge))
         dq_pad = edges_in(t, data["v(dq)"], corner.vddq / 2, edge, *window)
@@ -671,10 +501,22 @@ def read_figures(corner, data, schedule, codes, parameters):
             raise LaneError(f"the DQ pad shows {dq_pad.size} {'rising' if edge > 0 else 'falling'} crossings in the "
                             f"read, {expected} expected")
         at_sampler = edges_in(t, inner, 0.0, edge, dq_pad[0], dq_pad[-1] + 2 * UI)
-        dq_delays.append(paired(dq_pad, at_sampler, 2 * UI, "DQ pad to sampler input"))
-    dq_delay = float(np.mean(np.concatenate(dq_delays)))
-    result["relative_insertion_ps"] = (float(np.mean(strobe_delay)) - step - dq_delay) * 1e12
-    return result
+        delays.append(paired(dq_pad, at_sampler, 2 * UI, "DQ pad to sampler input"))
+    return float(np.mean(np.concatenate(delays)))
+
+
+def read_eye(corner, data, schedule):
+    """Eye height and width of the read at the sampler input, at the best phase over bits that start at the
+    strobe's pad crossings carried by the DQ path's delay."""
+    t = data["time"]
+    bits = measure.checked_bits(schedule.read, "the read burst")
+    window = (schedule.read_preamble + PREAMBLE / 2, schedule.read_end + POSTAMBLE)
+    strobe_pad = data["v(dqs_t)"] - data["v(dqs_c)"]
+    pad_times, _ = burst_edges({edge: edges_in(t, strobe_pad, 0.0, edge, *window) for edge in (+1, -1)}, bits.size,
+                               "the strobe pads")
+    inner = data["v(xslice.dly_p)"] - data["v(xslice.dly_n)"]
+    eye = measure.eye(t, inner, pad_times + dq_delay(corner, data, bits, window), bits, UI, 0.0)
+    return {"read_eye_mv": eye.height * 1e3, "read_eye_ui": eye.width}
 
 
 def lane_energy(corner, data, schedule):
@@ -688,43 +530,83 @@ def lane_energy(corner, data, schedule):
     return total / (2 * BURST) * 1e12
 
 
+# CODES FROM THE LOGIC
+# The logic is trained on the model with its read earlier than the lane's by a whole number of ck250 periods, so
+# a gate position counts from a reference edge that lies that much earlier on the lane's grid.
+
+def model_codes(lane_line, shift):
+    """The lane's codes from the lane line of the bring-up on the model: the trims of the pin that stands for the
+    lane's DQ, the delay code, and the enable from the gate position, shifted by shift (s) and held for the
+    mission hold."""
+    shift_ui = shift / UI
+    if abs(shift_ui - round(shift_ui)) > 1e-6:
+        raise LaneError(f"a shift of {shift * 1e12:.1f} ps is no whole number of UI")
+    gate_open = lane_line["gate"] + round(shift_ui)
+    return Codes(lane_line["trim_r"], lane_line["trim_f"], lane_line["code"], gate_open,
+                 gate_open + lane_line["hold"] - 1)
+
+
+def agreement_pct(model, transistor, what):
+    """Magnitude of the model's difference from the transistor value, in % of the transistor value."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or transistor <= 0:
+        raise LaneError(f"{what}: the model gives {model:.4g} and the transistors {transistor:.4g}, so no agreement "
+                        f"can be made")
+    return abs(model - transistor) / transistor * 100
+
+
 # MAIN
 
 def main():
+    from benches import blocks, training
+
     corner = Corner.from_environment()
     sel_count = sum(port.startswith("sel") for port in subckt_ports(corner.netlist, "dline"))
+    cpu = {}
 
-    trims = search_trims(corner)
-    table = delay_table(corner, sel_count)
-
-    probe = Schedule.make(TIMING_READ, writes=False, length=TIMING_BURST)
-    wide_open = int((TIMING_READ - 4e-9 - LAUNCH) / UI)
-    wide_close = int(round((probe.read_end + 0.5e-9 - LAUNCH) / UI))
-    wide = Codes(trims["trim_r"], trims["trim_f"], 0, wide_open, wide_close)
-    deck = read_deck(corner, probe, wide, sel_count, TIMING_SAVED)
-    timing = read_timing(corner, simulate(corner, "timing", deck, TIMING_SAVED, "timing.txt"), probe, wide)
-    codes = choose_codes(corner, timing, table, trims, sel_count)
-    print(f"lane: codes {codes}", file=sys.stderr)
-
+    # BLOCK RUNS AND THE LOGIC ON THE MODEL
+    params, _, _, block_cpu = blocks.write_parameters(blocks.Corner.from_environment())
+    cpu["blocks"] = sum(block_cpu.values())
+    built = training.build(corner.folder / "verilator")
+    cpu["build"] = built.cpu_s
     schedule = Schedule.make(LANE_READ, writes=True)
+    bursts = {"dq": schedule.read, "a": schedule.neighbours["read_a"], "c": schedule.neighbours["read_c"]}
+    trained, cpu["training"] = training.lane_training(built.binary, params, LANE_READ * 1e12, bursts)
+    codes = model_codes(trained.lane, training.LANE_SHIFT_PS * 1e-12)
+    print(f"lane: codes from the logic on the model {codes}", file=sys.stderr)
+
+    # TRANSISTOR LANE
+    before = training.children_cpu()
     data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, LANE_SAVED), LANE_SAVED, "lane.txt")
+    cpu["lane"] = training.children_cpu() - before
     figures = {**analyse_write(corner, data, schedule), **analyse_read(corner, data, schedule)}
     figures["errors"] = figures["write_errors"] + figures["read_errors"]
     figures["bits"] = figures["write_bits"] + figures["read_bits"]
     figures["energy_pj_per_bit"] = lane_energy(corner, data, schedule)
-    figures["relative_insertion_ps"] = timing["relative_insertion_ps"]
-    figures["read_eye_mv"] = timing["read_eye_mv"]
-    figures["read_eye_ui"] = timing["read_eye_ui"]
+    figures |= read_eye(corner, data, schedule)
+
+    # MODEL AGAINST TRANSISTORS
+    read = read_figures(corner, data, schedule, codes, read_parameters(params, figure_parameters(codes)))
+    model_eye, model_margin = trained.lane["eye"], trained.lane["margin"]
+    figures |= {"eye_height_error_pct": agreement_pct(model_eye, read["eye_height_mv"], "eye height"),
+                "eye_height_model_mv": model_eye, "eye_height_lane_mv": read["eye_height_mv"],
+                "margin_error_pct": agreement_pct(model_margin, read["sampling_margin_ps"], "sampling margin"),
+                "margin_model_ps": model_margin, "margin_lane_ps": read["sampling_margin_ps"],
+                "margin_lane_r_ps": read["sampling_margin_r_ps"], "margin_lane_f_ps": read["sampling_margin_f_ps"],
+                "relative_insertion_ps": read["relative_insertion_ps"]}
+
     figures |= {"trim_r_code": codes.trim_r, "trim_f_code": codes.trim_f, "delay_code": codes.delay,
-                "gate_open_ui": codes.gate_open, "gate_close_ui": codes.gate_close}
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+                "gate_position": trained.gate, "gate_open_ui": codes.gate_open, "gate_close_ui": codes.gate_close,
+                "model_read_errors": trained.trained["read_errors"]}
+    figures |= {f"cpu_{name}_s": seconds for name, seconds in cpu.items()}
+    figures["cpu_s"] = training.children_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    from benches import blocks, training
+
     if sys.argv[1:] == ["model"]:
-        from benches import training
         training.main()
         sys.exit(0)
     if sys.argv[1:]:
@@ -732,6 +614,6 @@ if __name__ == "__main__":
         sys.exit(2)
     try:
         main()
-    except (LaneError, spicerun.SimulationError, measure.MeasureError) as error:
+    except (LaneError, training.TrainingError, blocks.BlockError, spicerun.SimulationError, measure.MeasureError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

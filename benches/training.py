@@ -61,7 +61,7 @@ LINES = {
         rf"r1_checks (?P<r1_checks>\d+) r1_failures (?P<r1_failures>\d+) model_errors (?P<model_errors>\d+)"),
     "lane": re.compile(
         rf"lane (?P<label>\S+) pin (?P<pin>\d) trim_r (?P<trim_r>-?\d+) trim_f (?P<trim_f>-?\d+) gate (?P<gate>\d+) "
-        rf"code (?P<code>\d+) eye_mv (?P<eye>{NUMBER}) margin_ps (?P<margin>{NUMBER})"),
+        rf"hold (?P<hold>\d+) code (?P<code>\d+) eye_mv (?P<eye>{NUMBER}) margin_ps (?P<margin>{NUMBER})"),
     "model_sweep: done": re.compile(
         r"model_sweep: done (?P<label>\S+), (?P<count>\d+) bring-ups, model errors (?P<model_errors>\d+), "
         r"memory overlaps (?P<overlaps>\d+)"),
@@ -314,6 +314,46 @@ def model_sweeps(binary, params):
     results = run_in_pairs(jobs)
     sweeps = [sweep for sweep, _ in results]
     return sweeps[:2], sweeps[2], sum(cpu for _, cpu in results)
+
+
+# LANE
+# The lane's read is trained on the model at the same phase of the ck250 grid: the model bench's read latency is
+# the lane's read time less LANE_SHIFT_PS, a whole number of ck250 periods that puts it inside the sweep.
+LANE_PIN = 4                # model pin that stands for the lane's DQ, with pins 3 and 5 for neighbours A and C
+LANE_SHIFT_PS = 28000.0
+CK250_PS = 4000.0
+
+
+def hex_bits(bits):
+    """A burst, bit 0 first, as the hexadecimal number whose bit k is burst bit k."""
+    bits = [int(bit) for bit in bits]
+    if len(bits) != 64 or any(bit not in (0, 1) for bit in bits):
+        raise TrainingError(f"a lane burst must be 64 bits of 0 and 1, not {len(bits)} values")
+    return f"{sum(bit << k for k, bit in enumerate(bits)):016x}"
+
+
+def lane_latency(lane_read_ps):
+    if LANE_SHIFT_PS % CK250_PS:
+        raise TrainingError(f"a shift of {LANE_SHIFT_PS} ps is no whole number of ck250 periods")
+    return lane_read_ps - LANE_SHIFT_PS
+
+
+def lane_training(binary, params, lane_read_ps, bursts):
+    """One bring-up at the lane's arrival, then a read of the lane's burst (bursts: dq, a and c, bit 0 first) at
+    the trained codes. Returns the bring-up, whose lane line holds the codes of LANE_PIN and the model's eye
+    height and sampling margin of it, and the CPU seconds."""
+    extra = [f"+lane_pin={LANE_PIN}", f"+lane_dq={hex_bits(bursts['dq'])}", f"+lane_a={hex_bits(bursts['a'])}",
+             f"+lane_c={hex_bits(bursts['c'])}"]
+    sweep, cpu = run_sweep(binary, params, "lane", (lane_latency(lane_read_ps), 0.0, 1), extra=extra)
+    found = sweep.bring_ups[0]
+    if not found.ready:
+        raise TrainingError(f"the logic did not train on the model at the lane's arrival: outcome {found.outcome}, "
+                            f"errors {found.errors:#x}, alarms {found.alarms:#x}, scan {found.curve}")
+    if found.lane is None:
+        raise TrainingError("the lane's read at the trained codes printed no lane line")
+    if (found.lane["gate"], found.lane["code"], found.lane["pin"]) != (found.gate, found.code, LANE_PIN):
+        raise TrainingError("the lane line's codes differ from those of the bring-up")
+    return found, cpu
 
 
 def children_cpu():

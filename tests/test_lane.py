@@ -197,5 +197,32 @@ class ReadFigures(unittest.TestCase):
             lane.read_figures(corner, data, schedule, codes, parameters)
 
 
+class CodesFromTheModel(unittest.TestCase):
+    line = {"pin": 4, "trim_r": -2, "trim_f": 3, "gate": 39, "hold": 67, "code": 14}
+
+    def test_known_codes(self):
+        codes = lane.model_codes(self.line, 28e-9)
+        self.assertEqual((codes.trim_r, codes.trim_f, codes.delay), (-2, 3, 14))
+        self.assertEqual((codes.gate_open, codes.gate_close), (95, 161))
+
+    def test_shift_off_the_grid(self):
+        with self.assertRaises(lane.LaneError):
+            lane.model_codes(self.line, 28.25e-9)
+
+
+class Agreement(unittest.TestCase):
+    def test_known_answers(self):
+        self.assertAlmostEqual(lane.agreement_pct(90.0, 100.0, "eye"), 10.0)
+        self.assertAlmostEqual(lane.agreement_pct(110.0, 100.0, "eye"), 10.0)
+        self.assertAlmostEqual(lane.agreement_pct(100.0, 80.0, "margin"), 25.0)
+
+    def test_no_transistor_value(self):
+        for transistor in (0.0, -5.0, float("nan")):
+            with self.assertRaises(lane.LaneError):
+                lane.agreement_pct(100.0, transistor, "margin")
+        with self.assertRaises(lane.LaneError):
+            lane.agreement_pct(float("nan"), 100.0, "margin")
+
+
 if __name__ == "__main__":
     unittest.main()

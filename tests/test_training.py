@@ -165,5 +165,25 @@ class Placement(unittest.TestCase):
             training.one_point_latency(self.values | {"gate_setup_ps": 600.0}, 40)
 
 
+class LaneArguments(unittest.TestCase):
+    def test_hex_bits(self):
+        bits = [0] * 64
+        bits[0] = 1
+        self.assertEqual(training.hex_bits(bits), "0000000000000001")
+        bits = [0] * 64
+        bits[63] = 1
+        bits[4] = 1
+        self.assertEqual(training.hex_bits(bits), "8000000000000010")
+
+    def test_bad_burst(self):
+        with self.assertRaises(training.TrainingError):
+            training.hex_bits([1] * 63)
+        with self.assertRaises(training.TrainingError):
+            training.hex_bits([2] + [0] * 63)
+
+    def test_latency_on_the_grid(self):
+        self.assertAlmostEqual(training.lane_latency(47137.0), 19137.0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -11,7 +11,7 @@ module model_sweep;
   // Registers
   localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ERRORS = 8'h02, ALARMS = 8'h03, GATE_RESULT = 8'h05,
                          GATE_COUNTS = 8'h06, CENTRE_RESULT = 8'h07, PIN_MASK = 8'h08, TRIMS = 8'h10,
-                         CURVE = 8'h60;
+                         HOLDS = 8'h41, CURVE = 8'h60;
   localparam logic [2:0] STEP_DONE = 3'd6, STEP_ERROR = 3'd7;
 
   // CONTROLLER, MODEL AND MEMORY DIE
@@ -175,7 +175,7 @@ module model_sweep;
   logic [63:0] lane_bits [0:2];             // the lane's DQ and its two neighbours, bit 0 first
 
   initial begin
-    logic [31:0] errors_flags, alarms_flags, gate_result, gate_counts, centre_result, pin_mask, trims, curve;
+    logic [31:0] errors_flags, alarms_flags, gate_result, gate_counts, centre_result, pin_mask, trims, curve, holds;
     real latency, gate_margin, centre, worst_centre, eye, worst_eye, margin, worst_margin, window, worst_window;
     real first_bit;
     int worst_pin, passes;
@@ -261,9 +261,10 @@ module model_sweep;
                  worst_window, worst_pin, first_bit, read_bits, read_errors, r1_checks, r1_failures, model.model_errors);
         if (lane_pin >= 0) begin
           read_register(TRIMS + 8'(lane_pin), trims);
-          $display("lane %s pin %0d trim_r %0d trim_f %0d gate %0d code %0d eye_mv %0.4f margin_ps %0.4f",
-                   label, lane_pin, $signed(trims[7:0]), $signed(trims[15:8]), gate_result[7:0], centre_result[5:0],
-                   model.read_eye_mv(lane_pin), model.sampling_margin_ps(lane_pin));
+          read_register(HOLDS, holds);
+          $display("lane %s pin %0d trim_r %0d trim_f %0d gate %0d hold %0d code %0d eye_mv %0.4f margin_ps %0.4f",
+                   label, lane_pin, $signed(trims[7:0]), $signed(trims[15:8]), gate_result[7:0], holds[15:8],
+                   centre_result[5:0], model.read_eye_mv(lane_pin), model.sampling_margin_ps(lane_pin));
         end
       end
     end
