@@ -153,3 +153,9 @@ rtl-unit: build/rtl-unit/prbs7.txt $(foreach b,$(UNIT_BENCHES),build/rtl-unit/$(
 .PHONY: budget
 budget:
 	$(PYTHON) -m budget.budget
+
+# MODEL BENCH AT TYPICAL
+# Block runs, then the logic trained on the model over the arrival sweep (doc/model.rst, Model bench).
+.PHONY: model-bench
+model-bench: netlists
+	signoff sim signoff/aargate.toml model --corner tt --out build/signoff/model_tt
