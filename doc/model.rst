@@ -588,3 +588,6 @@ clean), and with the two sampler instants skewed the trained code can no longer 
 Under ``signoff run signoff/aargate.toml --only faults -j 1`` the row centre_error read 53.4, 56.5 and 45.9 ps at
 tt, ss and ff (clean 27.8, 14.6 and 29.1 ps), so the row fails at every corner, while every other row of the
 bench still passes.
+
+The lane bench builds the same testbench and makes one bring-up at the lane's own arrival, then reads the lane's
+burst at the trained codes. Its comparison with the transistor lane is in doc/notes/lane-model-agreement.md.
