@@ -568,7 +568,7 @@ same run:
      - 0 of 162 (0.50)
      - 0 of 162 (0.54, 0.56)
    * - cpu_s (blocks, build, sweeps)
-     - 277 (195, 45, 55)
+     - 290 (203, 47, 60)
      - 246 (166, 42, 56)
      - 260 (184, 42, 51)
 
