@@ -1,5 +1,3 @@
-"""The controller logic trained on the lane model: Verilator build, sweep runs and their figures."""
-
 import concurrent.futures
 import dataclasses
 import re
