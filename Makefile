@@ -163,3 +163,9 @@ budget:
 .PHONY: logic
 logic:
 	signoff sim signoff/aargate.toml logic --corner tt
+
+# MODEL BENCH AT TYPICAL
+# Block runs, then the logic trained on the model over the arrival sweep (doc/model.rst, Model bench).
+.PHONY: model-bench
+model-bench: netlists
+	signoff sim signoff/aargate.toml model --corner tt --out build/signoff/model_tt
