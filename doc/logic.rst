@@ -446,7 +446,7 @@ or not, so an override is switched off by writing its use bit low with a code in
      -
      - [3] calibration, [4] short burst
      - 0
-     - a sampler without a crossing, a calibration burst under four beats
+     - a sampler without a crossing, a calibration burst of other than four beats
    * -
      -
      - [5] absent, [6] short preamble, [7] no window

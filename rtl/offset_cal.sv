@@ -113,7 +113,7 @@ module offset_cal #(
           if (beat_take)
             for (int s = 0; s < SAMPLERS; s++) ones[s] <= ones[s] + beat_ones[s];
           if (burst_done) begin
-            if (beats < 3'd4) short_burst <= 1'b1;
+            if (beats != 3'd4) short_burst <= 1'b1;
             state <= EVAL;
           end
         end
