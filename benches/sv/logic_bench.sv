@@ -1009,6 +1009,12 @@ module logic_bench;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "logic_bench: no +case=NAME given");
     void'($value$plusargs("limit_cycles=%d", limit_cycles));
     #(1000.0);
+
+    // The write side of the read FIFO is cleared by a falling edge of its reset, which a reset held from time zero
+    // does not give in a two-state simulation. The controller is let out of reset until its sequencer idles, so
+    // that the case's own reset makes that edge.
+    rst_n = 1;
+    wait_cycles(16);
     noise_mv = model.idle_noise_mv;
 
     // Off the grid, the middle of the three passing positions opens in the middle of the pass window, 750 ps

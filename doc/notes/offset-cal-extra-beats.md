@@ -13,5 +13,7 @@ the burst, went unflagged.
 ## Fix
 
 offset_cal raises the short-burst error when a calibration burst brings any count of beats other than four
-(ERRORS bit 4), so a stale word stops the bring-up instead of steering a trim. The logic bench and the model bench
-were run again on this change.
+(ERRORS bit 4), so a stale word stops the bring-up instead of steering a trim. The logic bench's reset_mid_scan
+case then stopped with that error on its first bring-up: the bench held the reset from time zero, so the FIFO's
+write side never saw the falling edge of its reset (model-bench-power-up.md). The bench now lets the controller out
+of reset once before each case, as the model bench does, and every case passes again.
