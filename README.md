@@ -8,10 +8,21 @@ and the strobe is then centred in the DQ eye with a switched-capacitor delay lin
 and the preamble is a static low, DQ passes a linear delay (dqdly) matched to the strobe path, so the first
 strobe edge samples bit 0.
 
-Built so far: every block of the write and read data paths as a transistor schematic, the interposer channel and
-the memory-die bench model, and the lane bench that carries PRBS7 through them. The controller logic, the lane
-model, the sampler layout, the faults and the datasheet are not built yet; signoff/pending lists them with every
-row of the specification not met yet.
+Built so far:
+
+- every block of the write and read data paths as a transistor schematic, the interposer channel and the
+  memory-die bench model, and the lane bench that carries PRBS7 through them;
+- the controller logic in rtl/ (doc/logic.rst), which calibrates the sampler offsets, trains the read gate with a
+  preamble-checked scan, centres the strobe and then serves host bursts for eight DQ bits plus DBI;
+- the lane model in model/ (doc/model.rst), a SystemVerilog real-number model of one strobe path and nine DQ
+  paths whose parameters the block runs (benches/blocks.py, doc/model_parameters.rst) measure at each corner;
+- the benches that close the logic around the model (`logic`, `model`), the strobe bench for the noisy idle, and
+  the lane, which now runs on the codes that the logic found on the model;
+- two of the four faults (fault_logic, fault_circuit_model), and a short timing and voltage budget (budget/).
+
+The sampler layout, the offset bench, the logic's OpenROAD flow, the other two faults and the datasheet are not
+built yet. signoff/pending lists them with every row of the specification not met yet and the misses found at
+the crossed corners.
 
 ## Block diagram
 
@@ -30,47 +41,101 @@ row of the specification not met yet.
 ```
 
 Leaf cells are xschem schematics of kit devices in xschem/, one block a file: ser2, predrv, drv, vref, dqdly,
-strx, gate, dline, sampler_pair and demux. The levels above them (spice/ser8.sp, spice/dq_path.sp,
+strx, gate (with its lvl flop), dline, sampler_pair and demux. The levels above them (spice/ser8.sp, spice/dq_path.sp,
 spice/strobe_path.sp and spice/slice.sp) are hand-written SPICE. The interposer channel, the pads and the memory
 die are bench models in benches/.
 
 ## Results
 
-Every figure below comes from the schematics, netlisted by xschem with junction areas and estimated wire loads.
-No layout is extracted and the model is not built yet. Runs of 2026-12-20: the lane rows from
-`signoff sim signoff/aargate.toml lane --corner tt|ss|ff`, the block rows from
-`signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff`, all at the locked corners (tt 1.8 V/0.40 V 25 C;
-ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C).
+Figures marked schematic come from the schematics, netlisted by xschem with junction areas and estimated wire
+loads; figures marked model come from the lane model, whose parameters the block runs measured on those
+schematics in the same run. No layout is extracted yet. Runs of 2026-12-20, all at the locked corners
+(tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C), each by
+`signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff` unless said otherwise.
 
-### Lane (bench `lane`, schematic)
+### Lane (bench `lane`, schematic; codes from the logic on the model)
 
 A 64-bit PRBS7 write burst through ser8, predrv and drv to the far pad, then a 64-bit PRBS7 read burst from the
 memory die through dqdly, strx, gate, dline, sampler_pair and demux, both neighbours switching with their own
-seeds. Every bit is compared with the bit sent by its index, bit 0 and bit 63 included. 128 bits a corner is a
-short run and proves no low error rate.
+seeds. Every bit is compared with the bit sent by its index, bit 0 and bit 63 included, and the bit counts are the
+bits actually compared. 128 bits a corner is a short run and proves no low error rate.
+
+The bench first runs the block decks of the corner, then the controller logic brings the lane model up at the
+lane's own read arrival (model pin 4, with the lane's neighbours on pins 3 and 5), and the transistor lane runs
+on the trims, the gate position and the delay code that the logic chose. The eye height and the sampling margin
+are taken at the sampling instants (the sampler clock crossing plus the sampler's aperture) at the trained codes,
+at the sampler input, by the same definitions in the model and on the transistors (doc/model.rst).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors / bits compared (write and read) | 0 / 128 | 0 / 128 | 0 / 128 |
 | write errors / bits | 0 / 64 | 0 / 64 | 0 / 64 |
 | read errors / bits (8 words, 64 gated edges) | 0 / 64 | 0 / 64 | 0 / 64 |
-| write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.5 |
-| write eye at the far pad, width (UI) | 0.99 | 0.965 | 0.98 |
-| read eye at the sampler input, height (mV, differential) | 109.0 | 117.8 | 116.7 |
-| read eye at the sampler input, width (UI) | 0.965 | 0.925 | 0.985 |
-| relative insertion, strobe pad to sampling instant at code 0 less DQ pad to sampler input (ps) | +26.7 | +13.7 | +36.1 |
-| energy per bit, every supply, strobe path included (pJ/bit) | 5.14 | 4.59 | 6.19 |
-| codes found by the bench's own search: trim rise, trim fall, delay, gate open and close (UI from the read's start) | 1, 1, 19, 94, 160 | 1, 1, 14, 94, 160 | 1, 1, 25, 94, 160 |
+| write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.4 |
+| write eye at the far pad, width (UI) | 0.99 | 0.96 | 0.98 |
+| codes from the logic: trim R and F, delay code, gate position (enable from UI) | 0, 0, 14, 38 (94) | 0, 0, 10, 38 (94) | 0, 0, 21, 38 (94) |
+| read eye height at the sampling instants, transistors / model (mV) | 108.7 / 108.3 | 112.1 / 119.2 | 115.4 / 115.6 |
+| difference (lane.eye_height_error_pct, at most 20) | 0.36 % | 6.33 % | 0.22 % |
+| sampling margin, transistors / model (ps) | 225.6 / 229.3 | 218.2 / 226.7 | 226.0 / 231.1 |
+| difference (lane.margin_error_pct, at most 20) | 1.64 % | 3.87 % | 2.23 % |
+| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +30.9 | +18.6 | +36.9 |
+| energy per bit, every supply, strobe path included (pJ/bit) | 5.06 | 4.56 | 6.13 |
 
-doc/plots/eyes_tt.png shows the write eye at the far pad and the read eye at the controller's DQ pad of the tt
-run above (benches/plot_eyes.py).
+doc/plots/eyes_tt.png shows the write eye at the far pad and the read eye at the controller's DQ pad of an
+earlier tt run, whose codes came from the lane's own search (benches/plot_eyes.py).
 
-Until the logic and the model exist, the lane bench finds the trim codes, the gate position and the delay code by
-its own search at each corner: a trim sweep with the cal switch closed, a delay table, and a read timing run of
-the read path that places the gate inside the preamble and the sampling instant at the eye centre. This stands in
-signoff/pending as `lane_codes`.
+### Training on the model (bench `model`, model)
+
+The controller logic brings the model up at 81 read arrivals, a 4 ns sweep of the memory's read latency at 50 ps
+steps, once without idle noise and once with 66 mV peak of seeded idle noise at the strx pins (reads 80 ns apart,
+the logic's default gap), and at four arrivals with a 1 UI preamble (one-point windows). After each bring-up one
+read at the trained codes is checked on all nine pins. An arrival counts as trained only if it trained in both
+sweeps. The estimate of the read margin at 1e-12 assumes 1.5 ps rms of random jitter and 1 mV rms of sampler
+noise (doc/model.rst).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| arrivals trained (model.arrivals) | at least 81 | 81 | 81 | 81 |
+| gate margin, least (ps) | at least 400 | 648.4 | 660.1 | 612.4 |
+| centring error, largest over pins and arrivals (ps) | at most 40 | 27.8 | 14.6 | 29.1 |
+| isolated-point alarms on wider windows / missed on one-point windows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| trainings on a one-point window | at least 1 | 4 | 4 | 4 |
+| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.828 | 0.790 | 0.856 |
+| read errors at the trained codes / bits | | 0 / 93,312 | 0 / 93,312 | 0 / 93,312 |
+| first gated edge samples bit 0 (R1 checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
+
+At every arrival and corner the centring pass run starts at code 0, so the run-at-an-end alarm is raised in
+every bring-up (listed in signoff/pending as `centring_run_at_code0`).
+
+### Logic (bench `logic`, RTL around the model, no process corner)
+
+A Verilator testbench of the controller logic around the model on the tt parameter file, 24 cases (the nine of
+the specification and the design review's cases, doc/logic.rst), and an Icarus reset test of the RTL alone.
+
+| figure | limit | value |
+|---|---|---|
+| failed checks (logic.failures) | 0 | 0 of 13,546 |
+| cases (logic.cases) | at least 9 | 24 |
+| unknown outputs after reset (logic.reset_unknowns) | 0 | 0 of 389 output bits |
+
+`make rtl-synth` synthesises the logic with Yosys (read_slang) to about 26,600 generic cells and 5,041
+flip-flops with no latch; `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs eight unit
+testbenches with no failure.
+
+### Idle strobe (bench `strobe`, schematic)
+
+Seeded noise, band-limited to about 2 GHz, reaches each strx pin through a kit MIM capacitor while the strobe
+idles at high impedance with the gate enable high, before each of two reads 40 ns apart (doc/notes/strobe-bench.md).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| edges through the gate before the preambles (strobe.idle_edges) | 0 | 0 | 0 | 0 |
+| peak noise at the strx pins (strobe.noise_peak_mv, mV) | at least 60 | 71.0 | 70.9 | 71.1 |
+| peak noise at its source, differential (mV) | | 1659 | 1509 | 1847 |
 
 ### Blocks (schematic)
+
+The strx and gate rows are runs of the gate with its lvl flop; the other rows are unchanged by it.
 
 | block, bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,10 +145,11 @@ signoff/pending as `lane_codes`.
 | drv, `drv` | pad capacitance when off (fF) | 34.8 | 38.1 | 31.7 |
 | vref, `vref` | vref, idle-bias taps about it (mV) | 200, +-66.7 | 190, +-63.3 | 210, +-70.0 |
 | vref, `vref` | vref disturbance in a burst (mV) | 2.4 | 2.8 | 2.2 |
-| strx, `strx` | delay pad to out, rise / fall (ps) | 149 / 147 | 193 / 192 | 111 / 109 |
+| strx, `strx` | delay pad to out, rise / fall (ps) | 153.0 / 149.4 | 197.5 / 196.3 | 114.3 / 111.8 |
 | strx, `strx` | idle difference at the pins (mV), settling after release (ns) | 133, 16.4 | 126, 19.8 | 140, 13.5 |
-| gate, `gate` | delay ck to out (ps), duty-cycle error (ps) | 155, 0.4 | 197, 2.8 | 123, -2.1 |
-| gate, `gate` | pulses under 90 % of the high time, of 83 | 0 | 1 | 0 |
+| gate, `gate` | delay ck to out (ps), duty-cycle error (ps) | 154.8, 0.4 | 196.8, 2.8 | 122.9, -2.1 |
+| gate, `gate` | pulses under 90 % of the high time, of 82 | 0 | 0 | 0 |
+| gate, `gate` | lvl after an opening in the idle high, the preamble, a low and a high burst UI | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 |
 | gate, `gate` | held open after a late enable fall; cleared by rstn | 1; 1 | 1; 1 | 1; 1 |
 | dline, `delay` | delay at code 0 / code 47 (ps) | 392 / 1038 | 501 / 1412 | 315 / 752 |
 | dline, `delay` | span (ps), largest step (ps), reversals, largest duty-cycle error (ps) | 661, 17.0, 0, 11.1 | 929, 22.9, 0, 11.0 | 448, 12.0, 0, 11.1 |
@@ -97,39 +163,71 @@ The channel model (`make channel`, benches/channel_check.py) has an S21 of -2.00
 response agrees with an inverse FFT of its own S21 to 0.15 % of the peak; doc/plots/channel_loss.png shows the
 loss.
 
+### Crossed corners (`make crossed`, schematic, outside CI)
+
+Each block bench was run once at four corners that the specification's ranges allow beyond the locked ones:
+ss at -40 C, ff at 125 C with 1.71 V and 0.38 V, ss with low res and cap, and ff with high res and cap
+(benches/crossed.toml). The full table is in doc/crossed_corners.md; the strx and gate runs there are of the gate
+before it gained lvl. What missed:
+
+| block | ss cold | ff hot, low supply | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|
+| strx delay / duty-cycle error (ps) | 460 / 92 | 137 / -9 | 191 / 0.2 | 111 / 1.6 |
+| delay line, largest step (ps, at most 25) | 28.8, missed | 13.5 | 16.2 | 17.3 |
+| dqdly eye at the samplers (mV, about 94 needed) | 32.4, missed | 24.0, missed | 106.5 | 171.9 |
+| sampler trim range (mV) / largest step (mV, at most 4) | +-26, missed / 3.78 | +-55 / 4.11, missed | +-47 / 3.54 | +-50 / 3.85 |
+| gate pulses under 90 % of the high time | 0 | 0 | 1, missed | 0 |
+| relative insertion from the block benches (ps, -100 to +50) | +381, missed | -16 | +78.6, missed | -38 |
+
+ser8, drv, vref, demux and the memory die held at all four. No block was mended; each miss stands in
+signoff/pending with its figure and cause (doc/notes/strx-cold-headroom.md, dline-cold-step.md,
+dqdly-gain-corners.md, dqdly-insertion-passives.md, sampler_pair-trim-cold.md, gate-crossed.md).
+
 ### CPU time of each bench (design review R8)
 
-CPU seconds of one ngspice thread, user and system, measured with /usr/bin/time around
-`signoff sim ... BENCH --corner C` on this machine on 2026-12-20 (lane: its own tally of ngspice CPU, as printed
-by the bench as `cpu_s`, for tt; /usr/bin/time for ss and ff).
+CPU seconds, user and system, of one run at each corner on this machine on 2026-12-20, from the bench's own
+tally of its child processes where it prints one (`cpu_s`: lane, model, logic, blocks) and otherwise from
+/usr/bin/time around `signoff sim`. The machine was shared with other runs, which moves these by 10 to 30 %.
 
-| bench | tt | ss | ff | rows it carries |
-|---|---|---|---|---|
-| lane | 813 | 699 | 863 | prbs_*, write_eye_*, energy (model_*_agreement once the model exists) |
-| ser8 | 81 | 62 | 77 | none; run by `signoff sim` only |
-| drv | 7 | 8 | 10 | none; run by `signoff sim` only |
-| vref | 39 | 34 | 41 | none; run by `signoff sim` only |
-| strx | 57 | 62 | 55 | none; run by `signoff sim` only |
-| gate | 83 | 84 | 73 | none; run by `signoff sim` only, and at tt by `make review` |
-| delay | 60 | 56 | 59 | delay_span, delay_step, delay_monotone |
-| dqdly | 23 | 20 | 26 | none; run by `signoff sim` only |
-| sampler | 108 | 111 | 126 | sampler_resolve |
-| demux | 98 | 91 | 96 | none; run by `signoff sim` only, and at tt by `make review` |
-| memdie | 12 | 12 | 13 | none; run by `signoff sim` only |
+| bench | tt | ss | ff | budget | rows it carries |
+|---|---|---|---|---|---|
+| lane (block runs, Verilator build, training, transistor lane) | 627 (231, 43, 0.2, 353) | 520 (156, 38, 0.2, 325) | 682 (216, 52, 0.3, 414) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
+| model (block runs, Verilator build, sweeps) | 290 (203, 47, 60) | 246 (166, 42, 56) | 260 (184, 42, 51) | 400 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
+| logic (no corner) | 54 to 75 | | | 300 | logic_* |
+| strobe | 99 | 107 | 90 | 150 | idle_gate_edges, idle_noise |
+| blocks (the block runs alone) | 243 | 175 | 218 | | none; writes the parameter file (`make model-nominal`) |
+| delay | 60 | 56 | 59 | | delay_span, delay_step, delay_monotone |
+| sampler | 108 | 111 | 126 | | sampler_resolve |
+| gate | 126 | 137 | 119 | | none; run by `signoff sim` only, and at tt by `make review` |
+| ser8 | 81 | 62 | 77 | | none |
+| drv | 7 | 8 | 10 | | none |
+| vref | 39 | 34 | 41 | | none |
+| strx | 57 | 62 | 55 | | none |
+| dqdly | 23 | 20 | 26 | | none |
+| demux | 98 | 91 | 96 | | none; run at tt by `make review` |
+| memdie | 12 | 12 | 13 | | none |
 
-`signoff run` simulates only the benches that carry rows: lane, delay and sampler at three corners, about
-2,900 CPU seconds in all, plus the review runs of `make review` (demux and gate at tt, about 180 s) and the
-channel check (about 17 s). The lane is the longest run: 813 s at tt, inside the 15 CPU minutes set for it.
+`signoff run` simulates the benches that carry rows (lane, model, strobe, delay and sampler at their corners, and
+logic once) and reruns the model bench at three corners and the logic bench once for the two faults, about
+4,100 CPU seconds in all; `make test` adds the unit tests, the logic's lint, synthesis and unit testbenches, the
+channel check and the review runs.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the schematics and runs the transistor lane at tt (`signoff sim signoff/aargate.toml lane --corner tt`), then prints its table. It exits non-zero while a row of the table is not measured: the two model agreement rows stay unmeasured until the model exists |
-| `make test` | the test command: netlists every schematic from source, runs the unit tests, the channel check and the review runs (`make review`), then `signoff run` whole on each configuration in signoff/, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the test command: netlists every schematic from source, runs the unit tests, the logic's lint, synthesis and unit testbenches (`make rtl-checks`), the channel check and the review runs (`make review`), then `signoff run` whole on each configuration in signoff/, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make lane` | the transistor lane at tt on the codes that the logic found on the model, then its table |
+| `make model-bench` | the model bench at tt: block runs, then the logic trained on the model over the arrival sweep |
+| `make logic` | the logic bench (every case) and the Icarus reset test |
+| `make model-check` | the model's own check bench (tests/test_model.py) |
+| `make model-nominal` | the block runs at tt, copied to tests/cases/model_nominal.txt, the parameter file of the logic bench and the model check |
+| `make rtl-lint`, `make rtl-synth`, `make rtl-unit` | Verilator lint, Yosys synthesis with a latch check, and the RTL unit testbenches |
+| `make crossed` | every block bench at the four crossed corners, outside CI; its table lands in build/crossed/table.md |
+| `make budget` | prints the read timing and voltage budget from budget/inputs.txt |
 | `make plots` | redraws doc/plots/channel_loss.png, and doc/plots/eyes_tt.png from the lane run that `make lane` left (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs
-ngspice, xschem, Python 3 with NumPy, and the sky130A kit under $PDK_ROOT. .ci/run installs the packages, checks
-the tools and runs `make test`.
+ngspice, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and the sky130A kit under
+$PDK_ROOT. .ci/run installs the packages, checks the tools and runs `make test`.
