@@ -47,8 +47,8 @@ rtl-checks: rtl-lint rtl-synth
 test: netlists unit rtl-checks channel review signoff
 
 # TRANSISTOR LANE AT TYPICAL
-# Prints the table even when a row is unmeasured, then exits with the status of signoff sim: non-zero while
-# any row in the table is not measured (the model agreement rows need the model).
+# Prints the table even when a row is unmeasured, then exits with the status of signoff sim, which is non-zero
+# while any row in the table is not measured.
 lane: netlists
 	@status=0; signoff sim signoff/aargate.toml lane --corner tt || status=$$?; \
 	cat build/signoff/aargate.sim.lane/spec/table.md || status=1; \
