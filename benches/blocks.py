@@ -21,26 +21,7 @@ class BlockError(RuntimeError):
     """A block run that failed or could not be measured."""
 
 
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    vddq: float
-    temp: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
-                       float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
-                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise BlockError(f"the environment lacks {missing}; run the blocks through signoff") from None
-        except ValueError as garbled:
-            raise BlockError(f"a corner figure in the environment is not a number: {garbled}") from None
+Corner = spicerun.Corner
 
 
 def includes(corner, *benches, levels=()):

@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,23 +35,7 @@ class LaneError(RuntimeError):
     """The lane could not be measured."""
 
 
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    vddq: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
-                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                       Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise LaneError(f"the environment lacks {missing}; run the lane through signoff") from None
+Corner = spicerun.Corner
 
 
 def subckt_ports(netlist, name):
@@ -564,7 +547,7 @@ def main():
     cpu = {}
 
     # BLOCK RUNS AND THE LOGIC ON THE MODEL
-    params, _, _, block_cpu = blocks.write_parameters(blocks.Corner.from_environment())
+    params, _, _, block_cpu = blocks.write_parameters(corner)
     cpu["blocks"] = sum(block_cpu.values())
     built = training.build(corner.folder / "verilator")
     cpu["build"] = built.cpu_s

@@ -1,5 +1,6 @@
 """ngspice runs of the lane's decks, and the waveforms they write."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -14,6 +15,29 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left no usable result."""
+
+
+@dataclasses.dataclass
+class Corner:
+    """The corner of a command bench's run, from the environment that signoff sets."""
+    name: str
+    vdd: float
+    vddq: float
+    header: Path
+    netlist: Path
+    folder: Path
+    temp: float = 25.0
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                       Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+        except KeyError as missing:
+            raise SimulationError(f"the environment lacks {missing}; run the bench through signoff") from None
+        except ValueError as garbled:
+            raise SimulationError(f"a corner figure in the environment is not a number: {garbled}") from None
 
 
 def run(folder, name, deck, minutes=30):

@@ -1,5 +1,4 @@
 import dataclasses
-import os
 import resource
 import sys
 from pathlib import Path
@@ -140,23 +139,7 @@ def peak_deviation(t, v, reference, start, stop):
 
 # DECK
 
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    vddq: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        try:
-            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDQ"]),
-                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                       Path(os.environ["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise StrobeError(f"the environment lacks {missing}; run the bench through signoff") from None
+Corner = spicerun.Corner
 
 
 def includes(corner):

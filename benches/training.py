@@ -5,7 +5,7 @@ import resource
 import sys
 from pathlib import Path
 
-from benches import blocks, measure, spicerun, verilate
+from benches import blocks, lane, measure, spicerun, verilate
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_MODULES = ["aargate_ctrl", "seq", "regs", "prbs", "dbi", "gearbox", "rdfifo", "offset_cal", "gate_train",
@@ -250,13 +250,8 @@ def arrival_lines(sweep):
 
 # PLACEMENT
 
-def read_parameters(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split("#")[0].split()
-        if words:
-            values[words[0]] = float(words[1])
-    return values
+ONE_POINT_PARAMETERS = ["dqs_pad_fall_ps", "strx_fall_ps", "dqs_pad_rise_ps", "strx_rise_ps", "lvl_setup_ps",
+                        "gate_setup_ps", "enable_ps"]
 
 
 def one_point_latency(values, position):
@@ -303,7 +298,7 @@ def run_in_pairs(jobs):
 
 
 def model_sweeps(binary, params):
-    values = read_parameters(params)
+    values = lane.read_parameters(params, ONE_POINT_PARAMETERS)
     arrivals = (SWEEP_FIRST_PS, SWEEP_STEP_PS, SWEEP_COUNT)
     jobs = [lambda: run_sweep(binary, params, "quiet", arrivals),
             lambda: run_sweep(binary, params, "noise", arrivals, noise_mv=IDLE_NOISE_MV, seed=NOISE_SEED)]
@@ -385,6 +380,6 @@ def model_bench():
 def main():
     try:
         model_bench()
-    except (TrainingError, blocks.BlockError, measure.MeasureError, spicerun.SimulationError) as error:
+    except (TrainingError, lane.LaneError, blocks.BlockError, measure.MeasureError, spicerun.SimulationError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)
