@@ -209,8 +209,10 @@ tally of its child processes where it prints one (`cpu_s`: lane, model, logic, b
 
 `signoff run` simulates the benches that carry rows (lane, model, strobe, delay and sampler at their corners, and
 logic once) and reruns the model bench at three corners and the logic bench once for the two faults, about
-4,100 CPU seconds in all; `make test` adds the unit tests, the logic's lint, synthesis and unit testbenches, the
-channel check and the review runs.
+4,100 CPU seconds by the table above; `make test` adds the unit tests, the logic's lint, synthesis and unit testbenches, the
+channel check and the review runs. The whole of .ci/run on a clean clone with an empty HOME took 19 min 33 s
+of wall time and 82 CPU minutes on this machine's 8 cores on 2026-12-20, with the verdict SIGNOFF OPEN (25 of
+32 rows met, both faults caught).
 
 ## Commands
 
