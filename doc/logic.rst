@@ -722,7 +722,7 @@ A case also checks that its set-up gives the scan it is meant to give, for examp
 openings. At every read command the gate must be closed and the edge count cleared, and model errors and
 overlapping reads at the die are counted as failures.
 
-Positions are placed by the die's read latency, given as the lead of one opening on bit 0's rise at the gate's
+Positions are placed by the die's read latency, given as the time by which one opening precedes bit 0's rise at the gate's
 ck. Off the grid the middle of the three passing positions leads by ``gate_setup_ps`` + 750 ps, the middle of
 the pass window. On the grid an opening samples lvl within a few ps of bit 0's rise, and the one four positions
 earlier as close to the preamble's fall. At tt the low period at the gate is 1.5 ps longer than 4 UI, because
