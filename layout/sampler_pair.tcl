@@ -14,8 +14,8 @@ snap internal
 
 # SAMPLER GEOMETRY
 set half_width 14.0                         ;# sampler cell runs from -half_width to +half_width
-set track_pitch 0.7
-set channel_margin 0.9                      ;# row diffusion edge to the nearest track
+set track_pitch 0.66
+set channel_margin 0.7                      ;# row diffusion edge to the nearest track
 
 # ROWS, TOP TO BOTTOM
 # Device: {kind w x gate source drain ?orient?}, kind n (nfet), l (nfet_01v8_lvt) or p (pfet); orient L puts
@@ -440,7 +440,7 @@ foreach stub $stubs {
 foreach segment $segments {
     lassign $segment channel index net x1 x2 y
     rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    box [grid [expr {($x1 + $x2) / 2.0}]]um [grid $y]um [grid [expr {($x1 + $x2) / 2.0}]]um [grid $y]um
+    box [grid [expr {$x1 + 0.03}]]um [grid $y]um [grid [expr {$x1 + 0.03}]]um [grid $y]um
     label $net c metal3
 }
 foreach column $column_list {
