@@ -169,3 +169,22 @@ logic:
 .PHONY: model-bench
 model-bench: netlists
 	signoff sim signoff/aargate.toml model --corner tt --out build/signoff/model_tt
+
+# LAYOUT
+# sampler_pair is drawn by the Magic script into build/layout. Magic may stop on a script error without a
+# non-zero exit, so the GDS is removed first and its absence is the failure.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/sampler_pair.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler_pair.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; echo "magic failed on layout/sampler_pair.tcl"; exit 1; }
+	@test -s build/layout/sampler_pair.gds \
+	  || { grep -v '^Diagnostic' build/layout/magic.log | tail -n 20; echo "magic wrote no build/layout/sampler_pair.gds"; exit 1; }
+	@grep '^sampler_pair:' build/layout/magic.log
+
+# doc/plots/sampler_pair_layout.png, drawn with KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) benches/plot_layout.py build/layout/sampler_pair.gds doc/plots/sampler_pair_layout.png

@@ -500,6 +500,8 @@ foreach port {inp inn ck ckb trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_f0 tri
 }
 
 select top cell
-puts "sampler_pair: [box size] um2 box, [llength $stubs] stubs, [llength $segments] tracks, [llength $column_list] columns"
+lassign [box size] width height
+puts [format "sampler_pair: %.2f x %.2f um, %d stubs, %d tracks, %d columns" [expr {$width * 0.005}] [expr {$height * 0.005}] \
+    [llength $stubs] [llength $segments] [llength $column_list]]
 gds write [file join $outdir sampler_pair.gds]
 quit -noprompt
