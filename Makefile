@@ -44,7 +44,7 @@ signoff: netlists
 rtl-checks: rtl-lint rtl-synth
 	$(MAKE) -j4 rtl-unit
 
-test: netlists unit rtl-checks channel review signoff
+test: netlists unit rtl-checks channel review layout signoff
 
 # TRANSISTOR LANE AT TYPICAL
 # Prints the table even when a row is unmeasured, then exits with the status of signoff sim, which is non-zero
