@@ -25,7 +25,7 @@ set channel_margin 0.7                      ;# row diffusion edge to the nearest
 
 # Substrate tap along the top edge
 set rows {}
-lappend rows [list top_tap down [list {tap p -13.6 13.6 vss {-12.5 -9.75 -6 -2.5 2.5 6 9.75 12.5}}]]
+lappend rows [list top_tap down [list {tap p -13.6 13.6 vss {-13.22 -8.72 -4.72 -1.22 1.22 4.72 8.72 13.22}}]]
 
 # Trim decode NMOS: NOR pull-downs of cn (left) and cp (right), the five input inverters in the middle.
 # Gates line up with the PMOS row below, so both rows share one gate channel.
@@ -69,27 +69,30 @@ foreach {bit nf} {0 1 1 2 2 4 3 8} {
 }
 lappend rows [list trim_caps up $caps]
 
-# Input pair, 4 fingers each, ABBA ABBA about the axis. The charge-cancelling devices (two 3.6 um halves
-# each) flank the pair the same way, and an all-vdd dummy closes each end. Well taps fill the row ends.
+# Input pair, 4 fingers each, ABBA ABBA about the axis, oriented so that every drain strip faces a drain or
+# its own source and never the other side's tail. The charge-cancelling halves (3.6 um) repeat in the same
+# order on both sides, so each end dummy (all vdd) faces d1 on one side and d2 on the other; their centroids
+# sit 0.5 um either side of the axis. Well taps fill the row ends.
 lappend rows [list input down {
     {p 4 -6.5 vdd vdd vdd} {p 3.6 -5.5 inn d1 d1} {p 3.6 -4.5 inp d2 d2}
-    {p 4 -3.5 inp tail d1} {p 4 -2.5 inn tail d2} {p 4 -1.5 inn tail d2} {p 4 -0.5 inp tail d1}
-    {p 4 0.5 inp tail d1} {p 4 1.5 inn tail d2} {p 4 2.5 inn tail d2} {p 4 3.5 inp tail d1}
-    {p 3.6 4.5 inp d2 d2} {p 3.6 5.5 inn d1 d1} {p 4 6.5 vdd vdd vdd}
-    {tap n -12.8 -7.6 vdd {-12 -10 -8.2}} {tap n 7.6 12.8 vdd {8.2 10 12}}
+    {p 4 -3.5 inp tail d1 R} {p 4 -2.5 inn tail d2 L} {p 4 -1.5 inn tail d2 R} {p 4 -0.5 inp tail d1 L}
+    {p 4 0.5 inp tail d1 R} {p 4 1.5 inn tail d2 L} {p 4 2.5 inn tail d2 R} {p 4 3.5 inp tail d1 L}
+    {p 3.6 4.5 inn d1 d1} {p 3.6 5.5 inp d2 d2} {p 4 6.5 vdd vdd vdd}
+    {tap n -12.8 -7.6 vdd {-12 -10.4}} {tap n 7.6 12.8 vdd {10.4 12}}
 }]
 
-# Tail switch, four 2.75 um fingers about the axis
+# Tail switch, four 2.75 um fingers, two beyond each end of the input pair. Under the pair its stubs would meet
+# those of the drains, and d1 or d2 would have to pass the tail track on one side only.
 lappend rows [list tail up {
-    {p 2.75 -1.5 ck vdd tail} {p 2.75 -0.5 ck vdd tail} {p 2.75 0.5 ck vdd tail} {p 2.75 1.5 ck vdd tail}
-    {tap n -12.8 -3 vdd {-11.5 -8 -4.5}} {tap n 3 12.8 vdd {4.5 8 11.5}}
+    {tap n -12.8 -10.2 vdd {-12 -11}} {p 2.75 -9 ck vdd tail L} {p 2.75 -8 ck vdd tail R}
+    {p 2.75 8 ck vdd tail L} {p 2.75 9 ck vdd tail R} {tap n 10.2 12.8 vdd {11 12}}
 }]
 
 # Cross-coupled PMOS (two 2.5 um halves each, common centroid) and the PMOS of the output stage, side 1
 # (a1, b1, q) on the left and side 2 on the right
 lappend rows [list latch_p up {
     {p 3 -8 a2 vdd q} {p 1 -7 qb xs1 q R} {p 1 -6 b1 vdd xs1} {p 2.5 -5 a1 vdd b1} {p 1.4 -4 o1 vdd a1}
-    {p 2.5 -1.5 o2 d1 o1} {p 2.5 -0.5 o1 d2 o2} {p 2.5 0.5 o1 d2 o2} {p 2.5 1.5 o2 d1 o1}
+    {p 2.5 -1.5 o2 d1 o1 R} {p 2.5 -0.5 o1 d2 o2 L} {p 2.5 0.5 o1 d2 o2 R} {p 2.5 1.5 o2 d1 o1 L}
     {p 1.4 4 o2 vdd a2} {p 2.5 5 a2 vdd b2} {p 1 6 b2 vdd xs2} {p 1 7 q xs2 qb L} {p 3 8 a1 vdd qb}
     {tap n -12.8 -9.2 vdd {-12 -10}} {tap n 9.2 12.8 vdd {10 12}}
 }]
@@ -112,10 +115,10 @@ set channels [dict create \
     decode_p {{mn3} {mn2} {mn1} {mn0} {sn t4} {t0 t2} {t1 t3}} \
     trim_caps {{cn3 cp3} {cn2 cp2} {cn1 cp1} {cn0 cp0} {mn1 mn3 xdn3 xdn1 xdp1 xdp3} {mn0 sn mn2 xdn2 xdn0 xdp0 xdp2} {vdd}} \
     input {{vdd} {inp} {inn} {d1 d2}} \
-    tail {{vdd} {tail} {d1} {d2}} \
-    latch_p {{d1} {d2} {o1} {o2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
-    latch_n {{ck} {o1} {o2} {a1} {a2} {b1 b2} {q} {qb}} \
-    bottom {{vss} {d1 d2} {o1} {o2} {a1 a2} {b1 b2} {q qb}} \
+    tail {{vdd} {} {d1} {tail} {d2}} \
+    latch_p {{o1} {d1} {d2} {o2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
+    latch_n {{a1} {o1} {ck} {o2} {a2} {b1 b2} {q} {qb}} \
+    bottom {{vss} {q qb} {b1 b2} {a1 a2} {o1} {d1 d2} {o2}} \
 ]
 
 # Metal4 columns: net -> x of each column. A column runs through every channel where its net has a track.
@@ -123,7 +126,7 @@ set columns [dict create \
     cn3 -11.85 cn2 -7.8 cn1 -5.8 cn0 -3.8 cp0 3.8 cp1 5.8 cp2 7.8 cp3 11.85 \
     mn0 -2.275 mn1 -0.325 sn -0.975 mn2 1.625 mn3 2.275 \
     t0 -2.925 t1 -1.625 t4 0.325 t3 0.975 t2 2.925 \
-    d1 -2.2 d2 1.78 o1 -3.3 o2 3.3 a1 -4.3 a2 4.3 b1 -5.3 b2 5.3 q -6.3 qb 6.3 \
+    d1 -3.25 d2 3.25 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.3 b2 5.3 q -6.3 qb 6.3 \
     ck {-0.9 0.9} vdd {-12.95 12.95} vss {-13.6 13.6} \
 ]
 
@@ -384,8 +387,8 @@ for {set i 0} {$i < $count} {incr i} {
     lassign [stub_span $a] a1 a2
     for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
         set b [lindex $stubs $j]
-        if {[lindex $a 3] eq [lindex $b 3]} continue
-        if {abs([lindex $a 0] - [lindex $b 0]) >= 0.42} continue
+        set dx [expr {abs([lindex $a 0] - [lindex $b 0])}]
+        if {$dx >= 0.42 || ([lindex $a 3] eq [lindex $b 3] && $dx < 0.01)} continue
         lassign [stub_span $b] b1 b2
         if {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {
             lappend problems "metal2: [lindex $a 3] at [lindex $a 0] and [lindex $b 3] at [lindex $b 0] in [lindex $a 4]"
