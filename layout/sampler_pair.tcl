@@ -57,15 +57,13 @@ lappend rows [list decode_p down {
 }]
 
 # Trim capacitors: binary groups of the 0.44 x 0.15 unit, d1 groups mirrored onto d2 groups about the axis,
-# so each code loads both integrating nodes with the same shape
+# so each code loads both integrating nodes with the same shape. Each group is placed so that its gate tap
+# (the finger nearest the axis) lands on a whole micron, half a pitch from the input gates below it.
 set caps {}
-set edge 0.6
-foreach {bit nf} {0 1 1 2 2 4 3 8} {
-    set width [expr {$nf == 1 ? 0.73 : $nf * 0.48 + 0.29}]
-    set centre [expr {$edge + $width / 2.0}]
+foreach {bit nf gate_x} {0 1 1.0 1 2 3.0 2 4 5.0 3 8 7.9} {
+    set centre [expr {$gate_x + ($nf - 1) / 2.0 * 0.48}]
     lappend caps [list cap 0.44 [expr {-$centre}] d1 cn$bit $nf]
     lappend caps [list cap 0.44 $centre d2 cp$bit $nf]
-    set edge [expr {$edge + $width + 0.9}]
 }
 lappend rows [list trim_caps up $caps]
 
@@ -114,7 +112,7 @@ set channels [dict create \
     decode_n {{cn3 cn2 cn1 cn0 mn1 mn3 cp0 cp1 cp2 cp3} {mn0 sn mn2} {vss}} \
     decode_p {{mn3} {mn2} {mn1} {mn0} {sn t4} {t0 t2} {t1 t3}} \
     trim_caps {{cn3 cp3} {cn2 cp2} {cn1 cp1} {cn0 cp0} {mn1 mn3 xdn3 xdn1 xdp1 xdp3} {mn0 sn mn2 xdn2 xdn0 xdp0 xdp2} {vdd}} \
-    input {{vdd} {inp} {inn} {d1 d2}} \
+    input {{inp} {inn} {vdd} {d1 d2}} \
     tail {{vdd} {} {d1} {tail} {d2}} \
     latch_p {{o1} {d1} {d2} {o2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
     latch_n {{a1} {o1} {ck} {o2} {a2} {b1 b2} {q} {qb}} \
@@ -126,9 +124,12 @@ set columns [dict create \
     cn3 -11.85 cn2 -7.8 cn1 -5.8 cn0 -3.8 cp0 3.8 cp1 5.8 cp2 7.8 cp3 11.85 \
     mn0 -2.275 mn1 -0.325 sn -0.975 mn2 1.625 mn3 2.275 \
     t0 -2.925 t1 -1.625 t4 0.325 t3 0.975 t2 2.925 \
-    d1 -3.25 d2 3.25 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.3 b2 5.3 q -6.3 qb 6.3 \
+    d1 -3.36 d2 3.36 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.3 b2 5.3 q -6.3 qb 6.3 \
     ck {-0.9 0.9} vdd {-12.95 12.95} vss {-13.6 13.6} \
 ]
+
+# Track ends beyond the stubs: inp and inn run the same length under d1 and d2
+set track_extents [dict create inp -8.3 inn -8.3]
 
 # Nets that leave the sampler: top or bottom edge on their columns, inner (+x) edge on a track
 set exits [dict create t0 top t1 top t2 top t3 top t4 top ck bottom q bottom]
@@ -345,6 +346,7 @@ dict for {key xs} $points {
     if {1} {
         set all $xs
         if {[dict exists $columns $net]} { lappend all {*}[dict get $columns $net] }
+        if {[dict exists $track_extents $net]} { lappend all {*}[dict get $track_extents $net] }
         set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
         if {[dict exists $inner_exits $net] && [dict get $inner_exits $net] eq $channel} { set x2 $half_width }
