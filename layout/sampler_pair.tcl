@@ -86,23 +86,26 @@ lappend rows [list tail up {
     {p 2.75 8 ck vdd tail L} {p 2.75 9 ck vdd tail R} {tap n 10.2 12.8 vdd {11 12}}
 }]
 
-# Cross-coupled PMOS (two 2.5 um halves each, common centroid) and the PMOS of the output stage, side 1
-# (a1, b1, q) on the left and side 2 on the right
+# Cross-coupled PMOS, each as two 2.5 um halves on its own side, and the PMOS of the output stage, side 1
+# (o1, a1, b1, q) on the left and side 2 on the right. o1 and o2 then see mirror images of each other's
+# wiring: a few tenths of a femtofarad more on one latch node shift the threshold by millivolts.
 lappend rows [list latch_p up {
-    {p 3 -8 a2 vdd q} {p 1 -7 qb xs1 q R} {p 1 -6 b1 vdd xs1} {p 2.5 -5 a1 vdd b1} {p 1.4 -4 o1 vdd a1}
-    {p 2.5 -1.5 o2 d1 o1 R} {p 2.5 -0.5 o1 d2 o2 L} {p 2.5 0.5 o1 d2 o2 R} {p 2.5 1.5 o2 d1 o1 L}
-    {p 1.4 4 o2 vdd a2} {p 2.5 5 a2 vdd b2} {p 1 6 b2 vdd xs2} {p 1 7 q xs2 qb L} {p 3 8 a1 vdd qb}
-    {tap n -12.8 -9.2 vdd {-12 -10}} {tap n 9.2 12.8 vdd {10 12}}
+    {tap n -12.8 -9.4 vdd {-12 -10}}
+    {p 3 -8.5 a2 vdd q} {p 1 -7.5 qb xs1 q R} {p 1 -6.5 b1 vdd xs1} {p 2.5 -5.5 a1 vdd b1} {p 1.4 -4.5 o1 vdd a1}
+    {p 2.5 -2 o2 d1 o1 R} {p 2.5 -1 o2 d1 o1 L} {p 2.5 1 o1 d2 o2 R} {p 2.5 2 o1 d2 o2 L}
+    {p 1.4 4.5 o2 vdd a2} {p 2.5 5.5 a2 vdd b2} {p 1 6.5 b2 vdd xs2} {p 1 7.5 q xs2 qb L} {p 3 8.5 a1 vdd qb}
+    {tap n 9.4 12.8 vdd {10 12}}
 }]
 
 # Reset switches, equaliser and lvt cross-coupled NMOS in the middle, NMOS of the output stage outside.
-# They sit half a pitch off the PMOS above so that gate stubs from both rows never meet.
+# The middle devices sit half a pitch off the PMOS above so that gate stubs from both rows never meet.
 lappend rows [list latch_n down {
-    {n 0.42 -7 qb vss q} {n 1.5 -6 b1 vss q} {n 0.5 -5 a1 vss b1} {n 2 -4 o1 vss a1}
-    {n 1 -3 ck vss d1} {n 0.6 -2 ck vss o1} {l 1 -1 o2 vss o1} {n 0.5 0 ck o1 o2 L}
-    {l 1 1 o1 vss o2} {n 0.6 2 ck vss o2} {n 1 3 ck vss d2}
-    {n 2 4 o2 vss a2} {n 0.5 5 a2 vss b2} {n 1.5 6 b2 vss qb} {n 0.42 7 q vss qb}
-    {tap p -12.8 -8 vss {-12 -10 -8.8}} {tap p 8 12.8 vss {8.8 10 12}}
+    {tap p -12.8 -8.6 vss {-12 -10 -9.2}}
+    {n 0.42 -7.5 qb vss q} {n 1.5 -6.5 b1 vss q} {n 0.5 -5.5 a1 vss b1} {n 2 -4.5 o1 vss a1}
+    {n 1 -3.5 ck vss d1 R} {n 0.6 -2.5 ck vss o1} {l 1 -1.5 o2 vss o1} {n 0.5 0 ck o1 o2 L}
+    {l 1 1.5 o1 vss o2} {n 0.6 2.5 ck vss o2} {n 1 3.5 ck vss d2 L}
+    {n 2 4.5 o2 vss a2} {n 0.5 5.5 a2 vss b2} {n 1.5 6.5 b2 vss qb} {n 0.42 7.5 q vss qb}
+    {tap p 8.6 12.8 vss {9.2 10 12}}
 }]
 
 # CHANNELS
@@ -113,10 +116,10 @@ set channels [dict create \
     decode_p {{mn3} {mn2} {mn1} {mn0} {sn t4} {t0 t2} {t1 t3}} \
     trim_caps {{cn3 cp3} {cn2 cp2} {cn1 cp1} {cn0 cp0} {mn1 mn3 xdn3 xdn1 xdp1 xdp3} {mn0 sn mn2 xdn2 xdn0 xdp0 xdp2} {vdd}} \
     input {{inp} {inn} {vdd} {d1 d2}} \
-    tail {{vdd} {} {d1} {tail} {d2}} \
-    latch_p {{o1} {d1} {d2} {o2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
-    latch_n {{a1} {o1} {ck} {o2} {a2} {b1 b2} {q} {qb}} \
-    bottom {{vss} {q qb} {b1 b2} {a1 a2} {o1} {d1 d2} {o2}} \
+    tail {{tail} {} {d1} {d2} {} {vdd}} \
+    latch_p {{o1 o2} {d1 d2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
+    latch_n {{ck} {a1} {o1} {o2} {a2} {b1 b2} {q} {qb}} \
+    bottom {{vss} {q qb} {b1 b2} {a1 a2} {d1 d2} {} {o1} {o2}} \
 ]
 
 # Metal4 columns: net -> x of each column. A column runs through every channel where its net has a track.
@@ -124,12 +127,16 @@ set columns [dict create \
     cn3 -11.85 cn2 -7.8 cn1 -5.8 cn0 -3.8 cp0 3.8 cp1 5.8 cp2 7.8 cp3 11.85 \
     mn0 -2.275 mn1 -0.325 sn -0.975 mn2 1.625 mn3 2.275 \
     t0 -2.925 t1 -1.625 t4 0.325 t3 0.975 t2 2.925 \
-    d1 -3.36 d2 3.36 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.3 b2 5.3 q -6.3 qb 6.3 \
+    d1 -3.36 d2 3.36 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.7 b2 5.7 q -6.8 qb 6.8 \
     ck {-0.9 0.9} vdd {-12.95 12.95} vss {-13.6 13.6} \
 ]
 
 # Track ends beyond the stubs: inp and inn run the same length under d1 and d2
 set track_extents [dict create inp -8.3 inn -8.3]
+
+# Stubs that run on past their track, so that both nets of a pair whose tracks sit one row apart have stubs
+# of the same length beside the same neighbours (channel net -> extra um)
+set overshoot [dict create {tail d2} 0.66 {bottom o2} 0.66]
 
 # Nets that leave the sampler: top or bottom edge on their columns, inner (+x) edge on a track
 set exits [dict create t0 top t1 top t2 top t3 top t4 top ck bottom q bottom]
@@ -377,10 +384,12 @@ dict for {net xs} $columns {
 proc stub_span {stub} {
     lassign $stub x y_via direction net channel kind
     set y_track [track_y $channel $net]
+    set extra 0.0
+    if {[dict exists $::overshoot [list $channel $net]]} { set extra [dict get $::overshoot [list $channel $net]] }
     if {$direction eq "up"} {
-        return [list [expr {$y_via - 0.16}] [expr {$y_track + 0.185}]]
+        return [list [expr {$y_via - 0.16}] [expr {$y_track + 0.185 + $extra}]]
     }
-    return [list [expr {$y_track - 0.185}] [expr {$y_via + 0.16}]]
+    return [list [expr {$y_track - 0.185 - $extra}] [expr {$y_via + 0.16}]]
 }
 set problems {}
 set count [llength $stubs]
