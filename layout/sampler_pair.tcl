@@ -110,7 +110,9 @@ lappend rows [list latch_n down {
 
 # CHANNELS
 # One per row boundary, named by the row below it (the last one is below the bottom row). Track rows are
-# listed bottom to top, nets in one track row must not overlap.
+# listed bottom to top, nets in one track row must not overlap. The rows of d1 and d2, and of o1 and o2, have
+# the same neighbours on both sides, the clock row lies below the latch gates so that its stubs cross no latch
+# node, and vdd separates inp and inn from d1 and d2.
 set channels [dict create \
     decode_n {{cn3 cn2 cn1 cn0 mn1 mn3 cp0 cp1 cp2 cp3} {mn0 sn mn2} {vss}} \
     decode_p {{mn3} {mn2} {mn1} {mn0} {sn t4} {t0 t2} {t1 t3}} \

@@ -1,6 +1,6 @@
 # sampler_pair: read samplers with offset trim
 
-sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a NOR output latch and a capacitive offset trim on its integrating nodes. Sampler R is clocked by ckb and decides when ck rises, sampler F is clocked by ck and decides when ck falls, so F sits in its evaluate phase while ck idles low. The schematic has 164 MOSFETs and 26 wire loads.
+sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a NOR output latch and a capacitive offset trim on its integrating nodes. Sampler R is clocked by ckb and decides when ck rises, sampler F is clocked by ck and decides when ck falls, so F sits in its evaluate phase while ck idles low. The schematic has 164 MOSFETs. It carries no wire loads: the extracted layout supplies the wiring (sampler_pair layout).
 
 ## Ports
 
@@ -13,7 +13,7 @@ sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a 
 | qr, qf | out | 1 when inp > inn at the decision, held until the next decision of the same sampler | drives about 10 fF plus wire |
 | vdd, vss | supply | 1.8 V core | |
 
-The clock figure is the charge drawn over one edge divided by vdd, including the 2 fF wire estimate. The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset, and includes 3 fF of wire.
+The load figures are from the schematic with the wire estimates it then had (2 fF on each clock, 3 fF on each input). The clock figure is the charge drawn over one edge divided by vdd, and the extracted cell draws 32.6 fF at tt (Results). The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset; the extracted wiring adds 15.6 fF to inp and 18.7 fF to inn, both samplers together.
 
 ## Design
 
@@ -25,11 +25,11 @@ The outputs go through isolation inverters (a1, a2, NMOS-heavy) and a second pai
 
 The trim capacitors are PMOS gate capacitors, gate on d1 or d2 and source and drain on an enable. An enabled group is inverted through the whole integration (d below vdd - |Vtp|), a disabled one is depleted. The unit is 0.44 x 0.15 um, about 0.5 fF, which is one step of about 3.1 mV at tt. A minimum cap_mim_m3_1 is about 2.8 fF, five units, so MOS capacitors are used. Groups of 1, 2, 4 and 8 units sit on d2 for positive codes and on d1 for negative codes. The decode is one inverter per trim input and one NOR per group (cn = sign and magnitude bit, cp = not sign and magnitude bit). The NOR pull-up width grows with the bit weight (0.84, 1.2, 2.4 and 4.8 um) so every group draws its channel charge within the integration time.
 
-For the layout the matched groups are: the two input pairs with their dummies, the two latch cores, and the trim array of each sampler (15 units per side, d1 and d2 interleaved). R and F are mirror copies.
+In the layout the input pairs with their kickback devices, the latch cores and the trim arrays (15 units per side, d1 groups mirrored onto d2 groups) are matched, and R and F are mirror copies (sampler_pair layout).
 
 ## Results
 
-Bench sampler, schematic with junction areas and wire estimates, clocks from 50 ohm with 40 ps edges, inputs through 1 kohm and 15 fF per side at 100 mV common mode, outputs loaded with a kit inverter and 5 fF. The resolve time runs from the clock edge at 50 % to q at 90 % of vdd (10 % for a falling q), for +-20 mV at code 0, worst of both samplers and both signs. The thresholds come from a successive-approximation search in the bench at every code from -15 to +15 on both samplers at once (0.06 mV resolution).
+Bench sampler, schematic with junction areas and the former wire estimates, clocks from 50 ohm with 40 ps edges, inputs through 1 kohm and 15 fF per side at 100 mV common mode, outputs loaded with a kit inverter and 5 fF. The resolve time runs from the clock edge at 50 % to q at 90 % of vdd (10 % for a falling q), for +-20 mV at code 0, worst of both samplers and both signs. The thresholds come from a successive-approximation search in the bench at every code from -15 to +15 on both samplers at once (0.06 mV resolution).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -40,6 +40,20 @@ Bench sampler, schematic with junction areas and wire estimates, clocks from 50 
 | trim_lsb_mv (mean) | 3.09 | 3.14 | 3.34 |
 | threshold at code 0 (mV) | 0.12 | 0.14 | 0.12 |
 | ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 19.3, 19.4 | 19.2, 19.3 |
+
+The same bench on the extracted layout (`signoff sim signoff/sampler_pair.toml sampler --corner ss`, and `--corner tt`):
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted |
+|---|---|---|---|---|
+| resolve_ps | 311 | 572 | 376 | 692 |
+| trim_pos_mv (threshold at +15) | 46.1 | 26.2 | 47.1 | not measured |
+| trim_neg_mv (threshold at -15) | -46.5 | -16.8 | -47.1 | not measured |
+| trim_step_max_mv | 3.35 | 5.82 | 3.54 | not measured |
+| trim_lsb_mv (mean) | 3.09 | 1.43 | 3.14 | not measured |
+| threshold at code 0 (mV) | 0.12 | 3.44 | 0.14 | not measured |
+| ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 32.6, 32.6 | 19.3, 19.4 | 32.8, 33.0 |
+
+The wiring nearly doubles the resolve time and misses the 500 ps at ss (sampler_pair layout: resolve time of the extracted cell). It also dilutes the trim: about 25 fF of wiring on each integrating node halves the step, so the range shrinks to about +-21 mV, and at ss three of the bench's threshold searches ran to the edge of their window, so no trim figure was printed there. The clock load rises to 33 fF, above the 20 fF for which the tail switch was sized.
 
 The specification's resolve limit is 500 ps at ss. Our own target of 350 ps at ss is missed by 26 ps (see sampler_pair-resolve). A run takes about 90 s of CPU.
 
