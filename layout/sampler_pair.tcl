@@ -1,11 +1,3 @@
-# Draws sampler_pair from the kit's device generators into build/layout/sampler_pair.gds.
-#
-# One sampler is drawn once as the cell "sampler" and placed twice, R on the left and F mirrored on the right,
-# so every wire of R has an equal image in F. Devices sit in rows, each row of one type. A row sends its
-# source/drain stubs (metal2) into the channel on one side and its gate stubs into the channel on the other.
-# A channel holds metal3 tracks, and metal4 columns join a net's tracks in different channels. Track rows and
-# columns are chosen by hand below; the checks at the end stop the script on any two nets that come too close.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set outdir [file join $root build layout]
 file mkdir $outdir
@@ -18,6 +10,10 @@ set track_pitch 0.66
 set channel_margin 0.7                      ;# row diffusion edge to the nearest track
 
 # ROWS, TOP TO BOTTOM
+# One sampler is drawn once as the cell "sampler" and placed twice, R on the left and F mirrored on the right.
+# Each row holds one kind of device. A row sends its source/drain stubs (metal2) into the channel on one side
+# and its gate stubs into the channel on the other, where metal3 tracks run across and metal4 columns join a
+# net's tracks in different channels.
 # Device: {kind w x gate source drain ?orient?}, kind n (nfet), l (nfet_01v8_lvt) or p (pfet); orient L puts
 # the source on the left, R on the right (default L left of the axis and R right of it, so the halves mirror).
 # Trim capacitor group: {cap 0.44 x gate channel nf}. Tap strip: {tap n|p x1 x2 net {stub xs}}.
@@ -109,6 +105,8 @@ lappend rows [list latch_n down {
 }]
 
 # CHANNELS
+# Tracks and columns are chosen here by hand; the checks further down stop the script on any two nets that
+# come too close.
 # One per row boundary, named by the row below it (the last one is below the bottom row). Track rows are
 # listed bottom to top, nets in one track row must not overlap. The rows of d1 and d2, and of o1 and o2, have
 # the same neighbours on both sides, the clock row lies below the latch gates so that its stubs cross no latch

@@ -32,7 +32,7 @@ One n-well covers the four PMOS rows of both samplers. Between two rows lies a c
 
 ## Results
 
-From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction):
+From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction). The run ends in SIGNOFF FAIL on the row sampler_resolve alone, and the whole run with its ss bench took 94 s of CPU:
 
 | figure | value |
 |---|---|
