@@ -1,3 +1,4 @@
+import os
 import sys
 
 import klayout.db as db
@@ -5,7 +6,7 @@ import klayout.lay as lay
 
 # The committed doc/plots/sampler_pair_layout.png is made by this script: make layout-plot.
 
-LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # drawing layers shown; implants, markers, cuts and labels are hidden so the wiring stays readable
 SHOWN = {
