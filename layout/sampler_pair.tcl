@@ -4,251 +4,181 @@ file mkdir $outdir
 drc off
 snap internal
 
-# SAMPLER GEOMETRY
-set half_width 14.0                         ;# sampler cell runs from -half_width to +half_width
-set track_pitch 0.66
-set channel_margin 0.7                      ;# row diffusion edge to the nearest track
-
-# ROWS, TOP TO BOTTOM
-# One sampler is drawn once as the cell "sampler" and placed twice, R on the left and F mirrored on the right.
-# Each row holds one kind of device. A row sends its source/drain stubs (metal2) into the channel on one side
-# and its gate stubs into the channel on the other, where metal3 tracks run across and metal4 columns join a
-# net's tracks in different channels.
-# Device: {kind w x gate source drain ?orient?}, kind n (nfet), l (nfet_01v8_lvt) or p (pfet); orient L puts
-# the source on the left, R on the right (default L left of the axis and R right of it, so the halves mirror).
-# Trim capacitor group: {cap 0.44 x gate channel nf}. Tap strip: {tap n|p x1 x2 net {stub xs}}.
-# Row: {name sd_side devices}; sd_side up sends source/drain stubs to the channel above, gates below.
-
-# Substrate tap along the top edge
-set rows {}
-lappend rows [list top_tap down [list {tap p -13.6 13.6 vss {-13.22 -8.72 -4.72 -1.22 1.22 4.72 8.72 13.22}}]]
-
-# Trim decode NMOS: NOR pull-downs of cn (left) and cp (right), the five input inverters in the middle.
-# Gates line up with the PMOS row below, so both rows share one gate channel.
-lappend rows [list decode_n up {
-    {n 0.42 -13 mn3 vss cn3} {n 0.42 -11 sn vss cn3}
-    {n 0.42 -8.5 mn2 vss cn2} {n 0.42 -7.5 sn vss cn2}
-    {n 0.42 -6.5 mn1 vss cn1} {n 0.42 -5.5 sn vss cn1}
-    {n 0.42 -4.5 mn0 vss cn0} {n 0.42 -3.5 sn vss cn0}
-    {n 0.42 -2 t0 vss mn0 L} {n 0.42 -1 t1 vss mn1 L} {n 0.42 0 t4 vss sn R}
-    {n 0.42 1 t2 vss mn2} {n 0.42 2 t3 vss mn3}
-    {n 0.42 3.5 t4 vss cp0} {n 0.42 4.5 mn0 vss cp0}
-    {n 0.42 5.5 t4 vss cp1} {n 0.42 6.5 mn1 vss cp1}
-    {n 0.42 7.5 t4 vss cp2} {n 0.42 8.5 mn2 vss cp2}
-    {n 0.42 11 t4 vss cp3} {n 0.42 13 mn3 vss cp3}
-}]
-
-# Trim decode PMOS: series pull-ups (the 4.8 um pair of bit 3 as two parallel 2.4 um halves) and inverters
-lappend rows [list decode_p down {
-    {p 2.4 -13 mn3 xdn3 cn3 R} {p 2.4 -12 mn3 xdn3 cn3 R} {p 2.4 -11 sn vdd xdn3 R} {p 2.4 -10 sn vdd xdn3 R}
-    {p 2.4 -8.5 mn2 xdn2 cn2 R} {p 2.4 -7.5 sn vdd xdn2 R}
-    {p 1.2 -6.5 mn1 xdn1 cn1 R} {p 1.2 -5.5 sn vdd xdn1 R}
-    {p 0.84 -4.5 mn0 xdn0 cn0 R} {p 0.84 -3.5 sn vdd xdn0 R}
-    {p 0.84 -2 t0 vdd mn0} {p 0.84 -1 t1 vdd mn1} {p 0.84 0 t4 vdd sn R}
-    {p 0.84 1 t2 vdd mn2} {p 0.84 2 t3 vdd mn3}
-    {p 0.84 3.5 t4 vdd xdp0 L} {p 0.84 4.5 mn0 xdp0 cp0 L}
-    {p 1.2 5.5 t4 vdd xdp1 L} {p 1.2 6.5 mn1 xdp1 cp1 L}
-    {p 2.4 7.5 t4 vdd xdp2 L} {p 2.4 8.5 mn2 xdp2 cp2 L}
-    {p 2.4 10 t4 vdd xdp3 L} {p 2.4 11 t4 vdd xdp3 L} {p 2.4 12 mn3 xdp3 cp3 L} {p 2.4 13 mn3 xdp3 cp3 L}
-}]
-
-# Trim capacitors: binary groups of the 0.44 x 0.15 unit, d1 groups mirrored onto d2 groups about the axis,
-# so each code loads both integrating nodes with the same shape. Each group is placed so that its gate tap
-# (the finger nearest the axis) lands on a whole micron, half a pitch from the input gates below it.
-set caps {}
-foreach {bit nf gate_x} {0 1 1.0 1 2 3.0 2 4 5.0 3 8 7.9} {
-    set centre [expr {$gate_x + ($nf - 1) / 2.0 * 0.48}]
-    lappend caps [list cap 0.44 [expr {-$centre}] d1 cn$bit $nf]
-    lappend caps [list cap 0.44 $centre d2 cp$bit $nf]
-}
-lappend rows [list trim_caps up $caps]
-
-# Input pair, 4 fingers each, ABBA ABBA about the axis, oriented so that every drain strip faces a drain or
-# its own source and never the other side's tail. The charge-cancelling halves (3.6 um) repeat in the same
-# order on both sides, so each end dummy (all vdd) faces d1 on one side and d2 on the other; their centroids
-# sit 0.5 um either side of the axis. Well taps fill the row ends.
-lappend rows [list input down {
-    {p 4 -6.5 vdd vdd vdd} {p 3.6 -5.5 inn d1 d1} {p 3.6 -4.5 inp d2 d2}
-    {p 4 -3.5 inp tail d1 R} {p 4 -2.5 inn tail d2 L} {p 4 -1.5 inn tail d2 R} {p 4 -0.5 inp tail d1 L}
-    {p 4 0.5 inp tail d1 R} {p 4 1.5 inn tail d2 L} {p 4 2.5 inn tail d2 R} {p 4 3.5 inp tail d1 L}
-    {p 3.6 4.5 inn d1 d1} {p 3.6 5.5 inp d2 d2} {p 4 6.5 vdd vdd vdd}
-    {tap n -12.8 -7.6 vdd {-12 -10.4}} {tap n 7.6 12.8 vdd {10.4 12}}
-}]
-
-# Tail switch, four 2.75 um fingers, two beyond each end of the input pair. Under the pair its stubs would meet
-# those of the drains, and d1 or d2 would have to pass the tail track on one side only.
-lappend rows [list tail up {
-    {tap n -12.8 -10.2 vdd {-12 -11}} {p 2.75 -9 ck vdd tail L} {p 2.75 -8 ck vdd tail R}
-    {p 2.75 8 ck vdd tail L} {p 2.75 9 ck vdd tail R} {tap n 10.2 12.8 vdd {11 12}}
-}]
-
-# Cross-coupled PMOS, each as two 2.5 um halves on its own side, and the PMOS of the output stage, side 1
-# (o1, a1, b1, q) on the left and side 2 on the right. o1 and o2 then see mirror images of each other's
-# wiring: a few tenths of a femtofarad more on one latch node shift the threshold by millivolts.
-lappend rows [list latch_p up {
-    {tap n -12.8 -9.4 vdd {-12 -10}}
-    {p 3 -8.5 a2 vdd q} {p 1 -7.5 qb xs1 q R} {p 1 -6.5 b1 vdd xs1} {p 2.5 -5.5 a1 vdd b1} {p 1.4 -4.5 o1 vdd a1}
-    {p 2.5 -2 o2 d1 o1 R} {p 2.5 -1 o2 d1 o1 L} {p 2.5 1 o1 d2 o2 R} {p 2.5 2 o1 d2 o2 L}
-    {p 1.4 4.5 o2 vdd a2} {p 2.5 5.5 a2 vdd b2} {p 1 6.5 b2 vdd xs2} {p 1 7.5 q xs2 qb L} {p 3 8.5 a1 vdd qb}
-    {tap n 9.4 12.8 vdd {10 12}}
-}]
-
-# Reset switches, equaliser and lvt cross-coupled NMOS in the middle, NMOS of the output stage outside.
-# The middle devices sit half a pitch off the PMOS above so that gate stubs from both rows never meet.
-lappend rows [list latch_n down {
-    {tap p -12.8 -8.6 vss {-12 -10 -9.2}}
-    {n 0.42 -7.5 qb vss q} {n 1.5 -6.5 b1 vss q} {n 0.5 -5.5 a1 vss b1} {n 2 -4.5 o1 vss a1}
-    {n 1 -3.5 ck vss d1 R} {n 0.6 -2.5 ck vss o1} {l 1 -1.5 o2 vss o1} {n 0.5 0 ck o1 o2 L}
-    {l 1 1.5 o1 vss o2} {n 0.6 2.5 ck vss o2} {n 1 3.5 ck vss d2 L}
-    {n 2 4.5 o2 vss a2} {n 0.5 5.5 a2 vss b2} {n 1.5 6.5 b2 vss qb} {n 0.42 7.5 q vss qb}
-    {tap p 8.6 12.8 vss {9.2 10 12}}
-}]
-
-# CHANNELS
-# Tracks and columns are chosen here by hand; the checks further down stop the script on any two nets that
-# come too close.
-# One per row boundary, named by the row below it (the last one is below the bottom row). Track rows are
-# listed bottom to top, nets in one track row must not overlap. The rows of d1 and d2, and of o1 and o2, have
-# the same neighbours on both sides, the clock row lies below the latch gates so that its stubs cross no latch
-# node, and vdd separates inp and inn from d1 and d2.
-set channels [dict create \
-    decode_n {{cn3 cn2 cn1 cn0 mn1 mn3 cp0 cp1 cp2 cp3} {mn0 sn mn2} {vss}} \
-    decode_p {{mn3} {mn2} {mn1} {mn0} {sn t4} {t0 t2} {t1 t3}} \
-    trim_caps {{cn3 cp3} {cn2 cp2} {cn1 cp1} {cn0 cp0} {mn1 mn3 xdn3 xdn1 xdp1 xdp3} {mn0 sn mn2 xdn2 xdn0 xdp0 xdp2} {vdd}} \
-    input {{inp} {inn} {vdd} {d1 d2}} \
-    tail {{tail} {} {d1} {d2} {} {vdd}} \
-    latch_p {{o1 o2} {d1 d2} {a1 xs1 a2 xs2} {b1 q b2 qb} {vdd} {ck}} \
-    latch_n {{ck} {a1} {o1} {o2} {a2} {b1 b2} {q} {qb}} \
-    bottom {{vss} {q qb} {b1 b2} {a1 a2} {d1 d2} {} {o1} {o2}} \
-]
-
-# Metal4 columns: net -> x of each column. A column runs through every channel where its net has a track.
-set columns [dict create \
-    cn3 -11.85 cn2 -7.8 cn1 -5.8 cn0 -3.8 cp0 3.8 cp1 5.8 cp2 7.8 cp3 11.85 \
-    mn0 -2.275 mn1 -0.325 sn -0.975 mn2 1.625 mn3 2.275 \
-    t0 -2.925 t1 -1.625 t4 0.325 t3 0.975 t2 2.925 \
-    d1 -3.36 d2 3.36 o1 -2.6 o2 2.6 a1 -4.6 a2 4.6 b1 -5.7 b2 5.7 q -6.8 qb 6.8 \
-    ck {-0.9 0.9} vdd {-12.95 12.95} vss {-13.6 13.6} \
-]
-
-# Track ends beyond the stubs: inp and inn run the same length under d1 and d2
-set track_extents [dict create inp -8.3 inn -8.3]
-
-# Stubs that run on past their track, so that both nets of a pair whose tracks sit one row apart have stubs
-# of the same length beside the same neighbours (channel net -> extra um)
-set overshoot [dict create {tail d2} 0.66 {bottom o2} 0.66]
-
-# Nets that leave the sampler: top or bottom edge on their columns, inner (+x) edge on a track
-set exits [dict create t0 top t1 top t2 top t3 top t4 top ck bottom q bottom]
-set inner_exits [dict create inp input inn input vdd tail vss bottom]
-
-# CHANNEL TRACK ROWS
-# Checks the tables before anything is drawn.
-foreach row $rows { lappend row_names [lindex $row 0] }
-dict for {channel track_rows} $channels {
-    if {$channel ni $row_names && $channel ne "bottom"} { error "channel $channel names no row" }
-    set seen {}
-    foreach track_row $track_rows {
-        foreach net $track_row {
-            if {$net in $seen} { error "net $net twice in channel $channel" }
-            lappend seen $net
-        }
-    }
-}
-
-proc track_index {channel net} {
-    set index 0
-    foreach track_row [dict get $::channels $channel] {
-        if {$net in $track_row} { return $index }
-        incr index
-    }
-    error "net $net has no track in channel $channel"
-}
-
-# VERTICAL POSITIONS
-# Rows go down from the top edge at y = 0. A channel of n track rows is n - 1 pitches plus a margin each side.
-proc row_height {devices} {
-    set height 0.0
-    foreach device $devices {
-        set w [expr {[lindex $device 0] eq "tap" ? 0.41 : [lindex $device 1]}]
-        if {$w > $height} { set height $w }
-    }
-    return $height
-}
-proc channel_height {channel} {
-    set count [llength [dict get $::channels $channel]]
-    return [expr {2 * $::channel_margin + max(0, $count - 1) * $::track_pitch}]
-}
-
-set previous_bottom {}
-foreach row $rows {
-    lassign $row name side devices
-    set height [row_height $devices]
-    if {$previous_bottom eq ""} {
-        set centre [expr {-0.5 - $height / 2.0}]
-    } else {
-        set channel_bottom [expr {$previous_bottom - [channel_height $name]}]
-        dict set channel_base $name $channel_bottom
-        set centre [expr {$channel_bottom - $height / 2.0}]
-    }
-    dict set row_centre $name $centre
-    dict set row_height_of $name $height
-    set previous_bottom [expr {$centre - $height / 2.0}]
-}
-set bottom_edge [expr {$previous_bottom - [channel_height bottom]}]
-dict set channel_base bottom $bottom_edge
-
-proc track_y {channel net} {
-    return [expr {[dict get $::channel_base $channel] + $::channel_margin + [track_index $channel $net] * $::track_pitch}]
-}
-
-# The channel a row sends its stubs to, on either side
-proc channel_above {name} { return $name }
-proc channel_below {name} {
-    set index [lsearch $::row_names $name]
-    set next [lindex $::row_names [expr {$index + 1}]]
-    return [expr {$next eq "" ? "bottom" : $next}]
-}
-
 # DRAWING PRIMITIVES
+set pitch 0.44
+set gate_gap 0.53
 proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 proc centred {layer x y half_x half_y} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
+proc m1 {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
+# horizontal and vertical wires by centre line
+proc hwire {layer y x1 x2 {width 0}} {
+    if {$width == 0} { set width [dict get {metal1 0.23 metal2 0.26 metal3 0.34 metal4 0.34 locali 0.17 poly 0.2} $layer] }
+    rect $layer [expr {min($x1, $x2) - $width / 2.0}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2) + $width / 2.0}] [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 {width 0}} {
+    if {$width == 0} { set width [dict get {metal1 0.23 metal2 0.32 metal3 0.34 metal4 0.34 locali 0.17 poly 0.2} $layer] }
+    rect $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2) - $width / 2.0}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2) + $width / 2.0}]
+}
+proc v1 {x y} {
+    centred via1 $x $y 0.13 0.13
+    centred metal1 $x $y 0.13 0.16
+    centred metal2 $x $y 0.16 0.13
+}
+proc v1h {x y} {
+    centred via1 $x $y 0.13 0.13
+    centred metal1 $x $y 0.16 0.13
+    centred metal2 $x $y 0.16 0.13
+}
+proc v2 {x y} {
+    centred via2 $x $y 0.14 0.14
+    centred metal2 $x $y 0.14 0.185
+    centred metal3 $x $y 0.17 0.17
+}
+proc label_net {net layer x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $net c $layer
+}
 
-# Generator cells, one per kind and size, drawn by the kit's sky130::*_draw procedures
+# DEVICE CELLS
+# One generator cell per kind, width and gate contact: t or b (contact with metal1 above or below the
+# channel), tl or bl (contact in local interconnect only), n (none). Contacts sit 0.51 um from the diffusion
+# rather than the kit's 0.32, so that a contact clears the bare gate end of its neighbour at the 0.44 um
+# finger pitch of shared diffusion.
 set device_cells [dict create]
-proc device_cell {kind w nf} {
-    set key "$kind $w $nf"
+proc device_cell {kind w side} {
+    set key "$kind $w $side"
     if {[dict exists $::device_cells $key]} { return [dict get $::device_cells $key] }
-    set model [dict get {n sky130_fd_pr__nfet_01v8 l sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 cap sky130_fd_pr__pfet_01v8} $kind]
-    # Named by size: the generator's own cell names are a short hash of the values that can repeat
-    set made "${model}_w[string map {. p} $w]_nf$nf"
-    set parameters [magic::gencell_defaults $model sky130 [dict create w $w l 0.15 nf $nf guard 0]]
+    set model [dict get {n sky130_fd_pr__nfet_01v8 l sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
+    set top [expr {[string index $side 0] eq "t"}]
+    set bottom [expr {[string index $side 0] eq "b"}]
+    set via [expr {[string index $side 1] eq "l" ? 0 : 100}]
+    set made "${model}_w[string map {. p} $w]_$side"
+    set parameters [magic::gencell_defaults $model sky130 [dict create w $w l 0.15 nf 1 guard 0 \
+        topc $top botc $bottom viagate $via gate_to_polycont $::gate_gap]]
     cellname create $made
     pushstack $made
     sky130::${model}_draw $parameters
     property library sky130
     property gencell $model
     property parameters $parameters
+    select clear
+    box values -100000 -100000 100000 100000
+    select area [expr {$kind eq "p" ? "pdiffusion" : "ndiffusion"}]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
     popstack
-    dict set ::device_cells $key $made
-    return $made
+    set centre [expr {($y1 + $y2) * 0.0025}]
+    dict set ::device_cells $key [list $made $centre]
+    return [list $made $centre]
 }
 
-# Stubs are collected first and drawn once the channels are known
-set stubs {}
-proc stub {x y_via direction net channel kind} {
-    lappend ::stubs [list $x $y_via $direction $net $channel $kind]
-    dict lappend ::points [list $channel $net] $x
+# ISLANDS OF SHARED DIFFUSION
+# Tokens alternate strip net and gate, {s0 g0 s1 g1 ... sN}; a gate is net:side. Strip k lies at x0 + k
+# pitch, finger i between strips i and i+1. Sides tp and bp draw no contact but a poly bar that joins the
+# gate to its neighbours of the same net on that side.
+set strips {}
+set contacts {}
+proc island {name kind w x0 y tokens} {
+    set half [expr {$w / 2.0}]
+    set count [expr {([llength $tokens] - 1) / 2}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set x [expr {$x0 + $k * $::pitch}]
+        lappend ::strips [list $name $k $x [expr {$y - $half}] [expr {$y + $half}] [lindex $tokens [expr {2 * $k}]]]
+    }
+    set gates {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [split [lindex $tokens [expr {2 * $i + 1}]] :] net side
+        set cell_side [expr {$side in {tp bp} ? "n" : $side}]
+        lassign [device_cell $kind $w $cell_side] cell centre
+        set x [expr {$x0 + ($i + 0.5) * $::pitch}]
+        getcell $cell child 0 0 parent [grid $x]um [grid [expr {$y - $centre}]]um
+        set sign [expr {[string index $side 0] eq "t" ? 1 : -1}]
+        set pad_y [expr {$y + $sign * ($half + $::gate_gap)}]
+        lappend gates [list $i $x $net $side $pad_y]
+        if {$side in {t b tl bl}} { lappend ::contacts [list $name $i $x $pad_y $side $net] }
+    }
+    # join neighbours of one net on one side
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $gates $i] - xa neta sidea ya
+        lassign [lindex $gates [expr {$i + 1}]] - xb netb sideb yb
+        if {$neta ne $netb || [string index $sidea 0] ne [string index $sideb 0] || $sidea eq "n"} continue
+        set sign [expr {[string index $sidea 0] eq "t" ? 1 : -1}]
+        if {$sidea in {t b tl bl} && $sideb in {t b tl bl}} {
+            rect poly $xa [expr {$ya - 0.165}] $xb [expr {$ya + 0.165}]
+            rect locali $xa [expr {$ya - 0.085}] $xb [expr {$ya + 0.085}]
+            if {$sidea in {t b} && $sideb in {t b}} { rect metal1 $xa [expr {$ya - 0.115}] $xb [expr {$ya + 0.115}] }
+        } else {
+            set edge [expr {$y + $sign * $half}]
+            rect poly [expr {$xa - 0.075}] [expr {$edge + $sign * 0.075}] [expr {$xb + 0.075}] [expr {$edge + $sign * 0.275}]
+        }
+    }
+    # a lone metal1 contact pad is under the metal1 minimum area
+    foreach gate $gates {
+        lassign $gate i x net side pad_y
+        if {$side ni {t b}} continue
+        set alone 1
+        foreach other $gates {
+            lassign $other j - other_net other_side
+            if {abs($j - $i) == 1 && $other_net eq $net && $other_side eq $side} { set alone 0 }
+        }
+        if {$alone} { centred metal1 $x $pad_y 0.16 0.13 }
+    }
 }
 
-# Substrate or well tap strip with its metal1 rail. Contacts and mcon alternate along the strip so that no
-# two contact types share the local-interconnect plane.
+proc strip_x {name k} {
+    foreach strip $::strips { if {[lindex $strip 0] eq $name && [lindex $strip 1] == $k} { return [lindex $strip 2] } }
+    error "no strip $k in $name"
+}
+# metal2 bus at height y over the strips of net in the named islands, with a via on each
+proc bus {net y names {x1 ""} {x2 ""}} {
+    set xs {}
+    foreach strip $::strips {
+        lassign $strip name k x bottom top strip_net
+        if {$name ni $names || $strip_net ne $net} continue
+        if {$y < $bottom + 0.16 || $y > $top - 0.16} { error "bus $net at $y misses strip $k of $name" }
+        v1 $x $y
+        lappend xs $x
+    }
+    if {$x1 ne ""} { lappend xs $x1 }
+    if {$x2 ne ""} { lappend xs $x2 }
+    if {[llength $xs] == 0} { error "bus $net finds no strip" }
+    hwire metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+# poly contact with its local interconnect, mcon and a metal1 pad of minimum area
+proc poly_contact {x y} {
+    centred poly $x $y 0.165 0.165
+    centred pc $x $y 0.085 0.085
+    centred locali $x $y 0.165 0.085
+    centred mcon $x $y 0.085 0.085
+    centred metal1 $x $y 0.16 0.13
+}
+
+# Mirror image of a left-half island about the sampler's axis, with the nets of the other side
+set mirror_nets {sn t4 t4 sn d1 d2 d2 d1 o1 o2 o2 o1 a1 a2 a2 a1 b1 b2 b2 b1 q qb qb q xs1 xs2 xs2 xs1 inp inn inn inp}
+proc side_net {net} {
+    if {[dict exists $::mirror_nets $net]} { return [dict get $::mirror_nets $net] }
+    if {[string match cn* $net]} { return cp[string range $net 2 end] }
+    return $net
+}
+proc mirrored {name kind w x0 y tokens} {
+    island ${name} $kind $w $x0 $y $tokens
+    set count [expr {([llength $tokens] - 1) / 2}]
+    set swapped {}
+    foreach token [lreverse $tokens] {
+        lassign [split $token :] net side
+        lappend swapped [expr {$side eq "" ? [side_net $net] : "[side_net $net]:$side"}]
+    }
+    island [side_net_name $name] $kind $w [expr {-$x0 - $count * $::pitch}] $y $swapped
+}
+proc side_net_name {name} { return ${name}_m }
+
+# substrate or well tap strip with its metal1 rail
 proc tap_strip {type x1 x2 y} {
     set diffusion [expr {$type eq "p" ? "psubdiff" : "nsubdiff"}]
     set contact [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
@@ -263,251 +193,414 @@ proc tap_strip {type x1 x2 y} {
         }
     }
 }
+# metal3 pad along a horizontal track (h) or a vertical line (v); metal4 pad always vertical
+proc v3 {x y {orient h}} {
+    centred via3 $x $y 0.16 0.16
+    if {$orient eq "h"} { centred metal3 $x $y 0.36 0.17 } else { centred metal3 $x $y 0.17 0.36 }
+    centred metal4 $x $y 0.17 0.36
+}
 
-# DRAW ONE SAMPLER
 load sampler
-foreach row $rows {
-    lassign $row name side devices
-    set centre [dict get $row_centre $name]
-    set sd_channel [expr {$side eq "up" ? [channel_above $name] : [channel_below $name]}]
-    set gate_channel [expr {$side eq "up" ? [channel_below $name] : [channel_above $name]}]
-    set sd_sign [expr {$side eq "up" ? 1 : -1}]
-    foreach device $devices {
-        set kind [lindex $device 0]
-        if {$kind eq "tap"} {
-            lassign $device kind type x1 x2 net xs
-            tap_strip $type $x1 $x2 $centre
-            foreach x $xs { stub $x $centre $side $net $sd_channel tap }
-            continue
-        }
-        if {$kind eq "cap"} {
-            lassign $device kind w x gate channel_net nf
-            set cell [device_cell cap $w $nf]
-            # left groups are mirrored so the gate tap faces the axis on both sides
-            if {$x < 0} {
-                getcell $cell h child 0 0 parent [grid $x]um [grid $centre]um
-            } else {
-                getcell $cell child 0 0 parent [grid $x]um [grid $centre]um
-            }
-            set y_via [expr {$centre + $sd_sign * ($w / 2.0 - 0.16)}]
-            if {$nf == 1} {
-                set strips [list [expr {$x - 0.22}] [expr {$x + 0.22}]]
-                set gate_x $x
-            } else {
-                set strips {}
-                for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$x + ($j - $nf / 2.0) * 0.48}] }
-                set first [expr {$x - ($nf - 1) / 2.0 * 0.48}]
-                set last [expr {$x + ($nf - 1) / 2.0 * 0.48}]
-                set gate_x [expr {$x < 0 ? $last : $first}]
-                # alternate fingers are contacted at the top and the bottom: strap both rows and join them
-                # outside the diffusion, on the side away from the axis
-                set outer [expr {$x < 0 ? [lindex $strips 0] - 0.345 : [lindex $strips end] + 0.345}]
-                set top [expr {$centre + $w / 2.0 + 0.32}]
-                set bottom [expr {$centre - $w / 2.0 - 0.32}]
-                foreach y [list $top $bottom] {
-                    rect locali [expr {min($first, $outer) - 0.085}] [expr {$y - 0.085}] [expr {max($last, $outer) + 0.085}] [expr {$y + 0.085}]
-                }
-                rect locali [expr {$outer - 0.085}] [expr {$bottom - 0.085}] [expr {$outer + 0.085}] [expr {$top + 0.085}]
-            }
-            foreach strip $strips { stub $strip $y_via $side $channel_net $sd_channel sd }
-            for {set j 0} {$j < $nf} {incr j} {
-                set finger [expr {$x + ($j - ($nf - 1) / 2.0) * 0.48}]
-                set sign [expr {$nf == 1 ? 1 : (($j % 2 == 0) == ($x > 0) ? -1 : 1)}]
-                centred metal1 $finger [expr {$centre + $sign * ($w / 2.0 + 0.32)}] 0.16 0.13
-                if {$nf == 1} { centred metal1 $finger [expr {$centre - ($w / 2.0 + 0.32)}] 0.16 0.13 }
-            }
-            set y_gate [expr {$centre - $sd_sign * ($w / 2.0 + 0.32)}]
-            stub $gate_x $y_gate [expr {$side eq "up" ? "down" : "up"}] $gate $gate_channel gate
-            continue
-        }
-        lassign $device kind w x gate source drain orient
-        if {$orient eq ""} { set orient [expr {$x > 0 ? "R" : "L"}] }
-        set cell [device_cell $kind $w 1]
-        getcell $cell child 0 0 parent [grid $x]um [grid $centre]um
-        set source_x [expr {$orient eq "L" ? $x - 0.22 : $x + 0.22}]
-        set drain_x [expr {$orient eq "L" ? $x + 0.22 : $x - 0.22}]
-        set y_via [expr {$centre + $sd_sign * ($w / 2.0 - 0.16)}]
-        stub $source_x $y_via $side $source $sd_channel sd
-        stub $drain_x $y_via $side $drain $sd_channel sd
-        set pad [expr {$kind eq "p" ? 0.32 : 0.275}]
-        # the generator's gate pads alone are under the metal1 minimum area
-        foreach sign {1 -1} { centred metal1 $x [expr {$centre + $sign * ($w / 2.0 + $pad)}] 0.16 0.13 }
-        set y_gate [expr {$centre - $sd_sign * ($w / 2.0 + $pad)}]
-        stub $x $y_gate [expr {$side eq "up" ? "down" : "up"}] $gate $gate_channel gate
-    }
+
+# INPUT PAIR
+island mu2 p 3.6 -3.64 0.2 {d1 inn:t d1 inn:t d1}
+island pair p 4 -2.2 0 {T T:tl T inp:b d1 inp:b T inn:t d2 inn:t T inn:t d2 inn:t T inp:b d1 inp:b T T:tl T}
+island mu1 p 3.6 2.76 -0.2 {d2 inp:b d2 inp:b d2}
+# dummy gates strapped to their outer strip in local interconnect
+foreach {x strip_x} {-1.98 -2.2 1.98 2.2} {
+    rect locali [expr {$strip_x - 0.085}] 1.95 [expr {$strip_x + 0.085}] 2.615
+    rect locali [expr {min($x, $strip_x)}] 2.445 [expr {max($x, $strip_x)}] 2.615
+}
+hwire metal1 2.53 -3.42 0.66
+hwire metal1 -2.53 -1.54 3.42
+bus d1 0.8 {pair mu2} -3.64 1.32
+bus T 0 {pair}
+bus d2 -0.8 {pair mu1} -1.32 3.64
+
+# TAIL SWITCH
+island mt p 2.75 -0.88 4.98 {vdd ckb:b T ckb:b vdd ckb:b T ckb:b vdd}
+bus T 4.2 {mt} -0.66 0.66
+foreach x {-0.66 0.66} {
+    v2 $x 4.2
+    vwire metal3 $x 4.2 0
+    v2 $x 0
 }
 
-# NET SPANS
-# Channels of every net, top to bottom, and the x extent of each track segment
-set column_nets [dict keys $columns]
-dict for {key xs} $points {
-    lassign $key channel net
-    dict lappend channels_of $net $channel
+# CROSS-COUPLED PAIR
+island ml1p p 2.5 -2.2 -4.29 {d1 o2:bp o1 o2:bp d1}
+island ml2p p 2.5 1.32 -4.29 {d2 o1:bp o2 o1:bp d2}
+island ml1n l 1 -2.2 -6.69 {vss o2:n o1}
+island ml2n l 1 1.76 -6.69 {o2 o1:n vss}
+# gates of each latch column: poly bar under the PMOS fingers, down to the lvt NMOS, contact outside
+foreach sign {-1 1} {
+    set x_inner [expr {$sign * 1.98}]
+    rect poly [expr {$x_inner - 0.075}] -6.06 [expr {$x_inner + 0.075}] -5.715
+    rect poly [expr {$sign * 2.915}] -5.815 [expr {$sign * 1.905}] -5.615
+    poly_contact [expr {$sign * 2.75}] -5.715
+    vwire metal1 [expr {$sign * 1.76}] -5.6 -6.1
 }
-foreach net $column_nets {
-    if {![dict exists $channels_of $net]} { error "column net $net has no stubs" }
-}
-set segments {}
-dict for {key xs} $points {
-    lassign $key channel net
-    if {1} {
-        set all $xs
-        if {[dict exists $columns $net]} { lappend all {*}[dict get $columns $net] }
-        if {[dict exists $track_extents $net]} { lappend all {*}[dict get $track_extents $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$all] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]
-        if {[dict exists $inner_exits $net] && [dict get $inner_exits $net] eq $channel} { set x2 $half_width }
-        if {$x2 - $x1 < 0.72} {
-            set grow [expr {(0.72 - ($x2 - $x1)) / 2.0}]
-            set x1 [expr {$x1 - $grow}]
-            set x2 [expr {$x2 + $grow}]
-        }
-        lappend segments [list $channel [track_index $channel $net] $net $x1 $x2 [track_y $channel $net]]
-    }
+# cross-coupling: o1 above the gap, o2 below it
+v1 -1.76 -5.2
+hwire metal2 -5.2 -1.76 2.75
+v1 2.75 -5.2
+vwire metal1 2.75 -5.2 -5.715
+v1 1.76 -6.3
+hwire metal2 -6.3 1.76 -2.75
+v1 -2.75 -6.3
+vwire metal1 -2.75 -6.3 -5.715
+
+# RESET SWITCHES
+island mr1 n 1 -3.2 -7.78 {d1 ckb:b vss}
+island mr3 n 0.6 -2.2 -7.98 {vss ckb:b o1}
+island meq n 0.5 -0.22 -8.03 {o1 ckb:b o2}
+island mr4 n 0.6 1.76 -7.98 {o2 ckb:b vss}
+island mr2 n 1 2.76 -7.78 {vss ckb:b d2}
+hwire metal1 -8.81 -2.98 2.98 0.26
+foreach sign {-1 1} {
+    vwire metal1 [expr {$sign * 1.76}] -7.2 -7.6
+    vwire metal1 [expr {$sign * 2.2}] -7.2 -7.6
+    hwire metal1 -8.08 [expr {$sign * 1.76}] [expr {$sign * 0.22}]
 }
 
-# Metal4 columns: from the net's highest track to its lowest, or on to the edge it leaves by
-set column_list {}
-dict for {net xs} $columns {
-    set ys {}
-    foreach channel [dict get $channels_of $net] { lappend ys [track_y $channel $net] }
-    set y_top [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
-    set y_bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.165}]
-    if {[dict exists $exits $net]} {
-        if {[dict get $exits $net] eq "top"} { set y_top 0.0 } else { set y_bottom $bottom_edge }
-    }
-    foreach x $xs { lappend column_list [list $net $x $y_bottom $y_top $ys] }
+# INTEGRATING NODES
+bus d1 -3.5 {ml1p} -3.2 -1.32
+bus d2 -3.5 {ml2p} 1.32 3.2
+foreach {net sign} {d1 -1 d2 1} {
+    set x [expr {$sign * 3.2}]
+    vwire metal2 $x -3.5 -7.63 0.26
+    v1 $x -7.63
+    set x [expr {$sign * 1.9}]
+    v2 $x [expr {-$sign * 0.8}]
+    v2 $x -3.5
+    vwire metal3 $x 4.8 -3.5
 }
 
-# CHECKS
-# Stub extents in y, pads included
-proc stub_span {stub} {
-    lassign $stub x y_via direction net channel kind
-    set y_track [track_y $channel $net]
-    set extra 0.0
-    if {[dict exists $::overshoot [list $channel $net]]} { set extra [dict get $::overshoot [list $channel $net]] }
-    if {$direction eq "up"} {
-        return [list [expr {$y_via - 0.16}] [expr {$y_track + 0.185 + $extra}]]
+# CLOCK
+v1h 0 3.075
+vwire metal2 0 3.075 3.45 0.32
+v2 0 3.45
+vwire metal3 0 3.45 -8.81
+v2 0 -8.81
+v1h 0.45 -8.81
+hwire metal2 -8.81 0 0.45
+
+# TRIM CAPACITORS
+# Binary groups of the 0.44 x 0.15 unit, d1 groups on the left and d2 groups mirrored on the right.
+# The gates of all 15 units on one side are one poly ladder with a single contact, which keeps metal off d1.
+# Group: {bit fingers x0 (left side) row_y side}
+set cap_groups {{3 8 -5.015 5.6 bp} {2 4 -5.695 4.0 tp} {1 2 -3.375 4.0 tp} {0 1 -1.935 4.0 tp}}
+foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
+    foreach group $cap_groups {
+        lassign $group bit fingers x0 y side
+        set tokens [list $prefix$bit]
+        for {set i 0} {$i < $fingers} {incr i} { lappend tokens $net:$side $prefix$bit }
+        if {$sign > 0} { set x0 [expr {-$x0 - $fingers * $pitch}] }
+        island $prefix$bit p 0.44 $x0 $y $tokens
+        if {$bit == 0} { bus $prefix$bit $y [list $prefix$bit] [expr {$sign * 1.25}] } else { bus $prefix$bit $y [list $prefix$bit] }
     }
-    return [list [expr {$y_track - 0.185 - $extra}] [expr {$y_via + 0.16}]]
-}
-set problems {}
-set count [llength $stubs]
-for {set i 0} {$i < $count} {incr i} {
-    set a [lindex $stubs $i]
-    lassign [stub_span $a] a1 a2
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        set b [lindex $stubs $j]
-        set dx [expr {abs([lindex $a 0] - [lindex $b 0])}]
-        if {$dx >= 0.42 || ([lindex $a 3] eq [lindex $b 3] && $dx < 0.01)} continue
-        lassign [stub_span $b] b1 b2
-        if {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {
-            lappend problems "metal2: [lindex $a 3] at [lindex $a 0] and [lindex $b 3] at [lindex $b 0] in [lindex $a 4]"
-        }
+    # ladder: rungs from each lower group up to the bar of the upper one, and the contact
+    foreach x {-4.3 -2.9 -1.715} {
+        rect poly [expr {$sign * $x - 0.075}] 4.3 [expr {$sign * $x + 0.075}] 5.2
     }
-}
-foreach a $segments {
-    foreach b $segments {
-        if {[lindex $a 2] eq [lindex $b 2] || [lindex $a 0] ne [lindex $b 0] || [lindex $a 1] != [lindex $b 1]} continue
-        if {[lindex $a 3] < [lindex $b 4] + 0.3 && [lindex $b 3] < [lindex $a 4] + 0.3 && [lindex $a 2] < [lindex $b 2]} {
-            lappend problems "metal3: [lindex $a 2] and [lindex $b 2] in [lindex $a 0] row [lindex $a 1]"
-        }
-    }
-}
-foreach column $column_list {
-    lassign $column net x
-    dict for {key xs} $points {
-        lassign $key channel stub_net
-        if {$stub_net ne $net} continue
-        foreach stub_x $xs {
-            if {abs($stub_x - $x) < 0.31} { lappend problems "via3 of $net at $x on via2 at $stub_x in $channel" }
-        }
-    }
-    foreach other $column_list {
-        lassign $other other_net other_x other_bottom other_top
-        if {$other_net eq $net || $net > $other_net} continue
-        if {abs($other_x - $x) < 0.64 && [lindex $column 2] < $other_top + 0.3 && $other_bottom < [lindex $column 3] + 0.3} {
-            lappend problems "metal4: $net at $x and $other_net at $other_x"
-        }
-    }
-}
-if {[llength $problems]} {
-    puts stderr [join $problems \n]
-    error "[llength $problems] wiring conflicts"
+    set x [expr {$sign * 2.3}]
+    rect poly [expr {$x - 0.165}] 4.8 [expr {$x + 0.165}] 5.2
+    poly_contact $x 4.8
+    v1 $x 4.8
+    hwire metal2 4.8 $x [expr {$sign * 1.9}]
+    v2 [expr {$sign * 1.9}] 4.8
 }
 
-# WIRES
-foreach stub $stubs {
-    lassign $stub x y_via direction net channel kind
-    set y_track [track_y $channel $net]
-    lassign [stub_span $stub] y1 y2
-    if {$kind eq "gate"} {
-        centred metal1 $x $y_via 0.16 0.13
-    } elseif {$kind eq "sd"} {
-        centred metal1 $x $y_via 0.13 0.16
-    }
-    centred via1 $x $y_via 0.13 0.13
-    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    centred metal2 $x $y_track 0.14 0.185
-    centred via2 $x $y_track 0.14 0.14
-}
-foreach segment $segments {
-    lassign $segment channel index net x1 x2 y
-    rect metal3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    box [grid [expr {$x1 + 0.03}]]um [grid $y]um [grid [expr {$x1 + 0.03}]]um [grid $y]um
-    label $net c metal3
-}
-foreach column $column_list {
-    lassign $column net x y_bottom y_top ys
-    rect metal4 [expr {$x - 0.165}] $y_bottom [expr {$x + 0.165}] $y_top
-    foreach y $ys { centred via3 $x $y 0.16 0.16 }
-}
+# OUTPUT STAGE
+# NMOS above, PMOS below, each gate a column whose two contacts meet on one line between the rows.
+set gate_y -12.0
+mirrored mia1n n 1 -5.6 -10.97 {vss o1:b a1 o1:b vss}
+mirrored mia1p p 0.7 -5.6 -12.88 {vdd o1:t a1 o1:t vdd}
+mirrored mib1n n 0.5 -4.16 -11.22 {vss a1:b b1}
+mirrored mib1p p 2.5 -4.16 -13.78 {vdd a1:t b1}
+mirrored ms1na n 1.5 -3.16 -10.72 {vss b1:b q}
+mirrored ms1pa p 1 -3.16 -13.03 {vdd b1:t xs1}
+mirrored ms1nb n 0.42 -2.16 -11.26 {vss qb:b q}
+mirrored ms1pb p 1 -2.16 -13.03 {xs1 qb:t q}
+mirrored mdp1 p 1.5 -1.16 -13.28 {vdd a2:t q a2:t vdd}
 
-# N-well over the five PMOS rows
-set well_top [expr {[dict get $row_centre decode_p] + [dict get $row_height_of decode_p] / 2.0 + 0.6}]
-set well_bottom [expr {[dict get $row_centre latch_p] - [dict get $row_height_of latch_p] / 2.0 - 0.6}]
-rect nwell [expr {-$half_width + 0.2}] $well_bottom [expr {$half_width - 0.2}] $well_top
+foreach s {-1 1} {
+    # a: drains and the link to the next gate
+    vwire metal2 [expr {$s * 5.16}] -10.69 -12.87
+    v1 [expr {$s * 5.16}] -11.0
+    v1 [expr {$s * 5.16}] -12.87
+    hwire metal1 $gate_y [expr {$s * 4.4}] [expr {$s * 3.94}] 0.26
+    v1h [expr {$s * 4.4}] $gate_y
+    hwire metal2 $gate_y [expr {$s * 5.16}] [expr {$s * 4.4}]
+    # b
+    vwire metal2 [expr {$s * 3.72}] -11.25 -12.85
+    v1 [expr {$s * 3.72}] -11.25
+    v1 [expr {$s * 3.72}] -12.85
+    hwire metal1 $gate_y [expr {$s * 3.3}] [expr {$s * 2.94}] 0.26
+    v1h [expr {$s * 3.3}] $gate_y
+    hwire metal2 $gate_y [expr {$s * 3.72}] [expr {$s * 3.3}]
+    # q and qb: both NOR pull-downs, the stack and the set device
+    v1 [expr {$s * 2.72}] -11.29
+    v1 [expr {$s * 1.72}] -11.29
+    hwire metal2 -11.29 [expr {$s * 2.72}] [expr {$s * 1.72}]
+    vwire metal2 [expr {$s * 1.72}] -11.29 -12.85
+    v1 [expr {$s * 1.72}] -12.85
+    v1 [expr {$s * 0.72}] -12.85
+    hwire metal2 -12.85 [expr {$s * 1.72}] [expr {$s * 0.72}]
+    hwire metal1 -13.25 [expr {$s * 2.72}] [expr {$s * 2.16}]
+    # supplies
+    foreach {x top} {5.6 -10.47 4.72 -10.47 4.16 -10.97 3.16 -9.97 2.16 -11.05} {
+        vwire metal1 [expr {$s * $x}] $top -9.45
+    }
+    foreach {x bottom} {5.6 -13.23 4.72 -13.23 4.16 -15.03 3.16 -13.53 1.16 -14.03 0.28 -14.03} {
+        vwire metal1 [expr {$s * $x}] $bottom -15.55
+    }
+    # latch output into the first inverter; o2 starts as high as o1 so both have the same length
+    v2 [expr {$s * 1.3}] [expr {$s < 0 ? -5.2 : -6.3}]
+    vwire metal3 [expr {$s * 1.3}] -5.2 -9.95
+    hwire metal3 -9.95 [expr {$s * 1.3}] [expr {$s * 5.95}]
+    v2 [expr {$s * 5.95}] -9.95
+    vwire metal2 [expr {$s * 5.95}] -9.95 $gate_y
+    v1h [expr {$s * 5.95}] $gate_y
+    hwire metal1 $gate_y [expr {$s * 5.95}] [expr {$s * 5.38}] 0.26
+    # reset sources to the substrate rail
+    hwire metal1 -7.9 [expr {$s * 2.76}] [expr {$s * 2.2}] 0.32
+    v1 [expr {$s * 2.48}] -7.9
+    vwire metal2 [expr {$s * 2.48}] -7.9 -9.45
+    v1h [expr {$s * 2.48}] -9.45
+    # tail switch sources to the well rail
+}
+foreach x {-0.88 0 0.88} { vwire metal1 $x 6.3 6.9 }
+
+# the two crossings of the output latch: q over qb, a1 over a2
+vwire metal2 -1.2 -12.85 -13.4
+v2 -1.2 -13.4
+hwire metal3 -13.4 -1.2 2.3
+v2 2.3 -13.4
+vwire metal2 2.3 -13.4 $gate_y
+v1h 2.3 $gate_y
+hwire metal1 $gate_y 1.94 2.3 0.26
+vwire metal2 1.2 -12.85 -14.04
+v2 1.2 -14.04
+hwire metal3 -14.04 1.2 -2.3
+v2 -2.3 -14.04
+vwire metal2 -2.3 -14.04 $gate_y
+v1h -2.3 $gate_y
+hwire metal1 $gate_y -1.94 -2.3 0.26
+v2 -5.16 -10.69
+hwire metal3 -10.69 -5.16 0.72
+v2 0.72 -10.69
+vwire metal2 0.72 -10.69 $gate_y
+v1h 0.72 $gate_y
+v2 5.16 -11.33
+hwire metal3 -11.33 5.16 -0.72
+v2 -0.72 -11.33
+vwire metal2 -0.72 -11.33 $gate_y
+v1h -0.72 $gate_y
+
+# RAILS AND WELLS
+tap_strip p -6.1 6.1 -9.45
+tap_strip n -6.1 6.1 -15.55
+tap_strip n -6.1 6.1 6.9
+rect nwell -6.3 -5.7 6.3 7.3
+rect nwell -6.3 -15.94 6.3 -11.82
+
+# TRIM DECODE
+# Static, so its wires may be long. Lower band: the NORs of bits 0 to 2 (cn on the left, cp mirrored on the
+# right), PMOS below and NMOS above their shared gate line. Upper band: NMOS below, PMOS above, the NORs of
+# bit 3 at the ends and the five input inverters between them.
+# NOR: {bit x_s width}; the sign gate (sn, or trim bit 4 for cp) at x_s, the magnitude gate 1 um to its right.
+set lower_gate_y 10.33
+set lower_tracks {sn 9.4 mn2 8.76 mn1 8.12 mn0 7.48}
+foreach {bit x_s w} {2 -5.5 2.4 1 -3.5 1.2 0 -1.5 0.84} {
+    set x_m [expr {$x_s + 1.0}]
+    set y_p [expr {9.8 - $w / 2.0}]
+    mirrored nps$bit p $w [expr {$x_s - 0.22}] $y_p [list vdd sn:t xdn$bit]
+    mirrored npm$bit p $w [expr {$x_m - 0.22}] $y_p [list xdn$bit mn$bit:t cn$bit]
+    mirrored nns$bit n 0.42 [expr {$x_s - 0.22}] 11.07 [list cn$bit sn:b vss]
+    mirrored nnm$bit n 0.42 [expr {$x_m - 0.22}] 11.07 [list vss mn$bit:b cn$bit]
+    foreach d {1 -1} {
+        set xs [expr {$d * $x_s}]
+        set xm [expr {$d * $x_m}]
+        set inner [expr {$d * 0.22}]
+        hwire metal1 $y_p [expr {$xs + $inner}] [expr {$xm - $inner}]
+        hwire metal1 11.07 [expr {$xs + $inner}] [expr {$xm - $inner}]
+        vwire metal1 [expr {$xs + $inner}] 11.28 11.8
+        vwire metal1 [expr {$xm - $inner}] 11.28 11.8
+        vwire metal1 [expr {$xs - $inner}] [expr {9.8 - $w}] 6.9
+        # output down to its capacitor group
+        v1 [expr {$xs - $inner}] 11.07
+        v1 [expr {$xm + $inner}] 11.07
+        hwire metal2 11.07 [expr {$xs - $inner}] [expr {$xm + $inner}]
+        v1 [expr {$xm + $inner}] 9.55
+        vwire metal2 [expr {$xm + $inner}] 11.07 6.3
+        # gate contacts down to their tracks
+        v1h $xs $lower_gate_y
+        vwire metal2 $xs $lower_gate_y [dict get $lower_tracks sn]
+        v2 $xs [dict get $lower_tracks sn]
+        set xv [expr {$xm - $d * 0.3}]
+        hwire metal1 $lower_gate_y $xm $xv 0.26
+        v1h $xv $lower_gate_y
+        vwire metal2 $xv $lower_gate_y [dict get $lower_tracks mn$bit]
+        v2 $xv [dict get $lower_tracks mn$bit]
+    }
+}
+# outputs of the lower band to the capacitor groups: {x of the output, x of the drop, bus y}
+# the drop of bit 0 ends above the tail spine and reaches its bus on metal2
+foreach {x_out x_drop y_end} {-4.28 -4.28 4.0 -2.28 -2.9 4.0 -0.28 -1.25 4.75} {
+    foreach s {-1 1} {
+        set x [expr {$s * -$x_drop}]
+        hwire metal2 6.3 [expr {$s * -$x_out}] $x
+        v2 $x 6.3
+        vwire metal3 $x 6.3 $y_end
+        v2 $x $y_end
+        vwire metal2 $x $y_end 4.0
+    }
+}
+hwire metal3 9.4 -5.5 -1.5
+hwire metal3 9.4 1.5 5.5
+hwire metal3 8.76 -4.8 4.8
+hwire metal3 8.12 -2.8 2.8
+hwire metal3 7.48 -2.22 0.8
+
+# upper band: NORs of bit 3, the PMOS pair of each 4.8 um device as two parallel 2.4 um halves
+mirrored nups p 2.4 -5.72 14.98 {vdd sn:b xdn3 sn:b vdd}
+mirrored nupm p 2.4 -4.28 14.98 {cn3 mn3:b xdn3 mn3:b cn3}
+mirrored nuns n 0.42 -5.72 12.51 {cn3 sn:t vss}
+mirrored nunm n 0.42 -3.84 12.51 {vss mn3:t cn3}
+foreach d {1 -1} {
+    foreach x {-5.28 -3.84} { v1 [expr {$d * $x}] 15.85 }
+    hwire metal2 15.85 [expr {$d * -5.28}] [expr {$d * -3.84}]
+    foreach x {-4.28 -3.40} { v1 [expr {$d * $x}] 15.2 }
+    hwire metal2 15.2 [expr {$d * -4.28}] [expr {$d * -3.40}]
+    foreach x {-5.72 -3.40} { v1 [expr {$d * $x}] 12.51 }
+    hwire metal2 12.51 [expr {$d * -5.72}] [expr {$d * -3.40}]
+    vwire metal2 [expr {$d * -3.40}] 12.51 15.2 0.26
+    foreach x {-5.72 -4.84} { vwire metal1 [expr {$d * $x}] 16.18 16.7 }
+    foreach x {-5.28 -3.84} { vwire metal1 [expr {$d * $x}] 12.3 11.8 }
+    # magnitude gate from its track
+    v2 [expr {$d * -3.84}] 14.64
+    vwire metal2 [expr {$d * -3.84}] 14.64 13.25
+    v1h [expr {$d * -3.84}] 13.25
+    # output down to the group of eight
+    v2 [expr {$d * -5.0}] 12.51
+    v3 [expr {$d * -5.0}] 12.51 v
+    vwire metal4 [expr {$d * -5.0}] 12.51 5.6
+    v3 [expr {$d * -5.0}] 5.6 v
+    v2 [expr {$d * -5.0}] 5.6
+}
+# sign gates: sn on the left from its track, trim bit 4 on the right from its input
+v2 -5.28 13.9
+vwire metal2 -5.28 13.9 13.25
+v1h -5.28 13.25
+v2 5.28 15.3
+vwire metal2 5.28 15.3 13.25
+v1h 5.28 13.25
+
+# input inverters: {x input output}; the input contact sits above the PMOS, off to one side, so that the
+# supply strip can pass it
+set trim_x {}
+foreach {x input output} {-2 t0 mn0 -1 t1 mn1 0 t3 mn3 1 t2 mn2 2 t4 sn} {
+    island inn$input n 0.42 [expr {$x - 0.22}] 12.51 [list $output $input:n vss]
+    island inp$input p 0.84 [expr {$x - 0.22}] 14.2 [list $output $input:n vdd]
+    rect poly [expr {$x - 0.075}] 12.8 [expr {$x + 0.075}] 13.7
+    rect poly [expr {$x - 0.075}] 14.6 [expr {$x + 0.075}] 15.25
+    rect poly [expr {$x - 0.3}] 14.985 [expr {$x + 0.075}] 15.315
+    poly_contact [expr {$x - 0.3}] 15.15
+    v1 [expr {$x - 0.22}] 12.51
+    v1 [expr {$x - 0.22}] 14.2
+    vwire metal2 [expr {$x - 0.22}] 12.51 [expr {$output eq "mn3" ? 14.64 : 14.2}]
+    vwire metal1 [expr {$x + 0.22}] 12.3 11.8
+    vwire metal1 [expr {$x + 0.22}] 14.62 16.7
+    v1h [expr {$x - 0.3}] 15.15
+    vwire metal2 [expr {$x - 0.3}] 15.15 15.6
+    v2 [expr {$x - 0.3}] 15.6
+    vwire metal3 [expr {$x - 0.3}] 15.6 17.4
+    dict set trim_x $input [expr {$x - 0.3}]
+}
+vwire metal3 1.7 15.6 15.3
+hwire metal3 15.3 1.7 5.28
+hwire metal3 14.64 -3.84 3.84
+v2 -0.22 14.64
+hwire metal3 13.9 1.78 -5.28
+v2 1.78 13.9
+# inverter outputs down to the lower band: {net x track_y}
+foreach {x y} {-2.22 7.48 -1.22 8.12 0.78 8.76} {
+    v2 $x 12.9
+    v3 $x 12.9 v
+    vwire metal4 $x 12.9 $y
+    v3 $x $y
+}
+v3 -3.0 13.9
+vwire metal4 -3.0 13.9 9.4
+v3 -3.0 9.4
+v3 3.0 15.3
+vwire metal4 3.0 15.3 9.4
+v3 3.0 9.4
+
+# RAILS, STRAPS AND WELLS
+tap_strip p -6.1 6.1 11.8
+tap_strip n -6.1 6.1 16.7
+rect nwell -6.3 -5.7 6.3 10.51
+rect nwell -6.3 13.07 6.3 17.1
+foreach y {16.7 6.9 -15.55} {
+    hwire metal1 $y -6.6 -6.0 0.29
+    v1h -6.45 $y
+}
+vwire metal2 -6.45 -15.55 16.7
+foreach y {11.8 -9.45} {
+    hwire metal1 $y -7.1 -6.0 0.29
+    v1h -6.95 $y
+}
+vwire metal2 -6.95 -9.45 11.8
+
+# PORT WIRING
+# inputs: a via stack from each gate bar up to metal4, where the lines to both samplers run
+foreach {x y} {-2.6 2.53 2.6 -2.53} {
+    v1h $x $y
+    v2 $x $y
+    v3 $x $y v
+}
+# clock down to the lower edge on metal4, output on metal2
+vwire metal3 0 -8.81 -9.2
+v3 0 -9.2 v
+vwire metal4 0 -9.2 -16.4
+vwire metal2 -1.2 -13.4 -16.4 0.26
 
 # TOP CELL
-# R on the left, F mirrored on the right, 1 um apart. Inputs and supplies cross the gap on metal3, so both
-# samplers see the same input wiring; ck and ckb leave at mirrored places on the same layer.
-set gap 1.0
-set offset [expr {$half_width + $gap / 2.0}]
+# R on the left, F mirrored on the right. Rails, wells and the input lines cross the gap; clocks and outputs
+# leave by the lower edge and the trim inputs by the upper edge, at mirrored places.
+set offset 6.6
 load sampler_pair
 getcell sampler child 0 0 parent -[grid $offset]um 0um
 getcell sampler h child 0 0 parent [grid $offset]um 0um
 
-proc global_x {side x} {
-    return [expr {$side eq "r" ? $x - $::offset : $::offset - $x}]
-}
+proc global_x {side x} { return [expr {$side eq "r" ? $x - $::offset : $::offset - $x}] }
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     label $name c $layer
     port make
 }
 
-# N-well bridge, so the two samplers share one well
-rect nwell [global_x r [expr {$half_width - 0.4}]] $well_bottom [global_x f [expr {$half_width - 0.4}]] $well_top
-
-dict for {net channel} $inner_exits {
-    set y [track_y $channel $net]
-    pin $net metal3 [expr {-$gap / 2.0 - 0.3}] [expr {$y - 0.17}] [expr {$gap / 2.0 + 0.3}] [expr {$y + 0.17}]
-}
+foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -0.7 0.7 0.29 }
+foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -0.5 $y1 0.5 $y2 }
+pin vdd metal1 -0.7 16.555 0.7 16.845
+pin vss metal1 -0.7 11.655 0.7 11.945
+set input_end [global_x r -2.6]
+pin inn metal4 $input_end 2.36 [expr {-$input_end}] 2.7
+pin inp metal4 $input_end -2.7 [expr {-$input_end}] -2.36
 foreach side {r f} clock {ckb ck} {
-    set xs [lmap x [dict get $columns ck] {global_x $side $x}]
-    foreach x $xs { rect metal4 [expr {$x - 0.165}] [expr {$bottom_edge - 1.0}] [expr {$x + 0.165}] $bottom_edge }
-    pin $clock metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$bottom_edge - 1.0}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$bottom_edge - 0.6}]
-    set x [global_x $side [dict get $columns q]]
-    pin q$side metal4 [expr {$x - 0.165}] [expr {$bottom_edge - 1.0}] [expr {$x + 0.165}] $bottom_edge
-    foreach bit {0 1 2 3 4} {
-        set x [global_x $side [dict get $columns t$bit]]
-        pin trim_$side$bit metal4 [expr {$x - 0.165}] 0 [expr {$x + 0.165}] 1.0
+    set x [global_x $side 0]
+    pin $clock metal4 [expr {$x - 0.17}] -16.4 [expr {$x + 0.17}] -16.0
+    set x [global_x $side -1.2]
+    pin q$side metal2 [expr {$x - 0.13}] -16.4 [expr {$x + 0.13}] -16.0
+    dict for {input x} $trim_x {
+        set x [global_x $side $x]
+        pin trim_$side[string index $input 1] metal3 [expr {$x - 0.17}] 17.0 [expr {$x + 0.17}] 17.4
     }
 }
 
-# Port order of the schematic
+# port order of the schematic
 set index 0
 foreach port {inp inn ck ckb trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_f0 trim_f1 trim_f2 trim_f3 trim_f4 qr qf vdd vss} {
     port $port index [incr index]
@@ -515,7 +608,7 @@ foreach port {inp inn ck ckb trim_r0 trim_r1 trim_r2 trim_r3 trim_r4 trim_f0 tri
 
 select top cell
 lassign [box size] width height
-puts [format "sampler_pair: %.2f x %.2f um, %d stubs, %d tracks, %d columns" [expr {$width * 0.005}] [expr {$height * 0.005}] \
-    [llength $stubs] [llength $segments] [llength $column_list]]
+puts [format "sampler_pair: %.2f x %.2f um, %d islands, %d fingers" [expr {$width * 0.005}] [expr {$height * 0.005}] \
+    [llength [lsort -unique [lmap strip $strips {lindex $strip 0}]]] [expr {[llength $strips] - [llength [lsort -unique [lmap strip $strips {lindex $strip 0}]]]}]]
 gds write [file join $outdir sampler_pair.gds]
 quit -noprompt
