@@ -54,13 +54,16 @@ set device_cells [dict create]
 proc device_cell {kind w side} {
     set key "$kind $w $side"
     if {[dict exists $::device_cells $key]} { return [dict get $::device_cells $key] }
+    set bare [expr {[string index $kind 1] eq "b"}]
+    set kind [string index $kind 0]
     set model [dict get {n sky130_fd_pr__nfet_01v8 l sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
     set top [expr {[string index $side 0] eq "t"}]
     set bottom [expr {[string index $side 0] eq "b"}]
     set via [expr {[string index $side 1] eq "l" ? 0 : 100}]
-    set made "${model}_w[string map {. p} $w]_$side"
+    set made "${model}_w[string map {. p} $w]_$side[expr {$bare ? "_li" : ""}]"
+    set strip_via [expr {$bare ? 0 : 100}]
     set parameters [magic::gencell_defaults $model sky130 [dict create w $w l 0.15 nf 1 guard 0 \
-        topc $top botc $bottom viagate $via gate_to_polycont $::gate_gap]]
+        topc $top botc $bottom viagate $via gate_to_polycont $::gate_gap viasrc $strip_via viadrn $strip_via]]
     cellname create $made
     pushstack $made
     sky130::${model}_draw $parameters
@@ -89,7 +92,8 @@ proc island {name kind w x0 y tokens} {
     set count [expr {([llength $tokens] - 1) / 2}]
     for {set k 0} {$k <= $count} {incr k} {
         set x [expr {$x0 + $k * $::pitch}]
-        lappend ::strips [list $name $k $x [expr {$y - $half}] [expr {$y + $half}] [lindex $tokens [expr {2 * $k}]]]
+        lappend ::strips [list $name $k $x [expr {$y - $half}] [expr {$y + $half}] [lindex $tokens [expr {2 * $k}]] \
+            [expr {[string index $kind 1] eq "b"}]]
     }
     set gates {}
     for {set i 0} {$i < $count} {incr i} {
@@ -139,9 +143,10 @@ proc strip_x {name k} {
 proc bus {net y names {x1 ""} {x2 ""}} {
     set xs {}
     foreach strip $::strips {
-        lassign $strip name k x bottom top strip_net
+        lassign $strip name k x bottom top strip_net bare
         if {$name ni $names || $strip_net ne $net} continue
         if {$y < $bottom + 0.16 || $y > $top - 0.16} { error "bus $net at $y misses strip $k of $name" }
+        if {$bare} { centred mcon $x $y 0.085 0.085 }
         v1 $x $y
         lappend xs $x
     }
@@ -203,9 +208,9 @@ proc v3 {x y {orient h}} {
 load sampler
 
 # INPUT PAIR
-island mu2 p 3.6 -3.64 0.2 {d1 inn:t d1 inn:t d1}
-island pair p 4 -2.2 0 {T T:tl T inp:b d1 inp:b T inn:t d2 inn:t T inn:t d2 inn:t T inp:b d1 inp:b T T:tl T}
-island mu1 p 3.6 2.76 -0.2 {d2 inp:b d2 inp:b d2}
+island mu2 pb 3.6 -3.64 0.2 {d1 inn:t d1 inn:t d1}
+island pair pb 4 -2.2 0 {T T:tl T inp:b d1 inp:b T inn:t d2 inn:t T inn:t d2 inn:t T inp:b d1 inp:b T T:tl T}
+island mu1 pb 3.6 2.76 -0.2 {d2 inp:b d2 inp:b d2}
 # dummy gates strapped to their outer strip in local interconnect
 foreach {x strip_x} {-1.98 -2.2 1.98 2.2} {
     rect locali [expr {$strip_x - 0.085}] 1.95 [expr {$strip_x + 0.085}] 2.615
@@ -222,13 +227,13 @@ island mt p 2.75 -0.88 4.98 {vdd ckb:b T ckb:b vdd ckb:b T ckb:b vdd}
 bus T 4.2 {mt} -0.66 0.66
 foreach x {-0.66 0.66} {
     v2 $x 4.2
-    vwire metal3 $x 4.2 0
+    vwire metal3 $x 4.2 -1.6
     v2 $x 0
 }
 
 # CROSS-COUPLED PAIR
-island ml1p p 2.5 -2.2 -4.29 {d1 o2:bp o1 o2:bp d1}
-island ml2p p 2.5 1.32 -4.29 {d2 o1:bp o2 o1:bp d2}
+island ml1p pb 2.5 -2.2 -4.29 {d1 o2:bp o1 o2:bp d1}
+island ml2p pb 2.5 1.32 -4.29 {d2 o1:bp o2 o1:bp d2}
 island ml1n l 1 -2.2 -6.69 {vss o2:n o1}
 island ml2n l 1 1.76 -6.69 {o2 o1:n vss}
 # gates of each latch column: poly bar under the PMOS fingers, down to the lvt NMOS, contact outside
@@ -237,17 +242,19 @@ foreach sign {-1 1} {
     rect poly [expr {$x_inner - 0.075}] -6.06 [expr {$x_inner + 0.075}] -5.715
     rect poly [expr {$sign * 2.915}] -5.815 [expr {$sign * 1.905}] -5.615
     poly_contact [expr {$sign * 2.75}] -5.715
-    vwire metal1 [expr {$sign * 1.76}] -5.6 -6.1
+    centred mcon [expr {$sign * 1.76}] -5.2 0.085 0.085
+    centred metal1 [expr {$sign * 1.76}] -5.2 0.115 0.145
+    vwire metal1 [expr {$sign * 1.76}] -5.2 -6.1
 }
 # cross-coupling: o1 above the gap, o2 below it
-v1 -1.76 -5.2
-hwire metal2 -5.2 -1.76 2.75
-v1 2.75 -5.2
-vwire metal1 2.75 -5.2 -5.715
-v1 1.76 -6.3
-hwire metal2 -6.3 1.76 -2.75
-v1 -2.75 -6.3
-vwire metal1 -2.75 -6.3 -5.715
+v1 -1.76 -5.6
+hwire metal2 -5.6 -1.76 2.75
+v1 2.75 -5.6
+vwire metal1 2.75 -5.6 -5.715 0.32
+v1 1.76 -6.13
+hwire metal2 -6.13 1.76 -2.75
+v1 -2.75 -6.13
+vwire metal1 -2.75 -6.13 -5.715 0.32
 
 # RESET SWITCHES
 island mr1 n 1 -3.2 -7.78 {d1 ckb:b vss}
@@ -295,7 +302,7 @@ foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
         set tokens [list $prefix$bit]
         for {set i 0} {$i < $fingers} {incr i} { lappend tokens $net:$side $prefix$bit }
         if {$sign > 0} { set x0 [expr {-$x0 - $fingers * $pitch}] }
-        island $prefix$bit p 0.44 $x0 $y $tokens
+        island $prefix$bit pb 0.44 $x0 $y $tokens
         if {$bit == 0} { bus $prefix$bit $y [list $prefix$bit] [expr {$sign * 1.25}] } else { bus $prefix$bit $y [list $prefix$bit] }
     }
     # ladder: rungs from each lower group up to the bar of the upper one, and the contact
@@ -355,11 +362,13 @@ foreach s {-1 1} {
         vwire metal1 [expr {$s * $x}] $bottom -15.55
     }
     # latch output into the first inverter; o2 starts as high as o1 so both have the same length
-    v2 [expr {$s * 1.3}] [expr {$s < 0 ? -5.2 : -6.3}]
-    vwire metal3 [expr {$s * 1.3}] -5.2 -9.95
-    hwire metal3 -9.95 [expr {$s * 1.3}] [expr {$s * 5.95}]
-    v2 [expr {$s * 5.95}] -9.95
-    vwire metal2 [expr {$s * 5.95}] -9.95 $gate_y
+    v1 [expr {$s * 1.1}] -8.08
+    hwire metal2 -8.08 [expr {$s * 1.1}] [expr {$s * 1.3}]
+    v2 [expr {$s * 1.3}] -8.08
+    vwire metal3 [expr {$s * 1.3}] -8.08 -9.1
+    hwire metal3 -9.1 [expr {$s * 1.3}] [expr {$s * 5.95}]
+    v2 [expr {$s * 5.95}] -9.1
+    vwire metal2 [expr {$s * 5.95}] -9.1 $gate_y
     v1h [expr {$s * 5.95}] $gate_y
     hwire metal1 $gate_y [expr {$s * 5.95}] [expr {$s * 5.38}] 0.26
     # reset sources to the substrate rail
