@@ -216,8 +216,9 @@ foreach {x strip_x} {-1.98 -2.2 1.98 2.2} {
     rect locali [expr {$strip_x - 0.085}] 1.95 [expr {$strip_x + 0.085}] 2.615
     rect locali [expr {min($x, $strip_x)}] 2.445 [expr {max($x, $strip_x)}] 2.615
 }
-hwire metal1 2.53 -3.42 0.66
-hwire metal1 -2.53 -1.54 3.42
+# both gate bars run the full row, so that every wire crossing the pair passes both inputs alike
+hwire metal1 2.53 -3.42 3.42
+hwire metal1 -2.53 -3.42 3.42
 bus d1 0.8 {pair mu2} -3.64 1.32
 bus T 0 {pair}
 bus d2 -0.8 {pair mu1} -1.32 3.64
@@ -227,7 +228,7 @@ island mt p 2.75 -0.88 4.98 {vdd ckb:b T ckb:b vdd ckb:b T ckb:b vdd}
 bus T 4.2 {mt} -0.66 0.66
 foreach x {-0.66 0.66} {
     v2 $x 4.2
-    vwire metal3 $x 4.2 -1.6
+    vwire metal3 $x 4.2 -3.0
     v2 $x 0
 }
 
@@ -287,6 +288,11 @@ v1h 0 3.075
 vwire metal2 0 3.075 3.45 0.32
 v2 0 3.45
 vwire metal3 0 3.45 -8.81
+# a clock stub under the inp bar matches the coupling of the tail switch gates to the inn bar above
+hwire metal1 -2.95 -0.82 0.82
+v1h 0.5 -2.95
+hwire metal2 -2.95 0 0.5
+v2 0 -2.95
 v2 0 -8.81
 v1h 0.45 -8.81
 hwire metal2 -8.81 0 0.45
@@ -578,7 +584,7 @@ vwire metal2 -1.2 -13.4 -16.4 0.26
 # TOP CELL
 # R on the left, F mirrored on the right. Rails, wells and the input lines cross the gap; clocks and outputs
 # leave by the lower edge and the trim inputs by the upper edge, at mirrored places.
-set offset 6.6
+set offset 7.0
 load sampler_pair
 getcell sampler child 0 0 parent -[grid $offset]um 0um
 getcell sampler h child 0 0 parent [grid $offset]um 0um
@@ -591,10 +597,10 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -0.7 0.7 0.29 }
-foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -0.5 $y1 0.5 $y2 }
-pin vdd metal1 -0.7 16.555 0.7 16.845
-pin vss metal1 -0.7 11.655 0.7 11.945
+foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -1.1 1.1 0.29 }
+foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -0.9 $y1 0.9 $y2 }
+pin vdd metal1 -1.1 16.555 1.1 16.845
+pin vss metal1 -1.1 11.655 1.1 11.945
 set input_end [global_x r -2.6]
 pin inn metal4 $input_end 2.36 [expr {-$input_end}] 2.7
 pin inp metal4 $input_end -2.7 [expr {-$input_end}] -2.36
