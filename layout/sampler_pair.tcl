@@ -248,14 +248,14 @@ foreach sign {-1 1} {
     vwire metal1 [expr {$sign * 1.76}] -5.2 -6.1
 }
 # cross-coupling: o1 above the gap, o2 below it
-v1 -1.76 -5.6
-hwire metal2 -5.6 -1.76 2.75
-v1 2.75 -5.6
-vwire metal1 2.75 -5.6 -5.715 0.32
-v1 1.76 -6.13
-hwire metal2 -6.13 1.76 -2.75
-v1 -2.75 -6.13
-vwire metal1 -2.75 -6.13 -5.715 0.32
+v1 -1.76 -5.65
+hwire metal2 -5.65 -1.76 2.75
+v1 2.75 -5.65
+vwire metal1 2.75 -5.65 -5.715 0.32
+v1 1.76 -6.05
+hwire metal2 -6.05 1.76 -2.75
+v1 -2.75 -6.05
+vwire metal1 -2.75 -6.05 -5.715 0.32
 
 # RESET SWITCHES
 island mr1 n 1 -3.2 -7.78 {d1 ckb:b vss}
@@ -557,16 +557,20 @@ tap_strip p -6.1 6.1 11.8
 tap_strip n -6.1 6.1 16.7
 rect nwell -6.3 -5.7 6.3 10.51
 rect nwell -6.3 13.07 6.3 17.1
+# Supply straps on metal3 at the outer edge, clear of the first inverter's input drop. On metal2 beside that
+# drop, the vdd strap alone gave o1 0.4 fF more than o2.
 foreach y {16.7 6.9 -15.55} {
-    hwire metal1 $y -6.6 -6.0 0.29
-    v1h -6.45 $y
+    hwire metal1 $y -6.95 -6.0 0.29
+    v1h -6.75 $y
+    v2 -6.75 $y
 }
-vwire metal2 -6.45 -15.55 16.7
+vwire metal3 -6.75 -15.55 16.7
 foreach y {11.8 -9.45} {
-    hwire metal1 $y -7.1 -6.0 0.29
-    v1h -6.95 $y
+    hwire metal1 $y -7.6 -6.0 0.29
+    v1h -7.4 $y
+    v2 -7.4 $y
 }
-vwire metal2 -6.95 -9.45 11.8
+vwire metal3 -7.4 -9.45 11.8
 
 # PORT WIRING
 # inputs: a via stack from each gate bar up to metal4, where the lines to both samplers run
