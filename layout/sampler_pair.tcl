@@ -212,9 +212,12 @@ island mu2 pb 3.6 -3.64 0.2 {d1 inn:t d1 inn:t d1}
 island pair pb 4 -2.2 0 {T T:tl T inp:b d1 inp:b T inn:t d2 inn:t T inn:t d2 inn:t T inp:b d1 inp:b T T:tl T}
 island mu1 pb 3.6 2.76 -0.2 {d2 inp:b d2 inp:b d2}
 # dummy gates strapped to their outer strip in local interconnect
+# and the same shape under the inp bar, so that the tail couples to both inputs alike
 foreach {x strip_x} {-1.98 -2.2 1.98 2.2} {
     rect locali [expr {$strip_x - 0.085}] 1.95 [expr {$strip_x + 0.085}] 2.615
     rect locali [expr {min($x, $strip_x)}] 2.445 [expr {max($x, $strip_x)}] 2.615
+    rect locali [expr {$strip_x - 0.085}] -1.95 [expr {$strip_x + 0.085}] -2.615
+    rect locali [expr {$strip_x > 0 ? 1.9 : -2.285}] -2.615 [expr {$strip_x > 0 ? 2.285 : -1.9}] -2.445
 }
 # both gate bars run the full row, so that every wire crossing the pair passes both inputs alike
 hwire metal1 2.53 -3.42 3.42
@@ -289,7 +292,7 @@ vwire metal2 0 3.075 3.45 0.32
 v2 0 3.45
 vwire metal3 0 3.45 -8.81
 # a clock stub under the inp bar matches the coupling of the tail switch gates to the inn bar above
-hwire metal1 -2.95 -0.82 0.82
+hwire metal1 -2.95 -1.6 1.6
 v1h 0.5 -2.95
 hwire metal2 -2.95 0 0.5
 v2 0 -2.95
