@@ -606,6 +606,11 @@ proc pin {name layer x1 y1 x2 y2} {
 
 foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -1.1 1.1 0.29 }
 foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -0.9 $y1 0.9 $y2 }
+# A vss shield between the samplers: the reset of one sampler otherwise kicks the facing o2 and d2 of the other
+# through about 0.1 fF, enough to move the threshold by millivolts.
+vwire metal2 0 -13.0 11.8
+v1h 0 -9.45
+v1h 0 11.8
 pin vdd metal1 -1.1 16.555 1.1 16.845
 pin vss metal1 -1.1 11.655 1.1 11.945
 set input_end [global_x r -2.6]
