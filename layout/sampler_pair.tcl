@@ -15,7 +15,6 @@ proc rect {layer x1 y1 x2 y2} {
 proc centred {layer x y half_x half_y} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
-proc m1 {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 # horizontal and vertical wires by centre line
 proc hwire {layer y x1 x2 {width 0}} {
     if {$width == 0} { set width [dict get {metal1 0.23 metal2 0.26 metal3 0.34 metal4 0.34 locali 0.17 poly 0.2} $layer] }
@@ -40,16 +39,15 @@ proc v2 {x y} {
     centred metal2 $x $y 0.14 0.185
     centred metal3 $x $y 0.17 0.17
 }
-proc label_net {net layer x y} {
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $net c $layer
-}
 
 # DEVICE CELLS
-# One generator cell per kind, width and gate contact: t or b (contact with metal1 above or below the
-# channel), tl or bl (contact in local interconnect only), n (none). Contacts sit 0.51 um from the diffusion
-# rather than the kit's 0.32, so that a contact clears the bare gate end of its neighbour at the 0.44 um
-# finger pitch of shared diffusion.
+# One single-finger generator cell per kind, width and gate contact. Fingers of one island overlap on their
+# strips, so the kit's own devices make the shared diffusion. Kinds n, l (lvt) and p; pb is a PMOS whose
+# strips stay in local interconnect, which keeps metal1 off d1, d2, o1 and the tail, and every via onto such a
+# strip brings its own mcon. Contact: t or b (metal1 above or below the channel), tl or bl (local interconnect
+# only), n (none). Contacts sit 0.53 um from the diffusion rather than the kit's 0.32. At the 0.44 um finger
+# pitch a contact then clears the bare gate end of its neighbour, and the well that the kit draws around a
+# PMOS contact stays 0.34 um from the NMOS across a shared gate line.
 set device_cells [dict create]
 proc device_cell {kind w side} {
     set key "$kind $w $side"
@@ -86,7 +84,6 @@ proc device_cell {kind w side} {
 # pitch, finger i between strips i and i+1. Sides tp and bp draw no contact but a poly bar that joins the
 # gate to its neighbours of the same net on that side.
 set strips {}
-set contacts {}
 proc island {name kind w x0 y tokens} {
     set half [expr {$w / 2.0}]
     set count [expr {([llength $tokens] - 1) / 2}]
@@ -105,7 +102,6 @@ proc island {name kind w x0 y tokens} {
         set sign [expr {[string index $side 0] eq "t" ? 1 : -1}]
         set pad_y [expr {$y + $sign * ($half + $::gate_gap)}]
         lappend gates [list $i $x $net $side $pad_y]
-        if {$side in {t b tl bl}} { lappend ::contacts [list $name $i $x $pad_y $side $net] }
     }
     # join neighbours of one net on one side
     for {set i 0} {$i < $count - 1} {incr i} {
@@ -135,10 +131,6 @@ proc island {name kind w x0 y tokens} {
     }
 }
 
-proc strip_x {name k} {
-    foreach strip $::strips { if {[lindex $strip 0] eq $name && [lindex $strip 1] == $k} { return [lindex $strip 2] } }
-    error "no strip $k in $name"
-}
 # metal2 bus at height y over the strips of net in the named islands, with a via on each
 proc bus {net y names {x1 ""} {x2 ""}} {
     set xs {}
@@ -179,9 +171,8 @@ proc mirrored {name kind w x0 y tokens} {
         lassign [split $token :] net side
         lappend swapped [expr {$side eq "" ? [side_net $net] : "[side_net $net]:$side"}]
     }
-    island [side_net_name $name] $kind $w [expr {-$x0 - $count * $::pitch}] $y $swapped
+    island ${name}_m $kind $w [expr {-$x0 - $count * $::pitch}] $y $swapped
 }
-proc side_net_name {name} { return ${name}_m }
 
 # substrate or well tap strip with its metal1 rail
 proc tap_strip {type x1 x2 y} {
@@ -205,11 +196,19 @@ proc v3 {x y {orient h}} {
     centred metal4 $x $y 0.17 0.36
 }
 
+# SAMPLER
+# Drawn once as the cell "sampler", side 1 (d1, o1, a1, b1, q) left of its axis and side 2 mirrored on the
+# right; R and F are two instances of it. Rows from the middle: input pair with the tail switch above and the
+# trim capacitors beside it, latch columns and reset switches below, then the output stage; the trim decode
+# sits on top, where its long wires harm nothing.
 load sampler
 
 # INPUT PAIR
+# MI1 (A) and MI2 (B) as AABBBBAA in one diffusion: both centroids on the axis, two drain strips each, every
+# drain strip between two tail strips. A shorted dummy finger ends the row on each side. The charge-cancelling
+# MU2 (inn, on d1) and MU1 (inp, on d2) stand beside it as mirror images.
 island mu2 pb 3.6 -3.64 0.2 {d1 inn:t d1 inn:t d1}
-island pair pb 4 -2.2 0 {T T:tl T inp:b d1 inp:b T inn:t d2 inn:t T inn:t d2 inn:t T inp:b d1 inp:b T T:tl T}
+island pair pb 4 -2.2 0 {tail tail:tl tail inp:b d1 inp:b tail inn:t d2 inn:t tail inn:t d2 inn:t tail inp:b d1 inp:b tail tail:tl tail}
 island mu1 pb 3.6 2.76 -0.2 {d2 inp:b d2 inp:b d2}
 # dummy gates strapped to their outer strip in local interconnect
 # and the same shape under the inp bar, so that the tail couples to both inputs alike
@@ -223,12 +222,13 @@ foreach {x strip_x} {-1.98 -2.2 1.98 2.2} {
 hwire metal1 2.53 -3.42 3.42
 hwire metal1 -2.53 -3.42 3.42
 bus d1 0.8 {pair mu2} -3.64 1.32
-bus T 0 {pair}
+bus tail 0 {pair}
 bus d2 -0.8 {pair mu1} -1.32 3.64
 
 # TAIL SWITCH
-island mt p 2.75 -0.88 4.98 {vdd ckb:b T ckb:b vdd ckb:b T ckb:b vdd}
-bus T 4.2 {mt} -0.66 0.66
+# Four 2.75 um fingers right above the pair, tail down on two spines that pass both input bars alike
+island mt p 2.75 -0.88 4.98 {vdd ckb:b tail ckb:b vdd ckb:b tail ckb:b vdd}
+bus tail 4.2 {mt} -0.66 0.66
 foreach x {-0.66 0.66} {
     v2 $x 4.2
     vwire metal3 $x 4.2 -3.0
@@ -236,6 +236,8 @@ foreach x {-0.66 0.66} {
 }
 
 # CROSS-COUPLED PAIR
+# Each side a column: the latch PMOS (two 2.5 um fingers around the o strip, sources on d) above the lvt NMOS,
+# one poly gate for both. o1 runs straight down from the PMOS to the NMOS drain.
 island ml1p pb 2.5 -2.2 -4.29 {d1 o2:bp o1 o2:bp d1}
 island ml2p pb 2.5 1.32 -4.29 {d2 o1:bp o2 o1:bp d2}
 island ml1n l 1 -2.2 -6.69 {vss o2:n o1}
@@ -250,7 +252,7 @@ foreach sign {-1 1} {
     centred metal1 [expr {$sign * 1.76}] -5.2 0.115 0.145
     vwire metal1 [expr {$sign * 1.76}] -5.2 -6.1
 }
-# cross-coupling: o1 above the gap, o2 below it
+# cross-coupling in the gap between the columns, o1 in its upper half and o2 in its lower
 v1 -1.76 -5.65
 hwire metal2 -5.65 -1.76 2.75
 v1 2.75 -5.65
@@ -261,6 +263,7 @@ v1 -2.75 -6.05
 vwire metal1 -2.75 -6.05 -5.715 0.32
 
 # RESET SWITCHES
+# Under the columns, so that o1 and o2 continue straight down to MR3 and MR4; MEQ on the axis
 island mr1 n 1 -3.2 -7.78 {d1 ckb:b vss}
 island mr3 n 0.6 -2.2 -7.98 {vss ckb:b o1}
 island meq n 0.5 -0.22 -8.03 {o1 ckb:b o2}
@@ -327,7 +330,9 @@ foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
 }
 
 # OUTPUT STAGE
-# NMOS above, PMOS below, each gate a column whose two contacts meet on one line between the rows.
+# NMOS above, PMOS below, each gate a column whose two contacts meet on one line between the rows. From the
+# axis out: the set PMOS, the NOR latch half, the b and the a inverter; both latch halves meet at the axis, so
+# only a1, a2, q and qb cross it.
 set gate_y -12.0
 mirrored mia1n n 1 -5.6 -10.97 {vss o1:b a1 o1:b vss}
 mirrored mia1p p 0.7 -5.6 -12.88 {vdd o1:t a1 o1:t vdd}
@@ -370,7 +375,7 @@ foreach s {-1 1} {
     foreach {x bottom} {5.6 -13.23 4.72 -13.23 4.16 -15.03 3.16 -13.53 1.16 -14.03 0.28 -14.03} {
         vwire metal1 [expr {$s * $x}] $bottom -15.55
     }
-    # latch output into the first inverter; o2 starts as high as o1 so both have the same length
+    # latch output into the first inverter, from the reset row
     v1 [expr {$s * 1.1}] -8.08
     hwire metal2 -8.08 [expr {$s * 1.1}] [expr {$s * 1.3}]
     v2 [expr {$s * 1.3}] -8.08
@@ -385,8 +390,8 @@ foreach s {-1 1} {
     v1 [expr {$s * 2.48}] -7.9
     vwire metal2 [expr {$s * 2.48}] -7.9 -9.45
     v1h [expr {$s * 2.48}] -9.45
-    # tail switch sources to the well rail
 }
+# tail switch sources to the well rail
 foreach x {-0.88 0 0.88} { vwire metal1 $x 6.3 6.9 }
 
 # the two crossings of the output latch: q over qb, a1 over a2
