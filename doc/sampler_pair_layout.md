@@ -1,56 +1,76 @@
 # sampler_pair layout
 
-sampler_pair is drawn by layout/sampler_pair.tcl, a Magic script that places the kit's generated devices (sky130::*_draw) and paints its own wires and contacts. `make layout` writes build/layout/sampler_pair.gds, and `make layout-plot` draws doc/plots/sampler_pair_layout.png from it. The script draws one sampler as the cell "sampler" and places it twice, R on the left and F mirrored on the right, 1 um apart.
+sampler_pair is drawn by layout/sampler_pair.tcl, a Magic script that places the kit's generated devices (sky130::*_draw) and paints its own wires and contacts. `make layout` writes build/layout/sampler_pair.gds, and `make layout-plot` draws doc/plots/sampler_pair_layout.png from it. The script draws one sampler as the cell "sampler" and places it twice, R on the left and F mirrored on the right, 1.6 um apart with a vss shield between them.
 
 ![sampler_pair layout](plots/sampler_pair_layout.png)
 
 ## Floorplan
 
-Each sampler is 28 um wide and has one row of devices per kind, top to bottom:
+The floorplan was planned from the dynamic nodes outwards. Every device is built from single-finger generator cells that overlap on their source and drain strips, so the kit's own devices form the shared diffusion at a 0.44 um finger pitch. d1, d2, o1, o2 and the tail are joined by local interconnect and short metal1 and metal2 inside their rows, and cross to the next row on a short metal3 spine. Side 1 (d1, o1, a1, b1, q) lies left of each sampler's axis and side 2 is its mirror image.
 
-| row | devices |
+| rows, top to bottom | devices |
 |---|---|
-| substrate tap | vss tap along the top edge |
-| decode NMOS | NOR pull-downs of cn0..cn3 (left) and cp0..cp3 (right), the five input inverters in the middle |
-| decode PMOS | series pull-ups (bit 3 as two parallel 2.4 um halves), inverter PMOS, each under the NMOS with the same gate |
-| trim capacitors | groups of 1, 2, 4 and 8 units, d1 groups on the left, d2 groups mirrored on the right |
-| input pair | dummy, MU2, MU1, MI1/MI2 as ABBA ABBA, MU2, MU1, dummy; n-well taps at the ends |
-| tail switch | four 2.75 um fingers of MT, two beyond each end of the input pair; n-well taps |
-| latch PMOS | ML1P (two 2.5 um halves) left of the axis, ML2P right of it, output-stage PMOS of side 1 left and side 2 right |
-| latch NMOS | reset switches, equaliser and lvt cross-coupled NMOS in the middle, output-stage NMOS outside; substrate taps |
+| trim decode, upper band | NORs of bit 3 at both ends (each 4.8 um PMOS as two 2.4 um halves), the five input inverters between them |
+| trim decode, lower band | NORs of bits 0 to 2, cn on the left and cp mirrored on the right |
+| trim capacitors and tail switch | groups of 8, 4, 2 and 1 units on d1 left of the tail switch, the d2 groups mirrored on the right; MT as four 2.75 um fingers |
+| input pair | MU2, then MI1 and MI2 as AABBBBAA with a shorted dummy finger at each end, then MU1 |
+| latch columns | ML1P (two 2.5 um fingers) over ML1N on the left, ML2P over ML2N on the right, one poly gate per column |
+| reset switches | MR1, MR3, MEQ, MR4, MR2 under the columns, so o1 and o2 run straight down to them |
+| output stage | NMOS over PMOS, one gate line between; from the axis out the set PMOS, the NOR latch half, the b and the a inverter |
 
-One n-well covers the four PMOS rows of both samplers. Between two rows lies a channel: each row sends its source and drain stubs (metal2) into the channel on one side and its gate stubs into the channel on the other. A channel holds metal3 tracks (0.34 um wide, 0.66 um pitch), and metal4 columns join the tracks of a net in different channels. Track rows and columns are chosen in the script's tables. Before drawing, the script stops on two stubs closer than 0.42 um, two track segments closer than 0.3 um, a column via on a stub via and two columns closer than 0.64 um.
+Two n-wells hold the PMOS (decode, trim, tail switch, pair and latch PMOS in one, the output stage PMOS in the other, plus the upper decode band). Tap strips between the rows carry the supplies on metal1, and two metal3 straps at each sampler's outer edge join the rails of one supply. inp and inn reach both samplers on metal4 lines of equal length across the cell. ck and ckb leave each sampler on metal4 at its axis, qr and qf on metal2 beside it, all at the lower edge, and the trim inputs leave by the upper edge on metal3.
 
 ## Matching
 
-- MI1 and MI2 (four 4 um fingers each) alternate ABBA ABBA about the axis, so both have their centroid on it. Each finger is turned so that its drain strip faces a drain or its own source, never the tail of the other side.
-- MU1 and MU2 (two 3.6 um halves each) repeat in the same order at both ends. Each end dummy (gate, source and drain on vdd) then faces d1 on one side and d2 on the other, and the centroids of MU1 and MU2 lie 0.5 um either side of the axis.
-- The trim groups of d1 are the mirror image of those of d2, and each group's gate tap lands half a pitch from the input gates.
-- ML1P and ML2P, ML1N and ML2N, the reset switches and the output stage are mirror images about the axis, with MEQ on it.
-- R and F are the same cell, mirrored. inp and inn run on metal3 straight from R through the gap into F, and ck and ckb leave both cells at mirrored places on metal4, so neither clock nor input is favoured.
-- Wiring is balanced for the threshold as well as for its amount: d1 and d2, and o1 and o2, have tracks with equal neighbours and stubs of equal length (see sampler_pair-layout-offset).
+- MI1 and MI2 have their centroids on the axis, two drain strips each, and every drain strip lies between two tail strips. The dummies share the tail strip at the ends of the row and have their gate strapped to it.
+- MU2 (inn, on d1) and MU1 (inp, on d2) stand beside the pair as mirror images.
+- The 15 trim units of each side hang on one poly ladder with a single contact, and the d2 ladder mirrors the d1 ladder.
+- The latch columns, the reset switches and the output stage are mirror images about the axis, with MEQ on it. The latch cross runs in the gap between the columns, o1 in its upper half and o2 in its lower half.
+- inp and inn cannot be mirror images, because the pair's gate bars are above and below it. Their gate bars run the full row, so every spine crosses both, and a clock stub under the inp bar and tail shapes under both bars give each input the same coupling to the clock and to the tail (sampler_pair-layout-offset).
 
 ## Results
 
-From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction). The run ends in SIGNOFF FAIL on the row sampler_resolve alone, and the whole run with its ss bench took 94 s of CPU:
+From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction):
 
 | figure | value |
 |---|---|
 | DRC | no violation (KLayout and Magic) |
 | LVS | 164 devices and 18 ports match |
-| size | 56.60 x 56.18 um |
-| sampler_pair.area_um2 | 3180 |
-| sampler_pair.wiring_fF | 714 |
-| CPU of DRC, LVS and extraction | 12 s (7 s wall) |
+| size | 29.49 x 34.14 um |
+| sampler_pair.area_um2 | 1007 |
+| sampler_pair.wiring_fF | 301 |
 
-Wiring capacitance of single nets in the extracted netlist (every capacitor that touches the net, coupling included, fF):
+Wiring capacitance of single nets in build/extracted/sampler_pair.spice, written by `signoff extract signoff/sampler_pair.toml`: the sum of every capacitor that touches the net, coupling included. Both samplers give the same figures.
 
-| net | fF | net | fF |
+| net | first layout (fF) | this layout (fF) | target (fF) |
 |---|---|---|---|
-| inp | 15.6 | inn | 18.7 |
-| ck | 13.2 | ckb | 13.2 |
-| d1, d2 (each sampler) | 25.3, 25.2 | o1, o2 | 13.1, 13.0 |
-| tail | 16.2 | a1, b1 | 11.4, 8.4 |
-| qr, qf | 13.6, 13.6 | qb | 13.0 |
+| d1, d2 | 25.3, 25.2 | 7.83, 7.87 | 6 |
+| o1, o2 | 13.1, 13.0 | 5.17, 5.13 | 3 |
+| a1, a2 | 11.4, 11.1 | 3.50, 3.45 | 2.5 |
+| b1, b2 | 8.4, 8.3 | 1.85, 1.88 | 2.5 |
+| q, qb | 13.6, 13.0 | 4.34, 4.18 | 4 |
+| xs1, xs2 | 2.6, 2.6 | 0.63, 0.62 | |
+| tail | 16.2 | 11.0 | |
+| ck, ckb | 13.2, 13.2 | 8.04, 8.04 | 8 |
+| inp, inn | 15.6, 18.7 | 7.94, 7.70 | |
 
-The row sampler_resolve is missed on the extracted cell (692 ps at ss against 500 ps, sampler-pair notes and sampler_pair-layout-resolve). The fault fault_layout (tests/faults/layout_cap_strap.patch) leaves out the link between the two gate straps of every trim capacitor group, so half the fingers of each group float. LVS fails on it (104 PMOS in the layout against 92 in the schematic after merging) and passes on the clean tree.
+The sampler bench on the extracted cell (`signoff sim signoff/sampler_pair.toml sampler --corner tt`, `ss` and `ff`) against the schematic:
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| resolve_ps | 311 | 400 | 376 | 479 | 247 | 323 |
+| trim_pos_mv (threshold at +15) | 46.1 | 36.7 | 47.1 | 35.9 | 50.0 | 38.8 |
+| trim_neg_mv (threshold at -15) | -46.5 | -28.0 | -47.1 | -27.8 | -50.3 | -31.3 |
+| trim_step_max_mv | 3.35 | 3.94 | 3.54 | 3.63 | 3.85 | 3.59 |
+| trim_lsb_mv (mean) | 3.09 | 2.16 | 3.14 | 2.13 | 3.34 | 2.34 |
+| threshold at code 0 (mV) | 0.12 | 4.76 | 0.14 | 4.26 | 0.12 | 5.51 |
+| ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 26.7, 27.0 | 19.3, 19.4 | 27.0, 27.1 | 19.2, 19.3 | 26.9, 27.1 |
+
+The row sampler_resolve (500 ps at ss) is met with 21 ps to spare, where the first layout missed it at 692 ps. Open points:
+
+- The resolve time misses our own 450 ps at ss by 29 ps, and d1, d2, o1, o2, a1, a2 and q stay above their targets (sampler_pair-layout-resolve).
+- The threshold at code 0 sits 4 to 6 mV from zero, against 1.5 mV, so the trim range is lopsided (+36 mV, -28 mV at ss). The causes found so far are in sampler_pair-layout-offset.
+- The trim step is 2.1 to 2.3 mV against 3.1 mV on the schematic, because the wiring and junctions on d1 and d2 dilute the trim capacitors.
+- ck and ckb carry 8.04 fF of wiring, 0.04 fF above the target, of which about 0.3 fF is the clock stub that balances the inputs.
+
+The fault fault_layout (tests/faults/layout_cap_rung.patch) leaves out the poly rung that joins the trim group of four units to its ladder, so the gates of the cn2 and cp2 groups float. LVS fails on it (88 nets in the layout against 84 in the schematic) and passes on the clean tree.

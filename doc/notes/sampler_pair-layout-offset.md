@@ -27,3 +27,22 @@ The causes and what was changed, in order:
 - Where two nets of a pair take adjacent track rows, the stubs of the upper one are shorter by one row and run less far beside their neighbours. The stubs of d2 and o2 now continue 0.66 um past their track.
 
 With the last layout the bench gives 3.4 mV at code 0 at tt, including the kick of the other sampler. The script's comments name these choices where they are made.
+
+## Redrawn cell
+
+The redrawn cell (sampler_pair layout) showed the same sensitivity. Its threshold at code 0 at ss (sampler bench, `trim_zero_mv`, the worse of R and F) moved as follows:
+
+| layout | d1, d2 (fF) | o1, o2 (fF) | threshold at ss (mV) |
+|---|---|---|---|
+| first redraw | 10.93, 10.99 | 6.23, 5.86 | 14.2 |
+| latch cross in the gap, tail spines past both d buses, strips in local interconnect | 7.73, 7.77 | 5.20, 5.02 | 9.0 |
+| inp and inn gate bars across the full row, clock stub under inp | 7.81, 7.83 | 5.22, 4.99 | 4.9 |
+| supply straps on metal3 at the outer edge | 7.80, 7.83 | 5.16, 5.07 | 6.3 |
+| tail shapes under both gate bars, longer clock stub | 7.80, 7.83 | 5.16, 5.07 | 6.1 |
+| vss shield between the samplers | 7.83, 7.87 | 5.17, 5.13 | 4.3 |
+
+- The pair's gate bars are above (inn) and below (inp) the pair, so the inputs cannot be mirror images. The tail switch's gate bar lay 0.31 um above the inn bar, so each clock edge kicked inn harder than inp (0.46 fF against 0.13 fF) and the tail did the same (0.65 against 0.37 fF). A clock stub under the inp bar and tail shapes under both bars bring both to within 0.04 fF.
+- The vdd strap ran on metal2 0.18 um beside the drop of o1 into the first inverter, with no strap beside o2, and gave o1 0.4 fF more to vdd. The straps moved to metal3 at the outer edge.
+- R's o2 and d2 face F's o2 and d2 across the gap between the samplers (0.105 and 0.063 fF). The reset of one sampler falls on the decision of the other, so this coupling acts like a clock on one side only. A vss line on metal2 between the samplers removes it.
+
+With these the remaining imbalance of single couplings of d1, d2, o1 and o2 is below 0.05 fF, yet the threshold still sits at 4.3 mV at ss, 4.8 mV at tt and 5.5 mV at ff. Its cause has not been found. The asymmetric output stage (a1 and q cross the axis on other tracks than a2 and qb) is the next suspect.

@@ -1,8 +1,10 @@
 # sampler_pair layout: resolve time of the extracted cell
 
-The extracted sampler_pair resolves in 692 ps at ss and 572 ps at tt (sampler bench, `signoff sim signoff/sampler_pair.toml sampler --corner ss`), against 376 ps and 311 ps on the schematic and the specification's 500 ps at ss. The row sampler_resolve is therefore missed.
+The first drawn sampler_pair resolved in 692 ps at ss and 572 ps at tt (sampler bench, `signoff sim signoff/sampler_pair.toml sampler --corner ss`), against 376 ps and 311 ps on the schematic and the specification's 500 ps at ss. The row sampler_resolve was missed.
 
-The wiring adds 25 fF to each of d1 and d2, 13 fF to o1 and o2, 8 to 11 fF to each of a and b, and 13 fF to q and qb, where the schematic estimated 1.5 fF on d1 and d2, 2 fF on q and nothing on the others. A static run of the extracted netlist at ss (sampler R, +20 mV, ck rising edge to qr at 90 %) shows where the time goes. Each line removes the wiring capacitors of one group of nets:
+## Cause
+
+The first layout was a row-and-channel plan: every device a separate island, every net on metal2 stubs, metal3 tracks across the cell and metal4 columns. The wiring added 25 fF to each of d1 and d2, 13 fF to o1 and o2, 8 to 11 fF to each of a and b, and 13 fF to q and qb, where the schematic had estimated 1.5 fF on d1 and d2, 2 fF on q and nothing on the others. A static run of that extracted netlist at ss (sampler R, +20 mV, ck rising edge to qr at 90 %) showed where the time went. Each line removes the wiring capacitors of one group of nets:
 
 | wiring | resolve (ps) |
 |---|---|
@@ -14,6 +16,23 @@ The wiring adds 25 fF to each of d1 and d2, 13 fF to o1 and o2, 8 to 11 fF to ea
 | all but q, qb, xs1, xs2 | 586 |
 | all but tail | 671 |
 
-The capacitance is spread over many neighbours (a1 alone couples 1 to 2 fF each to vss, vdd, b1, d1, o1 and ckb), so wider track spacing does not help: a pitch of 1 um instead of 0.66 um in the four lower channels gave 683 ps. Two properties of the row-and-channel plan cost most. Every connection between a PMOS and an NMOS of the output stage crosses the 7 um latch channel, and the output latch is split left and right, so a1, a2, q and qb each cross the sampler once more (about 14 um of metal3 each). The input pair as separate fingers doubles the drain strips and drain area on d1 and d2 compared with shared diffusion.
+The capacitance was spread over many neighbours, so wider track spacing did not help (683 ps with a 1 um pitch in the four lower channels). The output stage crossed the 7 um latch channel for every PMOS-NMOS connection, the output latch was split left and right, and the input pair as separate fingers doubled the drain strips on d1 and d2. The wiring also halved the trim step (1.43 mV at tt against 3.09 mV) and raised the clock load from 19 to 33 fF.
 
-Not yet done: an output stage drawn as compact inverter and NOR cells with local wiring, with the latch on one side so that only a2 and b2 cross, and the input pair in shared diffusion. The trim is diluted by the same capacitance (trim_lsb_mv 1.43 at tt against 3.09 on the schematic).
+## Fix
+
+The cell was redrawn from the dynamic nodes outwards (sampler_pair layout): the input pair in shared diffusion with the tail switch above it and the trim groups beside it, the latch as two columns with the reset switches beneath, the output stage as inverter and NOR columns with both latch halves at the axis, and the strips of d1, d2 and o1 in local interconnect. The extracted wiring fell from 714 to 301 fF for the whole cell, d1 to 7.8 fF, o1 to 5.2 fF, a1 to 3.5 fF and q to 4.3 fF. The sampler bench gives 479 ps at ss, 400 ps at tt and 323 ps at ff, so the row is met.
+
+## Still open
+
+Our own target of 450 ps at ss is missed by 29 ps. Runs on a copy of the extracted netlist at ss (deck and stimulus of the sampler bench, run by ngspice, no change to the layout) show where the rest goes:
+
+| change to the extracted netlist | resolve at ss (ps) | threshold at code 0 (mV) |
+|---|---|---|
+| none | 479 | 4.3 |
+| wiring capacitors of d1 and d2 removed | 453 | 2.2 |
+| wiring capacitors of a, b, q, qb, xs removed | 429 | 4.5 |
+| lvt latch NMOS ML1N and ML2N at 2 um instead of 1 um | 479 | 3.4 |
+| first inverters MIA1 and MIA2 at half their width | 478 | 4.4 |
+| MIA1, MIA2 and the set PMOS MDP1, MDP2 at 1.5 times their width | 460 | 3.9 |
+
+The latch itself is not the limit: neither a stronger latch NMOS nor a lighter load on o1 and o2 moves the resolve time. The output stage's wiring costs 50 ps, because q rises through the first inverter and the set PMOS of the other half (o2 to a2 to q), and a1, a2 and q are the nets that cross the axis. Moving the first inverters next to the latch trades a shorter o1 for a longer a1 or q, since a1 also drives the set PMOS of the other half.

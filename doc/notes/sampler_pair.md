@@ -13,7 +13,7 @@ sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a 
 | qr, qf | out | 1 when inp > inn at the decision, held until the next decision of the same sampler | drives about 10 fF plus wire |
 | vdd, vss | supply | 1.8 V core | |
 
-The load figures are from the schematic with the wire estimates it then had (2 fF on each clock, 3 fF on each input). The clock figure is the charge drawn over one edge divided by vdd, and the extracted cell draws 32.6 fF at tt (Results). The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset; the extracted wiring adds 15.6 fF to inp and 18.7 fF to inn, both samplers together.
+The load figures are from the schematic with the wire estimates it then had (2 fF on each clock, 3 fF on each input). The clock figure is the charge drawn over one edge divided by vdd, and the extracted cell draws 26.7 fF on ck and 27.0 fF on ckb at tt (Results). The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset; the extracted wiring adds 7.9 fF to inp and 7.7 fF to inn, both samplers together.
 
 ## Design
 
@@ -41,19 +41,19 @@ Bench sampler, schematic with junction areas and the former wire estimates, cloc
 | threshold at code 0 (mV) | 0.12 | 0.14 | 0.12 |
 | ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 19.3, 19.4 | 19.2, 19.3 |
 
-The same bench on the extracted layout (`signoff sim signoff/sampler_pair.toml sampler --corner ss`, and `--corner tt`):
+The same bench on the extracted layout (`signoff sim signoff/sampler_pair.toml sampler --corner tt`, `ss` and `ff`), for the first and the redrawn layout (sampler_pair layout):
 
-| figure | tt schematic | tt extracted | ss schematic | ss extracted |
-|---|---|---|---|---|
-| resolve_ps | 311 | 572 | 376 | 692 |
-| trim_pos_mv (threshold at +15) | 46.1 | 26.2 | 47.1 | not measured |
-| trim_neg_mv (threshold at -15) | -46.5 | -16.8 | -47.1 | not measured |
-| trim_step_max_mv | 3.35 | 5.82 | 3.54 | not measured |
-| trim_lsb_mv (mean) | 3.09 | 1.43 | 3.14 | not measured |
-| threshold at code 0 (mV) | 0.12 | 3.44 | 0.14 | not measured |
-| ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 32.6, 32.6 | 19.3, 19.4 | 32.8, 33.0 |
+| figure | tt first | tt redrawn | ss first | ss redrawn | ff redrawn |
+|---|---|---|---|---|---|
+| resolve_ps | 572 | 400 | 692 | 479 | 323 |
+| trim_pos_mv (threshold at +15) | 26.2 | 36.7 | not measured | 35.9 | 38.8 |
+| trim_neg_mv (threshold at -15) | -16.8 | -28.0 | not measured | -27.8 | -31.3 |
+| trim_step_max_mv | 5.82 | 3.94 | not measured | 3.63 | 3.59 |
+| trim_lsb_mv (mean) | 1.43 | 2.16 | not measured | 2.13 | 2.34 |
+| threshold at code 0 (mV) | 3.44 | 4.76 | not measured | 4.26 | 5.51 |
+| ck_cap_ff, ckb_cap_ff | 32.6, 32.6 | 26.7, 27.0 | 32.8, 33.0 | 27.0, 27.1 | 26.9, 27.1 |
 
-The wiring nearly doubles the resolve time and misses the 500 ps at ss (sampler_pair layout: resolve time of the extracted cell). It also dilutes the trim: about 25 fF of wiring on each integrating node halves the step, so the range shrinks to about +-21 mV, and at ss three of the bench's threshold searches ran to the edge of their window, so no trim figure was printed there. The clock load rises to 33 fF, above the 20 fF for which the tail switch was sized.
+The first layout nearly doubled the resolve time and missed the 500 ps at ss (sampler_pair layout: resolve time of the extracted cell). The redrawn layout meets it with 21 ps to spare. Its wiring still dilutes the trim to about two thirds of the schematic's step, and its threshold at code 0 sits 4 to 6 mV from zero (sampler_pair layout: offset from unbalanced wiring), so the trim reaches about +36 mV and -28 mV. The clock load of 27 fF is above the 20 fF for which the tail switch was sized.
 
 The specification's resolve limit is 500 ps at ss. Our own target of 350 ps at ss is missed by 26 ps (see sampler_pair-resolve). A run takes about 90 s of CPU.
 
