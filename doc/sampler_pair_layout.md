@@ -30,7 +30,7 @@ Two n-wells hold the PMOS (decode, trim, tail switch, pair and latch PMOS in one
 
 ## Results
 
-From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction):
+From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic's full rules for DRC, Magic and netgen for LVS, Magic for the capacitance-only extraction), which ends in SIGNOFF PASS with the row sampler_resolve at 478.8 ps:
 
 | figure | value |
 |---|---|
@@ -39,6 +39,8 @@ From `signoff run signoff/sampler_pair.toml` (KLayout deck of the kit and Magic'
 | size | 29.49 x 34.14 um |
 | sampler_pair.area_um2 | 1007 |
 | sampler_pair.wiring_fF | 301 |
+| time of DRC, LVS and extraction | 10 s wall (6, 2 and 2 s) |
+| whole run with the ss bench | 91 s of CPU |
 
 Wiring capacitance of single nets in build/extracted/sampler_pair.spice, written by `signoff extract signoff/sampler_pair.toml`: the sum of every capacitor that touches the net, coupling included. Both samplers give the same figures.
 
@@ -68,7 +70,7 @@ The sampler bench on the extracted cell (`signoff sim signoff/sampler_pair.toml 
 
 The row sampler_resolve (500 ps at ss) is met with 21 ps to spare, where the first layout missed it at 692 ps. Open points:
 
-- The resolve time misses our own 450 ps at ss by 29 ps, and d1, d2, o1, o2, a1, a2 and q stay above their targets (sampler_pair-layout-resolve).
+- The resolve time misses our own 450 ps at ss by 29 ps, and d1, d2, o1, o2, a1, a2 and q stay above their targets. The wiring of the output stage costs 50 ps of it, and no driver sizing tried closes the gap (sampler_pair-layout-resolve).
 - The threshold at code 0 sits 4 to 6 mV from zero, against 1.5 mV, so the trim range is lopsided (+36 mV, -28 mV at ss). The causes found so far are in sampler_pair-layout-offset.
 - The trim step is 2.1 to 2.3 mV against 3.1 mV on the schematic, because the wiring and junctions on d1 and d2 dilute the trim capacitors.
 - ck and ckb carry 8.04 fF of wiring, 0.04 fF above the target, of which about 0.3 fF is the clock stub that balances the inputs.

@@ -34,5 +34,6 @@ Our own target of 450 ps at ss is missed by 29 ps. Runs on a copy of the extract
 | lvt latch NMOS ML1N and ML2N at 2 um instead of 1 um | 479 | 3.4 |
 | first inverters MIA1 and MIA2 at half their width | 478 | 4.4 |
 | MIA1, MIA2 and the set PMOS MDP1, MDP2 at 1.5 times their width | 460 | 3.9 |
+| MIA1, MIA2, MDP1 and MDP2 at twice their width | 467 | 3.6 |
 
-The latch itself is not the limit: neither a stronger latch NMOS nor a lighter load on o1 and o2 moves the resolve time. The output stage's wiring costs 50 ps, because q rises through the first inverter and the set PMOS of the other half (o2 to a2 to q), and a1, a2 and q are the nets that cross the axis. Moving the first inverters next to the latch trades a shorter o1 for a longer a1 or q, since a1 also drives the set PMOS of the other half.
+The latch itself is not the limit: neither a stronger latch NMOS nor a lighter load on o1 and o2 moves the resolve time. The output stage's wiring costs 50 ps, because q rises through the first inverter and the set PMOS of the other half (o2 to a2 to q), and a1, a2 and q are the nets that cross the axis. Wider drivers on that path gain at most 19 ps and lose again at twice the width, so no device change tried closes the gap. What remains is the wiring of a1, a2 and q (3.5 and 4.3 fF against 2.5 and 4 fF): the set PMOS of each half would have to sit next to the first inverter of the other half. Moving the first inverters next to the latch instead trades a shorter o1 for a longer a1 or q.
