@@ -1,6 +1,6 @@
 # sampler_pair layout
 
-sampler_pair is drawn by layout/sampler_pair.tcl, a Magic script that places the kit's generated devices (sky130::*_draw) and paints its own wires and contacts. `make layout` writes build/layout/sampler_pair.gds, and `make layout-plot` draws doc/plots/sampler_pair_layout.png from it. The script draws one sampler as the cell "sampler" and places it twice, R on the left and F mirrored on the right, 1.6 um apart with a vss shield between them.
+sampler_pair is drawn by layout/sampler_pair.tcl, a Magic script that places the kit's generated devices (sky130::*_draw) and paints its own wires and contacts. `make layout` writes build/layout/sampler_pair.gds, and `make layout-plot` draws doc/plots/sampler_pair_layout.png from it. The script draws one sampler as the cell "sampler" and places it twice, R on the left and F mirrored on the right, 1.4 um apart with a vss shield between them.
 
 ![sampler_pair layout](plots/sampler_pair_layout.png)
 
@@ -18,7 +18,7 @@ The floorplan was planned from the dynamic nodes outwards. Every device is built
 | reset switches | MR1, MR3, MEQ, MR4, MR2 under the columns, so o1 and o2 run straight down to them |
 | output stage | NMOS over PMOS, one gate line between; from the axis out the set PMOS, the NOR latch half, the b and the a inverter |
 
-Two n-wells hold the PMOS (decode, trim, tail switch, pair and latch PMOS in one, the output stage PMOS in the other, plus the upper decode band). Tap strips between the rows carry the supplies on metal1, and two metal3 straps at each sampler's outer edge join the rails of one supply. inp and inn reach both samplers on metal4 lines of equal length across the cell. ck and ckb leave each sampler on metal4 at its axis, qr and qf on metal2 beside it, all at the lower edge, and the trim inputs leave by the upper edge on metal3.
+Three n-wells hold the PMOS: one under the lower decode band, the trim capacitors, the tail switch, the pair and the latch PMOS, one under the upper decode band and one under the output stage. Tap strips between the rows carry the supplies on metal1, and two metal3 straps at each sampler's outer edge join the rails of one supply. inp and inn reach both samplers on metal4 lines of equal length across the cell. ck and ckb leave each sampler on metal4 at its axis, qr and qf on metal2 beside it, all at the lower edge, and the trim inputs leave by the upper edge on metal3.
 
 ## Matching
 
