@@ -1,6 +1,6 @@
 # sampler_pair: read samplers with offset trim
 
-sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a NOR output latch and a capacitive offset trim on its integrating nodes. Sampler R is clocked by ckb and decides when ck rises, sampler F is clocked by ck and decides when ck falls, so F sits in its evaluate phase while ck idles low. The schematic has 164 MOSFETs and 26 wire loads.
+sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a NOR output latch and a capacitive offset trim on its integrating nodes. Sampler R is clocked by ckb and decides when ck rises, sampler F is clocked by ck and decides when ck falls, so F sits in its evaluate phase while ck idles low. The schematic has 164 MOSFETs. It carries no wire loads: the extracted layout supplies the wiring (sampler_pair layout).
 
 ## Ports
 
@@ -13,7 +13,7 @@ sampler_pair holds the two read samplers. Each is a PMOS-input StrongARM with a 
 | qr, qf | out | 1 when inp > inn at the decision, held until the next decision of the same sampler | drives about 10 fF plus wire |
 | vdd, vss | supply | 1.8 V core | |
 
-The clock figure is the charge drawn over one edge divided by vdd, including the 2 fF wire estimate. The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset, and includes 3 fF of wire.
+The load figures are from the schematic with the wire estimates it then had (2 fF on each clock, 3 fF on each input). The clock figure is the charge drawn over one edge divided by vdd, and the extracted cell draws 26.7 fF on ck and 27.0 fF on ckb at tt (Results). The input figure is from an AC probe at 100 MHz with the clocks static, one sampler evaluating and the other in reset; the extracted wiring adds 7.9 fF to inp and 7.7 fF to inn, both samplers together.
 
 ## Design
 
@@ -25,11 +25,11 @@ The outputs go through isolation inverters (a1, a2, NMOS-heavy) and a second pai
 
 The trim capacitors are PMOS gate capacitors, gate on d1 or d2 and source and drain on an enable. An enabled group is inverted through the whole integration (d below vdd - |Vtp|), a disabled one is depleted. The unit is 0.44 x 0.15 um, about 0.5 fF, which is one step of about 3.1 mV at tt. A minimum cap_mim_m3_1 is about 2.8 fF, five units, so MOS capacitors are used. Groups of 1, 2, 4 and 8 units sit on d2 for positive codes and on d1 for negative codes. The decode is one inverter per trim input and one NOR per group (cn = sign and magnitude bit, cp = not sign and magnitude bit). The NOR pull-up width grows with the bit weight (0.84, 1.2, 2.4 and 4.8 um) so every group draws its channel charge within the integration time.
 
-For the layout the matched groups are: the two input pairs with their dummies, the two latch cores, and the trim array of each sampler (15 units per side, d1 and d2 interleaved). R and F are mirror copies.
+In the layout the input pairs with their kickback devices, the latch cores and the trim arrays (15 units per side, d1 groups mirrored onto d2 groups) are matched, and R and F are mirror copies (sampler_pair layout).
 
 ## Results
 
-Bench sampler, schematic with junction areas and wire estimates, clocks from 50 ohm with 40 ps edges, inputs through 1 kohm and 15 fF per side at 100 mV common mode, outputs loaded with a kit inverter and 5 fF. The resolve time runs from the clock edge at 50 % to q at 90 % of vdd (10 % for a falling q), for +-20 mV at code 0, worst of both samplers and both signs. The thresholds come from a successive-approximation search in the bench at every code from -15 to +15 on both samplers at once (0.06 mV resolution).
+Bench sampler, schematic with junction areas and the former wire estimates, clocks from 50 ohm with 40 ps edges, inputs through 1 kohm and 15 fF per side at 100 mV common mode, outputs loaded with a kit inverter and 5 fF. The resolve time runs from the clock edge at 50 % to q at 90 % of vdd (10 % for a falling q), for +-20 mV at code 0, worst of both samplers and both signs. The thresholds come from a successive-approximation search in the bench at every code from -15 to +15 on both samplers at once (0.06 mV resolution).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -40,6 +40,20 @@ Bench sampler, schematic with junction areas and wire estimates, clocks from 50 
 | trim_lsb_mv (mean) | 3.09 | 3.14 | 3.34 |
 | threshold at code 0 (mV) | 0.12 | 0.14 | 0.12 |
 | ck_cap_ff, ckb_cap_ff | 19.1, 19.2 | 19.3, 19.4 | 19.2, 19.3 |
+
+The same bench on the extracted layout (`signoff sim signoff/sampler_pair.toml sampler --corner tt`, `ss` and `ff`), for the first and the redrawn layout (sampler_pair layout):
+
+| figure | tt first | tt redrawn | ss first | ss redrawn | ff redrawn |
+|---|---|---|---|---|---|
+| resolve_ps | 572 | 400 | 692 | 479 | 323 |
+| trim_pos_mv (threshold at +15) | 26.2 | 36.7 | not measured | 35.9 | 38.8 |
+| trim_neg_mv (threshold at -15) | -16.8 | -28.0 | not measured | -27.8 | -31.3 |
+| trim_step_max_mv | 5.82 | 3.94 | not measured | 3.63 | 3.59 |
+| trim_lsb_mv (mean) | 1.43 | 2.16 | not measured | 2.13 | 2.34 |
+| threshold at code 0 (mV) | 3.44 | 4.76 | not measured | 4.26 | 5.51 |
+| ck_cap_ff, ckb_cap_ff | 32.6, 32.6 | 26.7, 27.0 | 32.8, 33.0 | 27.0, 27.1 | 26.9, 27.1 |
+
+The first layout nearly doubled the resolve time and missed the 500 ps at ss (sampler_pair layout: resolve time of the extracted cell). The redrawn layout meets it with 21 ps to spare. Its wiring still dilutes the trim to about two thirds of the schematic's step, and its threshold at code 0 sits 4 to 6 mV from zero (sampler_pair layout: offset from unbalanced wiring), so the trim reaches about +36 mV and -28 mV. The clock load of 27 fF is above the 20 fF for which the tail switch was sized.
 
 The specification's resolve limit is 500 ps at ss. Our own target of 350 ps at ss is missed by 26 ps (see sampler_pair-resolve). A run takes about 90 s of CPU.
 
