@@ -32,7 +32,7 @@ review: netlists
 	$(PYTHON) -m benches.review_runs
 
 # SIGN-OFF, EVERY CONFIGURATION
-signoff: netlists
+signoff: netlists layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
