@@ -212,17 +212,29 @@ TRIM_STEP = 3.2e-3
 WINDOW = (0.55e-9, 0.74e-9, 10e-12)   # integration after each decision: start, stop, edge
 
 
+@dataclasses.dataclass(frozen=True)
+class SearchTiming:
+    first: float = TRIM_FIRST
+    period: float = TRIM_PERIOD
+    window: tuple = WINDOW
+    mux: tuple = (-TRIM_PERIOD / 4, TRIM_PERIOD / 4)    # input shows the R value from, to, about each R decision
+    code_delay: float = 0.6e-9      # from a sampler's decision to its next code, inside its reset phase
+
+
+TRIM_TIMING = SearchTiming()
+
+
 @dataclasses.dataclass
 class Search:
     segments: list         # (code number, first decision, decisions, first step, jump after it)
 
     @classmethod
-    def make(cls):
+    def make(cls, order=TRIM_ORDER, wide=TRIM_WIDE, narrow=TRIM_NARROW, step=TRIM_STEP):
         segments, first = [], 0
-        for index, number in enumerate(TRIM_ORDER):
-            count, span = TRIM_WIDE if index == 0 else TRIM_NARROW
-            following = TRIM_ORDER[index + 1] if index + 1 < len(TRIM_ORDER) else None
-            jump = 0.0 if following is None or {number, following} == {16, 0} else TRIM_STEP
+        for index, number in enumerate(order):
+            count, span = wide if index == 0 else narrow
+            following = order[index + 1] if index + 1 < len(order) else None
+            jump = 0.0 if following is None or {number, following} == {16, 0} else step
             segments.append((number, first, count, span / 2, jump))
             first += count
         return cls(segments)
@@ -241,28 +253,30 @@ class Search:
         return np.array(steps), np.array(jumps)
 
 
-def decision_time(k, sampler):
-    return TRIM_FIRST + k * TRIM_PERIOD + (TRIM_PERIOD / 2 if sampler == "f" else 0.0)
+def decision_time(k, sampler, timing=TRIM_TIMING):
+    return timing.first + k * timing.period + (timing.period / 2 if sampler == "f" else 0.0)
 
 
-def trim_deck(corner, search):
-    lines = [f"aargate trim table at {corner.name}", *includes(corner, "loads"), "Vvdd vcore 0 {vdd}",
-             *clock_pair("ck", "ck", "ckb", TRIM_PERIOD, TRIM_PERIOD),
-             *sampler_instance("inp inn", "ck ckb"), *sampler_source("in", "v(mux)*v(sr)+(1-v(mux))*v(sf)")]
+def search_sources(corner, search, timing=TRIM_TIMING):
+    return [*search_values(corner, search, timing), *search_codes(corner, search, timing)]
+
+
+def search_values(corner, search, timing=TRIM_TIMING):
+    """The search values v(sr) and v(sf), and v(mux), 1 where the input is to show v(sr)."""
     steps, jumps = search.steps()
-    start, stop, edge = WINDOW
+    start, stop, edge = timing.window
     area = stop - start - edge
     count = search.decisions
 
     # INPUT MULTIPLEX
-    around = [(decision_time(k, "r") - TRIM_PERIOD / 4, decision_time(k, "r") + TRIM_PERIOD / 4, 1.0)
-              for k in range(-2, count)]
-    lines.append(f"Vmux mux 0 {lane.stimulus.pwl(trapezoids(around, 20e-12))}")
+    rising = [decision_time(k, "r", timing) for k in range(-2, count)]
+    around = [(time + timing.mux[0], time + timing.mux[1], 1.0) for time in rising]
+    lines = [f"Vmux mux 0 {lane.stimulus.pwl(trapezoids(around, 20e-12))}"]
 
     # INTEGRATORS
     # The current moves the value by the step against the decision (q high: down), plus the jump, per window.
     for sampler in ("r", "f"):
-        opened = [decision_time(k, sampler) + start for k in range(count)]
+        opened = [decision_time(k, sampler, timing) + start for k in range(count)]
         step_windows = [(time, time + stop - start, step) for time, step in zip(opened, steps)]
         jump_windows = [(time, time + stop - start, jump) for time, jump in zip(opened, jumps) if jump]
         decision = f"(1-2*v(q{sampler})/{corner.vdd:.6g})"
@@ -270,37 +284,51 @@ def trim_deck(corner, search):
                   f"Vjump_{sampler} jump_{sampler} 0 {lane.stimulus.pwl(trapezoids(jump_windows, edge))}",
                   f"Cs{sampler} s{sampler} 0 1p", f"Rs{sampler} s{sampler} 0 1g",
                   f"Bs{sampler} 0 s{sampler} i=1p/{area:.6e}*(v(step_{sampler})*{decision}+v(jump_{sampler}))"]
+    return lines
 
-    # TRIM CODES
-    # A sampler takes the code of its next decision in its reset phase.
+
+def search_codes(corner, search, timing=TRIM_TIMING):
+    """Both samplers' trim inputs, each code held over its segment of the search. A sampler takes the code of
+    its next decision in its reset phase."""
+    lines = []
     for sampler in ("r", "f"):
         for bit in range(5):
             changes = []
             for number, first, _, _, _ in search.segments:
                 if first > 0:
-                    changes.append((decision_time(first - 1, sampler) + 0.6e-9, trim_bits(number)[bit]))
+                    changes.append((decision_time(first - 1, sampler, timing) + timing.code_delay,
+                                    trim_bits(number)[bit]))
             initial = trim_bits(search.segments[0][0])[bit]
             lines += lane.logic(f"trim_{sampler}{bit}", f"trim_{sampler}{bit}", lane.steps(changes, initial),
                                 corner.vdd)
+    return lines
 
+
+def trim_deck(corner, search):
+    lines = [f"aargate trim table at {corner.name}", *includes(corner, "loads"), "Vvdd vcore 0 {vdd}",
+             *clock_pair("ck", "ck", "ckb", TRIM_PERIOD, TRIM_PERIOD),
+             *sampler_instance("inp inn", "ck ckb"), *sampler_source("in", "v(mux)*v(sr)+(1-v(mux))*v(sf)"),
+             *search_sources(corner, search)]
     saved = ["v(sr)", "v(sf)", "v(ck)", "v(qr)", "v(qf)"]
-    lines += transient(20e-12, decision_time(count, "f") + 0.2e-9, "trim.txt", saved)
+    lines += transient(20e-12, decision_time(search.decisions, "f") + 0.2e-9, "trim.txt", saved)
     return lines, saved
 
 
-def trim_table(search, t, values):
+def trim_table(search, t, values, timing=TRIM_TIMING, limited=None):
     """Threshold of each sampler at each code number, keyed (sampler, number), from the sampler's search value
     after the last decision at that code, values being {"r": v(sr), "f": v(sf)}. A search that ends at the edge
-    of its reach has failed."""
+    of its reach has failed, unless limited is a set, which then collects the keys of such searches."""
     table = {}
     for sampler, wave in values.items():
         start_value = 0.0
         for number, first, count, step, jump in search.segments:
             last = first + count - 1
-            after = measure.values_at(t, wave, [decision_time(last, sampler) + WINDOW[1] + 5e-12])[0]
+            after = measure.values_at(t, wave, [decision_time(last, sampler, timing) + timing.window[1] + 5e-12])[0]
             threshold = after - jump
             reach = 2 * step * (1 - 0.5 ** count)
-            if abs(threshold - start_value) >= reach - 1e-6:
+            if abs(threshold - start_value) >= reach - 1e-6 and limited is not None:
+                limited.add((sampler, number))
+            elif abs(threshold - start_value) >= reach - 1e-6:
                 raise BlockError(f"trim {sampler} code {number}: the search ran to the edge of its reach "
                                  f"({(threshold - start_value) * 1e3:+.2f} mV of {reach * 1e3:.2f} mV)")
             table[(sampler, number)] = threshold
