@@ -30,7 +30,7 @@ class OffsetError(RuntimeError):
 # through the inverse of that transfer, in the search runs.
 
 SOURCE_OHMS = 1000
-SWEEP = (-0.6, 0.6, 0.01)       # source difference: from, to, step (V); dqdly limits well inside it
+SWEEP = (-0.6, 0.6, 0.03)       # source difference: from, to, step (V); dqdly limits well inside it
 PROBE_STEP = 0.05               # source difference of the settling probe (V), about 15 mV at the samplers
 PROBE_AT = 0.5e-9
 PROBE_LENGTH = 4e-9
@@ -70,7 +70,7 @@ def transfer_deck(corner):
              *blocks.static("ckb", "ckb", corner.vdd), *blocks.static_trims(corner), "Vsweep sweep 0 0",
              f"Vprobe probe 0 {probe}", *drive(corner, "v(sweep)+v(probe)")]
     saved = ["v(dly_p)", "v(dly_n)", "v(probe)"]
-    lines += control("probe.txt", saved, PROBE_AT + PROBE_LENGTH, 10e-12,
+    lines += control("probe.txt", saved, PROBE_AT + PROBE_LENGTH, 20e-12,
                      [f"dc vsweep {low:.6g} {high:.6g} {step:.6g}", "wrdata transfer.txt v(dly_p) v(dly_n)"])
     return lines, saved
 
