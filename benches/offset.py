@@ -111,12 +111,17 @@ def zero_input(sweep, difference):
     return float(np.interp(0.0, sweep, difference))
 
 
-def inverse_map(sweep, difference):
-    """The search value (V at the sampler input, from zero source difference) to the source difference, as the
-    PWL points of the transfer, clamped at its ends."""
+def map_points(sweep, difference):
+    """The transfer turned about: the sampler input from zero source difference, and the source difference."""
     sweep, difference = checked_transfer(sweep, difference)
-    relative = difference - zero_input(sweep, difference)
-    points = ", ".join(f"{x:.8e}, {y:.6e}" for x, y in zip(relative, sweep))
+    return difference - zero_input(sweep, difference), sweep
+
+
+def inverse_map(sweep, difference):
+    """The search value (V at the sampler input, from zero source difference) to the source difference, as a
+    B-source pwl of the transfer, clamped at its ends."""
+    relative, source = map_points(sweep, difference)
+    points = ", ".join(f"{x:.8e}, {y:.6e}" for x, y in zip(relative, source))
     return f"pwl(max({relative[0]:.8e}, min({relative[-1]:.8e}, v(search))), {points})"
 
 
@@ -155,7 +160,7 @@ def search_timing(settle):
     half = math.ceil(max(settle, SHORTEST_HALF) / 50e-12) * 50e-12
     period = 2 * half
     return blocks.SearchTiming(first=LEAD_IN * period, period=period, window=(RESOLVE, half - CLOSE, 0.0),
-                               mux=(-half, 0.0), code_delay=0.6 * period)
+                               code_delay=0.6 * period)
 
 
 def window_expression(timing, sampler):
@@ -269,15 +274,21 @@ def thresholds(corner, name, lines, saved, search, timing, transfer):
     limited = set()
     found = blocks.trim_table(search, run.data["time"], {sampler: run.data[f"v(s{sampler})"] for sampler in SAMPLERS},
                               timing, limited)
-    low, high = limits(transfer)
-    beyond = set()
+    found, beyond = held_at_limits(found, limited, *limits(transfer))
+    return found, beyond, moved, run
+
+
+def held_at_limits(found, limited, low, high):
+    """Thresholds whose search ran to the edge of its reach beyond dqdly's range (low, high) are held at that
+    limit and returned as beyond; one that ran out inside the range is a failed search."""
+    found, beyond = dict(found), set()
     for key in sorted(limited):
         if low < found[key] < high:
             raise OffsetError(f"the search of sampler {key[0].upper()} at code number {key[1]} ended at the edge of its "
                               f"reach ({found[key] * 1e3:.2f} mV) inside dqdly's range")
         beyond.add(key)
         found[key] = low if found[key] <= low else high
-    return found, beyond, moved, run
+    return found, beyond
 
 
 def offset_table(corner, transfer, timing):
