@@ -127,10 +127,10 @@ def inverse_map(sweep, difference):
 
 def settling_time(t, response, start, fraction=SETTLE_FRACTION):
     """Time from start until the response stays within fraction of its step from its final value. The response
-    must have settled before start and be flat at the end of the record."""
+    must be flat to 10 uV before start and flat at the end of the record."""
     t, response = np.asarray(t, dtype=float), np.asarray(response, dtype=float)
     before = response[(t > start - 0.3e-9) & (t <= start)]
-    if before.size < 2 or np.ptp(before) > 1e-6:
+    if before.size < 2 or np.ptp(before) > 10e-6:
         raise OffsetError("the probe response moves before its step")
     final = float(response[-1])
     step = final - float(before[-1])

@@ -89,6 +89,11 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(offset.settling_time(t, response, start, fraction=1e-2), tau * math.log(100),
                                delta=3e-12)
 
+    def test_feedthrough_at_the_step_is_not_movement(self):
+        t = np.arange(0.0, 3e-9, 1e-12)
+        response = 0.02 * (1 - np.exp(-np.clip(t - 0.5e-9, 0, None) / 100e-12)) + np.where(t >= 0.499e-9, -2e-6, 0)
+        self.assertAlmostEqual(offset.settling_time(t, response, 0.5e-9), 100e-12 * math.log(200), delta=3e-12)
+
     def test_unsettled_or_moving_record_fails(self):
         t = np.arange(0.0, 2e-9, 1e-12)
         with self.assertRaises(offset.OffsetError):
