@@ -172,20 +172,40 @@ def window_expression(timing, sampler):
 
 
 def held_values(timing, sampler, values, stop):
-    """A B-source pwl of time that holds values[k] from decision k of the sampler to the next."""
-    points = [(0.0, values[0])]
-    for k, value in enumerate(values[1:], start=1):
+    """A B-source pwl of time that holds values[k] from decision k of the sampler to the next, and zero before
+    the first, so that the windows of the settling decisions move nothing."""
+    points, held = [(0.0, 0.0)], 0.0
+    for k, value in enumerate(values):
         at = blocks.decision_time(k, sampler, timing)
-        points += [(at, values[k - 1]), (at + 1e-12, value)]
-    points.append((stop + 1e-6, values[-1]))
+        points += [(at, held), (at + 1e-12, value)]
+        held = value
+    points.append((stop + 1e-6, held))
     return "pwl(time, " + ", ".join(f"{time:.6e}, {value:.6e}" for time, value in points) + ")"
 
 
-def search_lines(corner, search, timing, stop):
-    steps, jumps = search.steps()
+def decision_values(search, total):
+    """Step and jump of each of total decisions, zero where the search has no segment."""
+    steps, jumps = np.zeros(total), np.zeros(total)
+    found_steps, found_jumps = search.steps()
+    first = search.segments[0][1]
+    steps[first:first + len(found_steps)] = found_steps
+    jumps[first:first + len(found_jumps)] = found_jumps
+    return steps, jumps
+
+
+def search_lines(corner, searches, timing, stop, others=None):
+    """The search values v(sr) and v(sf), each moved by its own search, and the input selector. others[sampler],
+    where given, is a value for each decision that the input adds to the sampler's search value."""
+    total = max(search.decisions for search in searches.values())
     width = timing.window[1] - timing.window[0]
-    lines = ["Bsearch search 0 v=(v(ckb_src)*v(sr)+(%.6g-v(ckb_src))*v(sf))/%.6g" % (corner.vdd, corner.vdd)]
+    shown = {sampler: f"v(s{sampler})" for sampler in SAMPLERS}
+    lines = []
+    for sampler, values in (others or {}).items():
+        lines.append(f"Bother_{sampler} other_{sampler} 0 v={held_values(timing, sampler, values, stop)}")
+        shown[sampler] = f"(v(s{sampler})+v(other_{sampler}))"
+    lines.append(f"Bsearch search 0 v=(v(ckb_src)*{shown['r']}+({corner.vdd:.6g}-v(ckb_src))*{shown['f']})/{corner.vdd:.6g}")
     for sampler in SAMPLERS:
+        steps, jumps = decision_values(searches[sampler], total)
         decision = f"(1-2*v(q{sampler})/{corner.vdd:.6g})"
         lines += [f"Bwindow_{sampler} window_{sampler} 0 v={window_expression(timing, sampler)}",
                   f"Bstep_{sampler} step_{sampler} 0 v={held_values(timing, sampler, steps, stop)}",
@@ -204,6 +224,7 @@ WIDE = (9, 96e-3)               # decisions and span about the start
 NARROW = (4, 4e-3)
 TRIM_STEP = blocks.TRIM_STEP
 RESIDUAL = (12, 64e-3)
+RESIDUAL_MARGIN = 10e-3
 SEARCH_TMAX = 100e-12
 
 
@@ -220,16 +241,26 @@ def table_search():
     return blocks.Search(segments)
 
 
-def residual_search(number):
-    """One segment from 0 V for both samplers; the number only labels it, the trims are static."""
+def residual_searches(number_r, number_f):
+    """R from 0 V first, then F from 0 V; each number only labels its segment, the trims are static."""
     count, span = RESIDUAL
-    return blocks.Search([(number, 0, count, span / 2, 0.0)])
+    return {"r": blocks.Search([(number_r, 0, count, span / 2, 0.0)]),
+            "f": blocks.Search([(number_f, count, count, span / 2, 0.0)])}
 
 
-def search_deck(corner, title, search, timing, transfer, trims):
-    stop = blocks.decision_time(search.decisions - 1, "f", timing) + timing.window[1] + 0.1e-9
+def other_values(estimate_f):
+    """While one sampler is searched, the other's input lies RESIDUAL_MARGIN above and below its threshold in
+    turn: F about its table value while R is searched, then R about the threshold just found while F is."""
+    count = RESIDUAL[0]
+    turns = RESIDUAL_MARGIN * (1 - 2 * (np.arange(count) % 2))
+    return {"r": np.concatenate([np.zeros(count), turns]), "f": np.concatenate([estimate_f + turns, np.zeros(count)])}
+
+
+def search_deck(corner, title, searches, timing, transfer, trims, others=None):
+    last = max(search.decisions for search in searches.values()) - 1
+    stop = blocks.decision_time(last, "f", timing) + timing.window[1] + 0.1e-9
     lines = [*head(corner, title), *blocks.clock_pair("ck", "ck", "ckb", timing.period, timing.first - timing.period),
-             *trims, *search_lines(corner, search, timing, stop), f"Bdelta delta 0 v={inverse_map(*transfer)}",
+             *trims, *search_lines(corner, searches, timing, stop, others), f"Bdelta delta 0 v={inverse_map(*transfer)}",
              *drive(corner, "v(delta)")]
     saved = ["v(sr)", "v(sf)", "v(dly_p)", "v(dly_n)", "v(ck)", "v(qr)", "v(qf)"]
     return lines + control("search.txt", saved, stop, SEARCH_TMAX), saved
@@ -265,15 +296,16 @@ def limits(transfer):
     return difference[0] - zero, difference[-1] - zero
 
 
-def thresholds(corner, name, lines, saved, search, timing, transfer):
+def thresholds(corner, name, lines, saved, searches, timing, transfer):
     """Run a search deck and return the sampler input thresholds keyed (sampler, number), the keys whose
     threshold lies beyond what dqdly gives the samplers (held at that limit), the start's shift against the
     transfer run and the run. A search that stopped short of its threshold inside dqdly's range fails."""
     run = blocks.simulate(corner, name, lines, saved)
     moved = same_sample(transfer, run.data)
-    limited = set()
-    found = blocks.trim_table(search, run.data["time"], {sampler: run.data[f"v(s{sampler})"] for sampler in SAMPLERS},
-                              timing, limited)
+    limited, found = set(), {}
+    for sampler in SAMPLERS:
+        found |= blocks.trim_table(searches[sampler], run.data["time"], {sampler: run.data[f"v(s{sampler})"]}, timing,
+                                   limited)
     found, beyond = held_at_limits(found, limited, *limits(transfer))
     return found, beyond, moved, run
 
@@ -293,19 +325,20 @@ def held_at_limits(found, limited, low, high):
 
 def offset_table(corner, transfer, timing):
     search = table_search()
-    lines, saved = search_deck(corner, "sampler offset by trim code", search, timing, transfer,
+    searches = {sampler: search for sampler in SAMPLERS}
+    lines, saved = search_deck(corner, "sampler offset by trim code", searches, timing, transfer,
                                blocks.search_codes(corner, search, timing))
-    return thresholds(corner, "table", lines, saved, search, timing, transfer)
+    return thresholds(corner, "table", lines, saved, searches, timing, transfer)
 
 
-def residuals(corner, transfer, timing, number_r, number_f):
-    search = residual_search(number_r)
-    lines, saved = search_deck(corner, "sampler residual offset", search, timing, transfer,
-                               blocks.static_trims(corner, number_r, number_f))
-    found, beyond, moved, run = thresholds(corner, "residual", lines, saved, search, timing, transfer)
+def residuals(corner, transfer, timing, number_r, number_f, estimate_f):
+    searches = residual_searches(number_r, number_f)
+    lines, saved = search_deck(corner, "sampler residual offset", searches, timing, transfer,
+                               blocks.static_trims(corner, number_r, number_f), other_values(estimate_f))
+    found, beyond, moved, run = thresholds(corner, "residual", lines, saved, searches, timing, transfer)
     if beyond:
         raise OffsetError("a residual offset lies beyond what dqdly gives the samplers")
-    return {sampler: found[(sampler, number_r)] for sampler in SAMPLERS}, moved, run
+    return {"r": found[("r", number_r)], "f": found[("f", number_f)]}, moved, run
 
 
 # MODEL PARAMETERS
@@ -376,6 +409,10 @@ def code_number(code):
     return abs(code) | (16 if code < 0 else 0)
 
 
+def signed_code(number):
+    return -(number - 16) if number >= 16 else number
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -438,14 +475,14 @@ def main():
 
     # TRANSISTORS, CHOSEN CODES
     residual, residual_moved, residual_run = residuals(corner, transfer, timing, code_number(codes["r"]),
-                                                       code_number(codes["f"]))
+                                                       code_number(codes["f"]), table[("f", code_number(codes["f"]))])
 
     low, high = limits(transfer)
     worst_residual = worse(residual)
     worst_untrimmed = worse(untrimmed)
     print(f"offset: seed {seed()} at {corner.name}; model parameters in {params}, the trim tables from this seed, "
           f"the rest from {NOMINAL.relative_to(ROOT)}; codes beyond dqdly's range, held at its limit: "
-          f"{', '.join(f'{s.upper()}{n}' for s, n in sorted(beyond)) or 'none'}", file=sys.stderr)
+          f"{', '.join(f'{s.upper()} {signed_code(n):+d}' for s, n in sorted(beyond)) or 'none'}", file=sys.stderr)
     figures = {"residual_mv": abs(worst_residual[1]) * 1e3, "untrimmed_mv": worst_untrimmed[1] * 1e3,
                "untrimmed_abs_mv": abs(worst_untrimmed[1]) * 1e3, "code_r": codes["r"], "code_f": codes["f"]}
     for sampler in SAMPLERS:

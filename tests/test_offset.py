@@ -113,8 +113,13 @@ class Timing(unittest.TestCase):
 
     def test_r_value_shows_while_ck_is_low(self):
         timing = offset.search_timing(1e-9)
-        lines = offset.search_lines(types.SimpleNamespace(vdd=1.8), offset.residual_search(0), timing, 40e-9)
+        searches = {sampler: offset.table_search() for sampler in offset.SAMPLERS}
+        lines = offset.search_lines(types.SimpleNamespace(vdd=1.8), searches, timing, 40e-9)
         self.assertEqual(lines[0], "Bsearch search 0 v=(v(ckb_src)*v(sr)+(1.8-v(ckb_src))*v(sf))/1.8")
+        lines = offset.search_lines(types.SimpleNamespace(vdd=1.8), offset.residual_searches(0, 0), timing, 40e-9,
+                                    offset.other_values(2e-3))
+        self.assertEqual(lines[2], "Bsearch search 0 v=(v(ckb_src)*(v(sr)+v(other_r))+(1.8-v(ckb_src))*"
+                                   "(v(sf)+v(other_f)))/1.8")
         self.assertAlmostEqual(blocks.decision_time(1, "f", timing) - blocks.decision_time(1, "r", timing),
                                timing.period / 2, delta=1e-18)
 
@@ -136,6 +141,19 @@ class Timing(unittest.TestCase):
         self.assertEqual(window(decision + timing.window[1] + 1e-12), 0)
 
 
+class Values(unittest.TestCase):
+    def test_each_value_is_held_from_its_decision_and_zero_before_the_first(self):
+        timing = offset.search_timing(1e-9)
+        text = offset.held_values(timing, "f", [4e-3, 2e-3], 30e-9)
+        numbers = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
+        times, values = numbers[0::2], numbers[1::2]
+        first = blocks.decision_time(0, "f", timing)
+        self.assertEqual(np.interp(first - 0.1e-9, times, values), 0.0)
+        self.assertAlmostEqual(np.interp(first + timing.window[0], times, values), 4e-3)
+        self.assertAlmostEqual(np.interp(first + timing.period + timing.window[0], times, values), 2e-3)
+        self.assertAlmostEqual(values[-1], 2e-3)
+
+
 class Searches(unittest.TestCase):
     def test_walks_out_from_the_zero_codes(self):
         search = offset.table_search()
@@ -147,6 +165,27 @@ class Searches(unittest.TestCase):
         self.assertEqual(jumps[15], -15 * offset.TRIM_STEP)
         self.assertEqual(jumps[20], -offset.TRIM_STEP)
         self.assertEqual(jumps[31], 0.0)
+
+    def test_residual_searches_f_after_r(self):
+        searches = offset.residual_searches(3, 19)
+        count, span = offset.RESIDUAL
+        steps_r, _ = offset.decision_values(searches["r"], 2 * count)
+        steps_f, jumps_f = offset.decision_values(searches["f"], 2 * count)
+        self.assertEqual(steps_r[0], span / 2)
+        self.assertEqual(steps_r[count], 0.0)
+        self.assertEqual(steps_f[count - 1], 0.0)
+        self.assertEqual(steps_f[count], span / 2)
+        self.assertEqual(steps_f[-1], span / 2 ** count)
+        self.assertFalse(jumps_f.any())
+
+    def test_other_sampler_alternates_about_its_threshold(self):
+        count = offset.RESIDUAL[0]
+        others = offset.other_values(-2e-3)
+        margin = offset.RESIDUAL_MARGIN
+        np.testing.assert_allclose(others["f"][:4], [-2e-3 + margin, -2e-3 - margin, -2e-3 + margin, -2e-3 - margin])
+        np.testing.assert_allclose(others["f"][count:], 0.0)
+        np.testing.assert_allclose(others["r"][:count], 0.0)
+        np.testing.assert_allclose(others["r"][count:count + 2], [margin, -margin])
 
     def test_beyond_range_is_held_at_the_limit(self):
         found = {("r", 15): 0.071, ("r", 14): 0.050, ("f", 31): -0.070, ("f", 30): -0.061}
@@ -181,6 +220,9 @@ class Figures(unittest.TestCase):
         self.assertEqual(offset.code_number(0), 0)
         with self.assertRaises(offset.OffsetError):
             offset.code_number(16)
+        for code in (-15, -3, 0, 7):
+            self.assertEqual(offset.signed_code(offset.code_number(code)), code)
+        self.assertEqual(offset.signed_code(16), 0)
 
 
 class Calibration(unittest.TestCase):
