@@ -207,13 +207,28 @@ def search_lines(corner, searches, timing, stop, others=None):
     for sampler in SAMPLERS:
         steps, jumps = decision_values(searches[sampler], total)
         decision = f"(1-2*v(q{sampler})/{corner.vdd:.6g})"
+        rate = f"1p/{width / 2:.6e}*v(window_{sampler})"
         lines += [f"Bwindow_{sampler} window_{sampler} 0 v={window_expression(timing, sampler)}",
                   f"Bstep_{sampler} step_{sampler} 0 v={held_values(timing, sampler, steps, stop)}",
-                  f"Bjump_{sampler} jump_{sampler} 0 v={held_values(timing, sampler, jumps, stop)}",
-                  f"Cs{sampler} s{sampler} 0 1p", f"Rs{sampler} s{sampler} 0 1g",
-                  f"Bs{sampler} 0 s{sampler} i=1p/{width / 2:.6e}*(v(step_{sampler})*{decision}+v(jump_{sampler}))"
-                  f"*v(window_{sampler})"]
+                  f"Bjump_{sampler} jump_{sampler} 0 v={held_values(timing, sampler, jumps, stop)}"]
+        for node, amount in ((f"s{sampler}", f"v(step_{sampler})*{decision}+v(jump_{sampler})"),
+                             (f"jumped_{sampler}", f"v(jump_{sampler})"), (f"reach_{sampler}", f"v(step_{sampler})")):
+            lines += [f"C{node} {node} 0 1p", f"R{node} {node} 0 1g", f"B{node} 0 {node} i={rate}*({amount})"]
     return lines
+
+
+def as_integrated(search, t, jumped, reach, timing, sampler):
+    """The search with each segment's jump and reach as ngspice integrated them, read from the integrators that
+    take the jumps alone and the steps without their sign. The windows are sampled at the time steps, so a
+    large jump can land a few per cent short of its nominal value."""
+    segments = []
+    for number, first, count, _, _ in search.segments:
+        before = blocks.decision_time(first, sampler, timing)
+        after = blocks.decision_time(first + count - 1, sampler, timing) + timing.window[1] + 5e-12
+        moved = {name: float(np.diff(measure.values_at(t, wave, [before, after]))[0])
+                 for name, wave in (("jump", jumped), ("reach", reach))}
+        segments.append((number, first, count, moved["reach"] / (2 * (1 - 0.5 ** count)), moved["jump"]))
+    return blocks.Search(segments)
 
 
 # SEARCHES
@@ -221,7 +236,7 @@ def search_lines(corner, searches, timing, stop, others=None):
 # search, so that a code whose threshold lies beyond what dqdly can give the samplers spoils no code nearer zero.
 
 WIDE = (9, 96e-3)               # decisions and span about the start
-NARROW = (4, 4e-3)
+NARROW = (5, 8e-3)
 TRIM_STEP = blocks.TRIM_STEP
 RESIDUAL = (12, 64e-3)
 RESIDUAL_MARGIN = 10e-3
@@ -262,7 +277,8 @@ def search_deck(corner, title, searches, timing, transfer, trims, others=None):
     lines = [*head(corner, title), *blocks.clock_pair("ck", "ck", "ckb", timing.period, timing.first - timing.period),
              *trims, *search_lines(corner, searches, timing, stop, others), f"Bdelta delta 0 v={inverse_map(*transfer)}",
              *drive(corner, "v(delta)")]
-    saved = ["v(sr)", "v(sf)", "v(dly_p)", "v(dly_n)", "v(ck)", "v(qr)", "v(qf)"]
+    saved = ["v(sr)", "v(sf)", "v(jumped_r)", "v(jumped_f)", "v(reach_r)", "v(reach_f)", "v(dly_p)", "v(dly_n)",
+             "v(ck)", "v(qr)", "v(qf)"]
     return lines + control("search.txt", saved, stop, SEARCH_TMAX), saved
 
 
@@ -303,9 +319,11 @@ def thresholds(corner, name, lines, saved, searches, timing, transfer):
     run = blocks.simulate(corner, name, lines, saved)
     moved = same_sample(transfer, run.data)
     limited, found = set(), {}
+    t = run.data["time"]
     for sampler in SAMPLERS:
-        found |= blocks.trim_table(searches[sampler], run.data["time"], {sampler: run.data[f"v(s{sampler})"]}, timing,
-                                   limited)
+        search = as_integrated(searches[sampler], t, run.data[f"v(jumped_{sampler})"], run.data[f"v(reach_{sampler})"],
+                               timing, sampler)
+        found |= blocks.trim_table(search, t, {sampler: run.data[f"v(s{sampler})"]}, timing, limited)
     found, beyond = held_at_limits(found, limited, *limits(transfer))
     return found, beyond, moved, run
 

@@ -166,6 +166,22 @@ class Searches(unittest.TestCase):
         self.assertEqual(jumps[20], -offset.TRIM_STEP)
         self.assertEqual(jumps[31], 0.0)
 
+    def test_jumps_and_reach_are_taken_as_integrated(self):
+        timing = offset.search_timing(1e-9)
+        search = blocks.Search([(0, 0, 3, 4e-3, 3.2e-3), (1, 3, 2, 2e-3, 0.0)])
+        t = np.linspace(0.0, 20e-9, 20001)
+        end = blocks.decision_time(2, "r", timing) + timing.window[1]
+        jumped = np.where(t > end - 0.1e-9, 3.1e-3, 0.0)
+        end_1 = blocks.decision_time(4, "r", timing) + timing.window[1]
+        reach = np.interp(t, [blocks.decision_time(0, "r", timing), end, end_1], [0.0, 6.8e-3, 9.8e-3])
+        integrated = offset.as_integrated(search, t, jumped, reach, timing, "r")
+        number, first, count, step, jump = integrated.segments[0]
+        self.assertEqual((number, first, count), (0, 0, 3))
+        self.assertAlmostEqual(jump, 3.1e-3, delta=1e-9)
+        self.assertAlmostEqual(2 * step * (1 - 0.5 ** count), 6.8e-3, delta=2e-6)
+        self.assertAlmostEqual(integrated.segments[1][4], 0.0, delta=1e-12)
+        self.assertAlmostEqual(2 * integrated.segments[1][3] * (1 - 0.5 ** 2), 3.0e-3, delta=2e-6)
+
     def test_residual_searches_f_after_r(self):
         searches = offset.residual_searches(3, 19)
         count, span = offset.RESIDUAL
