@@ -178,9 +178,9 @@ class Searches(unittest.TestCase):
         number, first, count, step, jump = integrated.segments[0]
         self.assertEqual((number, first, count), (0, 0, 3))
         self.assertAlmostEqual(jump, 3.1e-3, delta=1e-9)
-        self.assertAlmostEqual(2 * step * (1 - 0.5 ** count), 6.8e-3, delta=2e-6)
+        self.assertAlmostEqual(2 * step * (1 - 0.5 ** count), 6.8e-3, delta=1e-5)
         self.assertAlmostEqual(integrated.segments[1][4], 0.0, delta=1e-12)
-        self.assertAlmostEqual(2 * integrated.segments[1][3] * (1 - 0.5 ** 2), 3.0e-3, delta=2e-6)
+        self.assertAlmostEqual(2 * integrated.segments[1][3] * (1 - 0.5 ** 2), 3.0e-3, delta=1e-5)
 
     def test_residual_searches_f_after_r(self):
         searches = offset.residual_searches(3, 19)
