@@ -173,7 +173,8 @@ class Searches(unittest.TestCase):
         end = blocks.decision_time(2, "r", timing) + timing.window[1]
         jumped = np.where(t > end - 0.1e-9, 3.1e-3, 0.0)
         end_1 = blocks.decision_time(4, "r", timing) + timing.window[1]
-        reach = np.interp(t, [blocks.decision_time(0, "r", timing), end, end_1], [0.0, 6.8e-3, 9.8e-3])
+        reach = np.interp(t, [blocks.decision_time(0, "r", timing), end, blocks.decision_time(3, "r", timing), end_1],
+                          [0.0, 6.8e-3, 6.8e-3, 9.8e-3])
         integrated = offset.as_integrated(search, t, jumped, reach, timing, "r")
         number, first, count, step, jump = integrated.segments[0]
         self.assertEqual((number, first, count), (0, 0, 3))
