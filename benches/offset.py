@@ -329,15 +329,17 @@ def thresholds(corner, name, lines, saved, searches, timing, transfer):
 
 
 def held_at_limits(found, limited, low, high):
-    """Thresholds whose search ran to the edge of its reach beyond dqdly's range (low, high) are held at that
-    limit and returned as beyond; one that ran out inside the range is a failed search."""
+    """Thresholds found at or beyond the ends of dqdly's range (low, high) are held at that end and returned as
+    beyond, since every search value past an end gives the samplers the same input. A search that ran to the
+    edge of its reach inside the range has failed."""
     found, beyond = dict(found), set()
-    for key in sorted(limited):
-        if low < found[key] < high:
+    for key in sorted(found):
+        if not low < found[key] < high:
+            beyond.add(key)
+            found[key] = low if found[key] <= low else high
+        elif key in limited:
             raise OffsetError(f"the search of sampler {key[0].upper()} at code number {key[1]} ended at the edge of its "
                               f"reach ({found[key] * 1e3:.2f} mV) inside dqdly's range")
-        beyond.add(key)
-        found[key] = low if found[key] <= low else high
     return found, beyond
 
 

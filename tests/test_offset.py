@@ -212,6 +212,12 @@ class Searches(unittest.TestCase):
         self.assertEqual(held[("f", 31)], -0.064)
         self.assertEqual(held[("r", 14)], 0.050)
 
+    def test_threshold_past_the_range_is_beyond_without_running_out_of_reach(self):
+        found = {("r", 13): 0.0342, ("r", 12): 0.0283, ("f", 28): -0.0421}
+        held, beyond = offset.held_at_limits(found, set(), -0.0415, 0.0320)
+        self.assertEqual(beyond, {("r", 13), ("f", 28)})
+        self.assertEqual((held[("r", 13)], held[("f", 28)], held[("r", 12)]), (0.0320, -0.0415, 0.0283))
+
     def test_search_out_of_reach_inside_the_range_fails(self):
         with self.assertRaises(offset.OffsetError):
             offset.held_at_limits({("r", 3): 0.012}, {("r", 3)}, -0.064, 0.063)
