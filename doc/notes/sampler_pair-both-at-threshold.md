@@ -12,7 +12,9 @@ Not traced. A decision taken on an input within a fraction of a mV of the thresh
 
 ## Consequence
 
-In mission the samplers decide data bits, well away from their thresholds, and the residual the bench reports is taken that way. Calibration is the exception: with cal closed both samplers see dqdly's offset, and at the codes about the crossing both sit near threshold, so the ones that offset_cal counts carry this disturbance. At ff that can move the chosen code by one. The lane model does not model it.
+In mission the samplers decide data bits, well away from their thresholds, and the residual the bench reports is taken that way. In calibration both samplers see dqdly's offset, and they sit near threshold together only where their crossings fall at the same code; the ones that offset_cal counts there carry this disturbance, which can move the chosen code by one. The lane model does not model it.
+
+The offset bench's table still searches both samplers at once, and its steps scatter by it: on seed 2 at tt the R table reads -2.76 mV at code -2 and +2.67 mV at -1, and the two zero codes 3.60 and 4.72 mV, where the residual search gives -2.66 mV at -2. Searching one sampler while the other decides clear of its threshold would take about twice the table's CPU.
 
 ## Fix
 
