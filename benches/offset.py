@@ -171,10 +171,10 @@ def window_expression(timing, sampler):
     return f"({phase}<{width:.6e} ? pow(sin({math.pi:.10f}*{phase}/{width:.6e}),2) : 0)"
 
 
-def held_values(timing, sampler, values, stop):
-    """A B-source pwl of time that holds values[k] from decision k of the sampler to the next, and zero before
-    the first, so that the windows of the settling decisions move nothing."""
-    points, held = [(0.0, 0.0)], 0.0
+def held_values(timing, sampler, values, stop, before=0.0):
+    """A B-source pwl of time that holds values[k] from decision k of the sampler to the next, and before ahead of
+    the first (zero, so that the windows of the settling decisions move nothing)."""
+    points, held = [(0.0, before)], before
     for k, value in enumerate(values):
         at = blocks.decision_time(k, sampler, timing)
         points += [(at, held), (at + 1e-12, value)]
@@ -195,13 +195,15 @@ def decision_values(search, total):
 
 def search_lines(corner, searches, timing, stop, others=None):
     """The search values v(sr) and v(sf), each moved by its own search, and the input selector. others[sampler],
-    where given, is a value for each decision that the input adds to the sampler's search value."""
+    where given, is the value that the input adds to the sampler's search value at each of its decisions. Each
+    is held from the decision ahead of it, since the input must show it while the sampler samples."""
     total = max(search.decisions for search in searches.values())
     width = timing.window[1] - timing.window[0]
     shown = {sampler: f"v(s{sampler})" for sampler in SAMPLERS}
     lines = []
     for sampler, values in (others or {}).items():
-        lines.append(f"Bother_{sampler} other_{sampler} 0 v={held_values(timing, sampler, values, stop)}")
+        shown_from = held_values(timing, sampler, values[1:], stop, before=values[0])
+        lines.append(f"Bother_{sampler} other_{sampler} 0 v={shown_from}")
         shown[sampler] = f"(v(s{sampler})+v(other_{sampler}))"
     lines.append(f"Bsearch search 0 v=(v(ckb_src)*{shown['r']}+({corner.vdd:.6g}-v(ckb_src))*{shown['f']})/{corner.vdd:.6g}")
     for sampler in SAMPLERS:
@@ -264,8 +266,9 @@ def residual_searches(number_r, number_f):
 
 
 def other_values(estimate_f):
-    """While one sampler is searched, the other's input lies RESIDUAL_MARGIN above and below its threshold in
-    turn: F about its table value while R is searched, then R about the threshold just found while F is."""
+    """The value added to each sampler's input at each decision. While one sampler is searched, the other's input
+    lies RESIDUAL_MARGIN above and below its threshold in turn: F about its table value while R is searched, then
+    R about the threshold just found while F is. A searched sampler gets nothing added."""
     count = RESIDUAL[0]
     turns = RESIDUAL_MARGIN * (1 - 2 * (np.arange(count) % 2))
     return {"r": np.concatenate([np.zeros(count), turns]), "f": np.concatenate([estimate_f + turns, np.zeros(count)])}

@@ -20,6 +20,11 @@ def linear_transfer(gain=0.3, zero=0.01, points=9):
     return sweep, zero + gain * sweep
 
 
+def pwl_points(text):
+    numbers = [float(word) for word in text[len("pwl(time, "):-1].split(", ")]
+    return numbers[0::2], numbers[1::2]
+
+
 CALIBRATION = """lane_model: parameters params.txt (1.80 V, 0.40 V, 25 C), die offsets none
 calibration outcome 0 errors 0 cal_fail 0 cycles 937
 calibration pin 0 trim_r -3 trim_f 5
@@ -152,6 +157,31 @@ class Values(unittest.TestCase):
         self.assertAlmostEqual(np.interp(first + timing.window[0], times, values), 4e-3)
         self.assertAlmostEqual(np.interp(first + timing.period + timing.window[0], times, values), 2e-3)
         self.assertAlmostEqual(values[-1], 2e-3)
+
+    def test_value_before_the_first_decision(self):
+        timing = offset.search_timing(1e-9)
+        times, values = pwl_points(offset.held_values(timing, "r", [4e-3], 30e-9, before=-1e-3))
+        first = blocks.decision_time(0, "r", timing)
+        self.assertEqual(np.interp(0.0, times, values), -1e-3)
+        self.assertEqual(np.interp(first - 0.1e-9, times, values), -1e-3)
+        self.assertAlmostEqual(np.interp(first + 0.1e-9, times, values), 4e-3)
+
+    def test_each_decision_samples_its_own_other_value(self):
+        timing = offset.search_timing(1.2e-9)
+        others = offset.other_values(-3e-3)
+        lines = offset.search_lines(types.SimpleNamespace(vdd=1.8), offset.residual_searches(0, 0), timing, 80e-9,
+                                    others)
+        for sampler in offset.SAMPLERS:
+            line = next(line for line in lines if line.startswith(f"Bother_{sampler} "))
+            times, values = pwl_points(line.split(" v=", 1)[1])
+            for k, wanted in enumerate(others[sampler]):
+                seen = np.interp(blocks.decision_time(k, sampler, timing) - 0.2e-9, times, values)
+                self.assertAlmostEqual(seen, wanted, delta=1e-12, msg=f"{sampler} decision {k}")
+        count = offset.RESIDUAL[0]
+        times, values = pwl_points(next(line for line in lines if line.startswith("Bother_f ")).split(" v=", 1)[1])
+        self.assertEqual(np.interp(blocks.decision_time(count, "f", timing) - 0.2e-9, times, values), 0.0)
+        self.assertAlmostEqual(np.interp(blocks.decision_time(count - 1, "f", timing) - 0.2e-9, times, values),
+                               -3e-3 - offset.RESIDUAL_MARGIN, delta=1e-12)
 
 
 class Searches(unittest.TestCase):
