@@ -240,7 +240,7 @@ def as_integrated(search, t, jumped, reach, timing, sampler):
 WIDE = (9, 96e-3)               # decisions and span about the start
 NARROW = (5, 8e-3)
 TRIM_STEP = blocks.TRIM_STEP
-RESIDUAL = (12, 64e-3)
+RESIDUAL = (9, 32e-3)
 RESIDUAL_MARGIN = 10e-3
 SEARCH_TMAX = 100e-12
 

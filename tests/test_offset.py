@@ -181,7 +181,7 @@ class Values(unittest.TestCase):
         times, values = pwl_points(next(line for line in lines if line.startswith("Bother_f ")).split(" v=", 1)[1])
         self.assertEqual(np.interp(blocks.decision_time(count, "f", timing) - 0.2e-9, times, values), 0.0)
         self.assertAlmostEqual(np.interp(blocks.decision_time(count - 1, "f", timing) - 0.2e-9, times, values),
-                               -3e-3 - offset.RESIDUAL_MARGIN, delta=1e-12)
+                               -3e-3 + offset.RESIDUAL_MARGIN * (-1) ** (count - 1), delta=1e-12)
 
 
 class Searches(unittest.TestCase):
