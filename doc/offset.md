@@ -25,7 +25,7 @@ A search is a successive approximation, with the search value in volts at the sa
 
 The table walks out from the zero codes: +0 up to +15, then -0 down to -15. Each walk starts with a wide search of 9 decisions over plus or minus 96 mV, and each later code with 5 decisions over plus or minus 7.75 mV about the last threshold plus 3.2 mV, which ends within 0.25 mV. Both samplers step the codes together, as offset_cal does. A code whose threshold lies beyond what dqdly can give the samplers is held at that limit and printed; calibration decides the same on it as on the true threshold, since its input never reaches either. A search that runs out of reach inside dqdly's range fails the run.
 
-The residual search runs R first and then F, each with 12 decisions from 0 over plus or minus 64 mV. While one sampler is searched, the other's input lies 10 mV above and below its threshold in turn, as data would leave it. With both samplers near their thresholds at once, F's threshold at ff moved by several mV (doc/notes/sampler_pair-both-at-threshold.md).
+The residual search runs R first and then F, each with 9 decisions from 0 over plus or minus 32 mV, which ends within 0.06 mV. While one sampler is searched, the other's input lies 10 mV above and below its threshold in turn, as data would leave it. The value that the bench adds for a decision is put on the input at the decision ahead of it, so that the input shows it while the sampler samples. With both samplers near their thresholds at once, F's threshold at ff moved by several mV (doc/notes/sampler_pair-both-at-threshold.md).
 
 Each ngspice run draws the seed's mismatch anew. The instances come first and in the same order in every deck, and the bench checks that each search run starts from the transfer run's zero to within 10 uV (start_moved_mv); it was within 1e-13 mV in every run.
 
@@ -34,6 +34,12 @@ Each ngspice run draws the seed's mismatch anew. The instances come first and in
 The parameter file (params.txt in the run folder) is tests/cases/model_nominal.txt, the block runs at tt, with trim_r_mv_N and trim_f_mv_N replaced by this seed's table and no die file, so the die offsets are zero. The other parameters do not bear on calibration: with cal closed the model decides on 0 mV plus its noise against the trim threshold, and the strobe, delay and word timings only place the decisions and the words of each calibration burst, which offset_cal checks arrive whole. Running the block runs for every seed would cost 160 to 240 CPU s a seed.
 
 benches/sv/offset_cal_bench.sv holds aargate_ctrl around lane_model, whose memory-side inputs stay idle, and starts the bring-up with gate training and centring skipped, so it ends after calibration. Icarus runs it with the model's default sampler noise (1 mV rms) and model seed 1. The bench reads the codes of pin 0. An error flag or a sampler in CAL_FAIL is printed with the seed and fails the run. The nine pins share the table and differ only in their noise; on a seed whose crossing falls midway between two codes they may choose either.
+
+### Run time
+
+On the extracted sampler_pair the table is four fifths of a seed's CPU. At ss it takes about 9400 time steps, some 55 in each 3.2 ns clock period, and ngspice spends most of each step loading the 366 transistors of dqdly and the extracted cell, each with its own mismatch parameters. Most steps fall on the clock edges and on the regenerating samplers. The time step cannot be made coarser there. A looser reltol or trtol, a tmax of 200 ps, gear integration or device bypass each moved a threshold by 0.2 to 0.4 mV, and clock edges without their source's breakpoints moved one by 1.1 mV, whereas a tighter reltol or tmax moved none by more than 0.03 mV (offset-bench-run-time).
+
+The residual search was shortened from 12 decisions over plus or minus 64 mV to 9 over plus or minus 32 mV, which cut its time steps from 1390 to 1062 at ss. The narrow table searches keep their 5 decisions. With 4, the search would end at the same 0.25 mV but reach only 3.75 mV either side of the expected step, which is too little for trim steps of 2 to 5 mV and the scatter of about 3 mV that the table shows.
 
 ## Figures printed
 
@@ -69,6 +75,8 @@ Schematic: dqdly and sampler_pair netlisted by xschem with junction areas and es
 | search clock period (ns) | | 2.3 to 2.4 | 3.1 to 3.2 | 1.8 |
 | CPU a seed, mean and largest (s) | at most 100 | 42, 54 | 44, 53 | 60, 72 |
 | CPU a seed: transfer, table, logic, residual (s, mean) | | 2.4, 32.4, 2.3, 5.3 | 2.7, 32.1, 2.6, 6.2 | 12.3, 37.9, 2.4, 7.4 |
+
+These runs came before the fix of F's residual search (offset-bench-residual-order), so each F residual in them is at least -0.2 mV even where the true one was more negative, and offset_residual can read low.
 
 For offset_untrimmed_worst, a row without a limit, signoff's summary names the value of seed 1 with the range of all ten; the row above gives the largest. The samplers' own threshold is the untrimmed offset plus dqdly's zero, the threshold at the sampler pins. The runs shared the machine with others, which moves the CPU figures by 10 to 30 %.
 
@@ -118,6 +126,27 @@ In the tables below a code is the signed trim code, the residual is the fresh me
 | 8 | +0 / +0 | -0.70 / +2.40 | -0.93 / +1.63 | -0.9 / +1.6 | +2.1 | 8 / 8 | 66 |
 | 9 | -1 / +3 | +0.81 / -0.15 | -0.13 / -1.61 | +3.8 / -12.6 | +4.1 | 2 / 3 | 72 |
 | 10 | -4 / -12 | +1.60 / +2.51 | +1.89 / -0.83 | +15.3 / +40.0 | -24.0 | 0 / 7 | 67 |
+
+### tt, extracted sampler_pair
+
+Extracted sampler_pair (capacitance only) with dqdly from its schematic, after the fix of F's residual search and with the 9-decision residual search. Seeds 1 to 10 at tt, run of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner tt --samples 10 -j 2 --out build/signoff/offset_tt`, on a shared machine.
+
+| seed | codes R / F | residual R / F (mV) | table at the code R / F (mV) | untrimmed R / F (mV) | dqdly's zero (mV) | held | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | +3 / +3 | +1.37 / -1.35 | +1.35 / -1.38 | -6.3 / -9.2 | +10.7 | 0 / 0 | 70 |
+| 2 | +4 / +2 | +1.37 / -1.37 | +0.16 / -1.48 | -9.2 / -5.9 | +8.0 | 0 / 0 | 69 |
+| 3 | -10 / -8 | -0.72 / +0.23 | -1.38 / -0.39 | +21.1 / +17.8 | -10.1 | 0 / 0 | 58 |
+| 4 | -3 / -2 | +1.32 / +0.73 | +0.69 / +0.60 | +7.4 / +4.7 | +11.3 | 0 / 0 | 62 |
+| 5 | +4 / +1 | +0.30 / -1.34 | -1.32 / -0.07 | -10.7 / -3.0 | +14.6 | 0 / 0 | 68 |
+| 6 | -7 / -6 | +1.35 / +0.47 | +0.76 / -0.89 | +16.7 / +13.4 | -10.8 | 0 / 0 | 65 |
+| 7 | calibration failed | | | +24.6 / +39.2 | | | |
+| 8 | -1 / +7 | +0.33 / +0.74 | +0.12 / +1.50 | +3.0 / -14.8 | +12.2 | 0 / 0 | 59 |
+| 9 | +6 / -1 | -0.71 / -1.34 | -0.01 / -1.59 | -14.5 / +1.9 | +6.0 | 0 / 0 | 51 |
+| 10 | calibration failed | | | +31.2 / +34.7 | | | |
+
+The eight seeds that finished took 63 CPU s on average and 70 s at most (transfer 3.6 s, table 50.0 s, logic 2.5 s, residual 6.7 s, means), with a search clock period of 2.3 to 2.4 ns. Seeds 7 and 10 failed calibration with F samplers in CAL_FAIL, so the rows were not measured. On seed 7, F's table reads +4.3 mV at code -15, so F has no crossing in the trim range. On seed 10, F reads +1.8 mV and R -0.3 mV at -15. Their untrimmed thresholds are taken from the tables in the run folders.
+
+Two seeds at ss (seeds 1 and 2, `--samples 2 -j 2`) took 82 and 86 CPU s before the residual search was shortened, and 69 and 70 s after it, with the same table deck. Their residual runs fell from 10.5 s to 6.2 and 7.6 s, while their table runs fell from 65 and 69 s to 56 s only because the machine was less loaded.
 
 ## What the runs show
 
