@@ -928,7 +928,8 @@ def parameter_text(corner, values, points):
     if bad:
         raise BlockError(f"parameters that are not finite numbers: {', '.join(bad[:5])}")
     lines = [f"# aargate lane model parameters at corner {corner.name} (vdd {corner.vdd:g} V, vddq {corner.vddq:g} V, "
-             f"{corner.temp:g} C), written by benches/blocks.py from the schematics"]
+             f"{corner.temp:g} C), written by benches/blocks.py from the netlists that"
+             " signoff supplies (schematics, and the capacitance extraction of the drawn sampler_pair)"]
     for name in names:
         value = values[name]
         lines.append(f"{name} {int(value)}" if name == "step_points" else f"{name} {value:.6g}")
