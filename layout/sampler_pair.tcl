@@ -6,6 +6,7 @@ snap internal
 
 # DRAWING PRIMITIVES
 set pitch 0.44
+set strip_width 0.29
 set gate_gap 0.53
 proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
@@ -49,8 +50,8 @@ proc v2 {x y} {
 # pitch a contact then clears the bare gate end of its neighbour, and the well that the kit draws around a
 # PMOS contact stays 0.34 um from the NMOS across a shared gate line.
 set device_cells [dict create]
-proc device_cell {kind w side} {
-    set key "$kind $w $side"
+proc device_cell {kind w side {length 0.15}} {
+    set key "$kind $w $side $length"
     if {[dict exists $::device_cells $key]} { return [dict get $::device_cells $key] }
     set bare [expr {[string index $kind 1] eq "b"}]
     set kind [string index $kind 0]
@@ -58,9 +59,9 @@ proc device_cell {kind w side} {
     set top [expr {[string index $side 0] eq "t"}]
     set bottom [expr {[string index $side 0] eq "b"}]
     set via [expr {[string index $side 1] eq "l" ? 0 : 100}]
-    set made "${model}_w[string map {. p} $w]_$side[expr {$bare ? "_li" : ""}]"
+    set made "${model}_w[string map {. p} $w][expr {$length == 0.15 ? "" : "_l[string map {. p} $length]"}]_$side[expr {$bare ? "_li" : ""}]"
     set strip_via [expr {$bare ? 0 : 100}]
-    set parameters [magic::gencell_defaults $model sky130 [dict create w $w l 0.15 nf 1 guard 0 \
+    set parameters [magic::gencell_defaults $model sky130 [dict create w $w l $length nf 1 guard 0 \
         topc $top botc $bottom viagate $via gate_to_polycont $::gate_gap viasrc $strip_via viadrn $strip_via]]
     cellname create $made
     pushstack $made
@@ -81,14 +82,16 @@ proc device_cell {kind w side} {
 
 # ISLANDS OF SHARED DIFFUSION
 # Tokens alternate strip net and gate, {s0 g0 s1 g1 ... sN}; a gate is net:side. Strip k lies at x0 + k
-# pitch, finger i between strips i and i+1. Sides tp and bp draw no contact but a poly bar that joins the
-# gate to its neighbours of the same net on that side.
+# pitch, finger i between strips i and i+1, and the pitch grows with the gate length. Sides tp and bp draw no
+# contact but a poly bar that joins the gate to its neighbours of the same net on that side.
 set strips {}
-proc island {name kind w x0 y tokens} {
+proc island {name kind w x0 y tokens {length 0.15}} {
     set half [expr {$w / 2.0}]
+    set step [expr {$length + $::strip_width}]
+    set gate_half [expr {$length / 2.0}]
     set count [expr {([llength $tokens] - 1) / 2}]
     for {set k 0} {$k <= $count} {incr k} {
-        set x [expr {$x0 + $k * $::pitch}]
+        set x [expr {$x0 + $k * $step}]
         lappend ::strips [list $name $k $x [expr {$y - $half}] [expr {$y + $half}] [lindex $tokens [expr {2 * $k}]] \
             [expr {[string index $kind 1] eq "b"}]]
     }
@@ -96,8 +99,8 @@ proc island {name kind w x0 y tokens} {
     for {set i 0} {$i < $count} {incr i} {
         lassign [split [lindex $tokens [expr {2 * $i + 1}]] :] net side
         set cell_side [expr {$side in {tp bp} ? "n" : $side}]
-        lassign [device_cell $kind $w $cell_side] cell centre
-        set x [expr {$x0 + ($i + 0.5) * $::pitch}]
+        lassign [device_cell $kind $w $cell_side $length] cell centre
+        set x [expr {$x0 + ($i + 0.5) * $step}]
         getcell $cell child 0 0 parent [grid $x]um [grid [expr {$y - $centre}]]um
         set sign [expr {[string index $side 0] eq "t" ? 1 : -1}]
         set pad_y [expr {$y + $sign * ($half + $::gate_gap)}]
@@ -115,7 +118,7 @@ proc island {name kind w x0 y tokens} {
             if {$sidea in {t b} && $sideb in {t b}} { rect metal1 $xa [expr {$ya - 0.115}] $xb [expr {$ya + 0.115}] }
         } else {
             set edge [expr {$y + $sign * $half}]
-            rect poly [expr {$xa - 0.075}] [expr {$edge + $sign * 0.075}] [expr {$xb + 0.075}] [expr {$edge + $sign * 0.275}]
+            rect poly [expr {$xa - $gate_half}] [expr {$edge + $sign * 0.075}] [expr {$xb + $gate_half}] [expr {$edge + $sign * 0.275}]
         }
     }
     # a lone metal1 contact pad is under the metal1 minimum area
@@ -304,24 +307,29 @@ v1h 0.45 -8.81
 hwire metal2 -8.81 0 0.45
 
 # TRIM CAPACITORS
-# Binary groups of the 0.44 x 0.15 unit, d1 groups on the left and d2 groups mirrored on the right.
+# Binary groups of the 0.44 x 0.3 unit, d1 groups on the left and d2 groups mirrored on the right. Each row is
+# packed outwards from the tail switch, so the longer unit widens the cell rather than the rows nearer the axis.
 # The gates of all 15 units on one side are one poly ladder with a single contact, which keeps metal off d1.
-# Group: {bit fingers x0 (left side) row_y side}
-set cap_groups {{3 8 -5.015 5.6 bp} {2 4 -5.695 4.0 tp} {1 2 -3.375 4.0 tp} {0 1 -1.935 4.0 tp}}
+# Group: {bit fingers row_y side}, inner group of a row first
+set cap_length 0.3
+set cap_groups {{3 8 5.6 bp} {0 1 4.0 tp} {1 2 4.0 tp} {2 4 4.0 tp}}
 foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
+    set row_end [dict create 5.6 -1.495 4.0 -1.495]
     foreach group $cap_groups {
-        lassign $group bit fingers x0 y side
+        lassign $group bit fingers y side
+        set x0 [expr {[dict get $row_end $y] - $fingers * ($cap_length + $strip_width)}]
+        dict set row_end $y [expr {$x0 - 0.56}]
         set tokens [list $prefix$bit]
         for {set i 0} {$i < $fingers} {incr i} { lappend tokens $net:$side $prefix$bit }
-        if {$sign > 0} { set x0 [expr {-$x0 - $fingers * $pitch}] }
-        island $prefix$bit pb 0.44 $x0 $y $tokens
+        if {$sign > 0} { set x0 [expr {-$x0 - $fingers * ($cap_length + $strip_width)}] }
+        island $prefix$bit pb 0.44 $x0 $y $tokens $cap_length
         if {$bit == 0} { bus $prefix$bit $y [list $prefix$bit] [expr {$sign * 1.25}] } else { bus $prefix$bit $y [list $prefix$bit] }
     }
     # ladder: rungs from each lower group up to the bar of the upper one, and the contact
-    foreach x {-4.3 -2.9 -1.715} {
+    foreach x {-5.0 -3.235 -1.79} {
         rect poly [expr {$sign * $x - 0.075}] 4.3 [expr {$sign * $x + 0.075}] 5.2
     }
-    set x [expr {$sign * 2.3}]
+    set x [expr {$sign * 2.365}]
     rect poly [expr {$x - 0.165}] 4.8 [expr {$x + 0.165}] 5.2
     poly_contact $x 4.8
     v1 $x 4.8
@@ -469,10 +477,10 @@ foreach {bit x_s w} {2 -5.5 2.4 1 -3.5 1.2 0 -1.5 0.84} {
 }
 # outputs of the lower band to the capacitor groups: {x of the output, x of the drop, bus y}
 # the drop of bit 0 ends above the tail spine and reaches its bus on metal2
-foreach {x_out x_drop y_end} {-4.28 -4.28 4.0 -2.28 -2.9 4.0 -0.28 -1.25 4.75} {
+foreach {x_out x_drop y_end} {-4.28 -4.68 4.0 -2.28 -2.94 4.0 -0.28 -1.25 4.75} {
     foreach s {-1 1} {
         set x [expr {$s * -$x_drop}]
-        hwire metal2 6.3 [expr {$s * -$x_out}] $x
+        hwire metal2 6.3 [expr {$s * -$x_out}] $x 0.37
         v2 $x 6.3
         vwire metal3 $x 6.3 $y_end
         v2 $x $y_end
@@ -505,11 +513,11 @@ foreach d {1 -1} {
     vwire metal2 [expr {$d * -3.84}] 14.64 13.25
     v1h [expr {$d * -3.84}] 13.25
     # output down to the group of eight
-    v2 [expr {$d * -5.0}] 12.51
-    v3 [expr {$d * -5.0}] 12.51 v
-    vwire metal4 [expr {$d * -5.0}] 12.51 5.6
-    v3 [expr {$d * -5.0}] 5.6 v
-    v2 [expr {$d * -5.0}] 5.6
+    v2 [expr {$d * -5.33}] 12.51
+    v3 [expr {$d * -5.33}] 12.51 v
+    vwire metal4 [expr {$d * -5.33}] 12.51 5.6
+    v3 [expr {$d * -5.33}] 5.6 v
+    v2 [expr {$d * -5.33}] 5.6
 }
 # sign gates: sn on the left from its track, trim bit 4 on the right from its input
 v2 -5.28 13.9
@@ -563,7 +571,7 @@ v3 3.0 9.4
 # RAILS, STRAPS AND WELLS
 tap_strip p -6.1 6.1 11.8
 tap_strip n -6.1 6.1 16.7
-rect nwell -6.3 -5.7 6.3 10.51
+rect nwell -7.1 -5.7 7.1 10.51
 rect nwell -6.3 13.07 6.3 17.1
 # Supply straps on metal3 at the outer edge, clear of the first inverter's input drop. On metal2 beside that
 # drop, the vdd strap alone gave o1 0.4 fF more than o2.
@@ -596,7 +604,7 @@ vwire metal2 -1.2 -13.4 -16.4 0.26
 # TOP CELL
 # R on the left, F mirrored on the right. Rails, wells and the input lines cross the gap; clocks and outputs
 # leave by the lower edge and the trim inputs by the upper edge, at mirrored places.
-set offset 7.0
+set offset 7.7
 load sampler_pair
 getcell sampler child 0 0 parent -[grid $offset]um 0um
 getcell sampler h child 0 0 parent [grid $offset]um 0um
@@ -609,8 +617,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -1.1 1.1 0.29 }
-foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -0.9 $y1 0.9 $y2 }
+set gap [expr {$offset - 6.1}]
+foreach y {16.7 11.8 6.9 -9.45 -15.55} { hwire metal1 $y -$gap $gap 0.29 }
+foreach {y1 y2} {-5.7 10.51 13.07 17.1 -15.94 -11.82} { rect nwell -$gap $y1 $gap $y2 }
 # A vss shield between the samplers: the reset of one sampler otherwise kicks the facing o2 and d2 of the other
 # through about 0.1 fF, enough to move the threshold by millivolts.
 vwire metal2 0 -13.0 11.8
