@@ -307,11 +307,11 @@ v1h 0.45 -8.81
 hwire metal2 -8.81 0 0.45
 
 # TRIM CAPACITORS
-# Binary groups of the 0.44 x 0.3 unit, d1 groups on the left and d2 groups mirrored on the right. Each row is
+# Binary groups of the 0.44 x 0.35 unit, d1 groups on the left and d2 groups mirrored on the right. Each row is
 # packed outwards from the tail switch, so the longer unit widens the cell rather than the rows nearer the axis.
 # The gates of all 15 units on one side are one poly ladder with a single contact, which keeps metal off d1.
 # Group: {bit fingers row_y side}, inner group of a row first
-set cap_length 0.3
+set cap_length 0.35
 set cap_groups {{3 8 5.6 bp} {0 1 4.0 tp} {1 2 4.0 tp} {2 4 4.0 tp}}
 foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
     set row_end [dict create 5.6 -1.495 4.0 -1.495]
@@ -326,10 +326,10 @@ foreach {sign net prefix} {-1 d1 cn 1 d2 cp} {
         if {$bit == 0} { bus $prefix$bit $y [list $prefix$bit] [expr {$sign * 1.25}] } else { bus $prefix$bit $y [list $prefix$bit] }
     }
     # ladder: rungs from each lower group up to the bar of the upper one, and the contact
-    foreach x {-5.0 -3.235 -1.79} {
+    foreach x {-5.2 -3.3 -1.815} {
         rect poly [expr {$sign * $x - 0.075}] 4.3 [expr {$sign * $x + 0.075}] 5.2
     }
-    set x [expr {$sign * 2.365}]
+    set x [expr {$sign * 2.415}]
     rect poly [expr {$x - 0.165}] 4.8 [expr {$x + 0.165}] 5.2
     poly_contact $x 4.8
     v1 $x 4.8
@@ -477,7 +477,7 @@ foreach {bit x_s w} {2 -5.5 2.4 1 -3.5 1.2 0 -1.5 0.84} {
 }
 # outputs of the lower band to the capacitor groups: {x of the output, x of the drop, bus y}
 # the drop of bit 0 ends above the tail spine and reaches its bus on metal2
-foreach {x_out x_drop y_end} {-4.28 -4.68 4.0 -2.28 -2.94 4.0 -0.28 -1.25 4.75} {
+foreach {x_out x_drop y_end} {-4.28 -4.855 4.0 -2.28 -3.015 4.0 -0.28 -1.25 4.75} {
     foreach s {-1 1} {
         set x [expr {$s * -$x_drop}]
         hwire metal2 6.3 [expr {$s * -$x_out}] $x 0.37
@@ -513,11 +513,12 @@ foreach d {1 -1} {
     vwire metal2 [expr {$d * -3.84}] 14.64 13.25
     v1h [expr {$d * -3.84}] 13.25
     # output down to the group of eight
-    v2 [expr {$d * -5.33}] 12.51
-    v3 [expr {$d * -5.33}] 12.51 v
-    vwire metal4 [expr {$d * -5.33}] 12.51 5.6
-    v3 [expr {$d * -5.33}] 5.6 v
-    v2 [expr {$d * -5.33}] 5.6
+    v2 [expr {$d * -3.735}] 12.51
+    rect metal2 [expr {$d * -3.735}] 12.325 [expr {$d * -3.4}] 12.695
+    v3 [expr {$d * -3.735}] 12.51 v
+    vwire metal4 [expr {$d * -3.735}] 12.51 5.6
+    v3 [expr {$d * -3.735}] 5.6 v
+    v2 [expr {$d * -3.735}] 5.6
 }
 # sign gates: sn on the left from its track, trim bit 4 on the right from its input
 v2 -5.28 13.9
@@ -571,7 +572,7 @@ v3 3.0 9.4
 # RAILS, STRAPS AND WELLS
 tap_strip p -6.1 6.1 11.8
 tap_strip n -6.1 6.1 16.7
-rect nwell -7.1 -5.7 7.1 10.51
+rect nwell -7.45 -5.7 7.45 10.51
 rect nwell -6.3 13.07 6.3 17.1
 # Supply straps on metal3 at the outer edge, clear of the first inverter's input drop. On metal2 beside that
 # drop, the vdd strap alone gave o1 0.4 fF more than o2.
@@ -604,7 +605,7 @@ vwire metal2 -1.2 -13.4 -16.4 0.26
 # TOP CELL
 # R on the left, F mirrored on the right. Rails, wells and the input lines cross the gap; clocks and outputs
 # leave by the lower edge and the trim inputs by the upper edge, at mirrored places.
-set offset 7.7
+set offset 8.05
 load sampler_pair
 getcell sampler child 0 0 parent -[grid $offset]um 0um
 getcell sampler h child 0 0 parent [grid $offset]um 0um
