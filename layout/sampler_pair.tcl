@@ -308,7 +308,7 @@ hwire metal2 -8.81 0 0.45
 
 # TRIM CAPACITORS
 # Binary groups of the 0.44 x 0.35 unit, d1 groups on the left and d2 groups mirrored on the right. Each row is
-# packed outwards from the tail switch, so the longer unit widens the cell rather than the rows nearer the axis.
+# packed outwards from the tail switch and reaches 1.15 um past the rails, inside a widened well.
 # The gates of all 15 units on one side are one poly ladder with a single contact, which keeps metal off d1.
 # Group: {bit fingers row_y side}, inner group of a row first
 set cap_length 0.35
@@ -514,6 +514,7 @@ foreach d {1 -1} {
     v1h [expr {$d * -3.84}] 13.25
     # output down to the group of eight
     v2 [expr {$d * -3.735}] 12.51
+    # fills the notch between the via pad and the output strap
     rect metal2 [expr {$d * -3.735}] 12.325 [expr {$d * -3.4}] 12.695
     v3 [expr {$d * -3.735}] 12.51 v
     vwire metal4 [expr {$d * -3.735}] 12.51 5.6
