@@ -79,7 +79,7 @@ The row sampler_resolve (500 ps at ss) is met with 19 ps to spare, where the fir
 - The resolve time misses our own 450 ps at ss by 31 ps, and d1, d2, o1, o2, a1, a2 and q stay above their targets. The wiring of the output stage costs 50 ps of it, and no driver sizing tried closes the gap (sampler_pair-layout-resolve).
 - The threshold at code 0 sits 2.8 to 3.5 mV from zero, against 1.5 mV. The causes found so far are in sampler_pair-layout-offset.
 - The wiring and junctions on d1 and d2 still dilute the trim. The 0.35 um unit switches 2.5 times the capacitance of the 0.15 um unit and gives about 4 mV a step on the extracted cell, where the 0.15 um unit gave 3.1 mV on the schematic.
-- Single steps scatter between about 2.5 and 6 mV around the mean in the bench's table, most at the codes where bit 0 switches. Two runs of one netlist differ by up to 0.1 mV at a code.
+- Single steps scatter between about 2.5 and 6 mV around the mean in the bench's table, most at the codes where bit 0 switches. Two runs of one netlist differed by up to 0.5 mV at a code.
 - ck and ckb carry 8.04 fF of wiring, 0.04 fF above the target, of which about 0.3 fF is the clock stub that balances the inputs.
 
 The fault fault_layout (tests/faults/layout_cap_rung.patch) leaves out the poly rung that joins the trim group of four units to its ladder, so the gates of the cn2 and cp2 groups float. LVS fails on it (88 nets in the layout against 84 in the schematic) and passes on the clean tree.
