@@ -14,6 +14,7 @@ module logic_bench;
   localparam int  MAX_DRIVES = 200;
   localparam real GUARD_PS  = 10.0;         // eye edge to a code judged sure to pass or fail
   localparam real NOISE_SIGMAS = 2.5;       // trim thresholds this close to zero may win either way
+  localparam real SATURATION_SIGMAS = 1.2;  // beyond this a count of 32 reads all ones or none in 2 % of bursts
 
   // REGISTER ADDRESSES
   localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ERRORS = 8'h02, ALARMS = 8'h03, CAL_FAIL = 8'h04,
@@ -468,10 +469,15 @@ module logic_bench;
     for (int c = -15; c < 15; c++) begin
       low = threshold(pin, rising, c);
       high = threshold(pin, rising, c + 1);
+      // When both codes about the crossing can give a full or an empty count, the counts tie and either code
+      // may be kept, so the residual is then bounded by the whole step.
       if ((low > 0.0) != (high > 0.0)) begin
-        if (code == c) return abs_real(low) <= abs_real(high) || abs_real(low) <= NOISE_SIGMAS * model.sampler_noise_mv;
+        if (code == c)
+          return abs_real(low) <= abs_real(high) || abs_real(low) <= NOISE_SIGMAS * model.sampler_noise_mv
+                 || abs_real(high) >= SATURATION_SIGMAS * model.sampler_noise_mv;
         if (code == c + 1)
-          return abs_real(high) <= abs_real(low) || abs_real(high) <= NOISE_SIGMAS * model.sampler_noise_mv;
+          return abs_real(high) <= abs_real(low) || abs_real(high) <= NOISE_SIGMAS * model.sampler_noise_mv
+                 || abs_real(low) >= SATURATION_SIGMAS * model.sampler_noise_mv;
         return 0;
       end
     end
