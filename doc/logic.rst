@@ -705,8 +705,10 @@ whole bring-up and checks:
 
 - the flags: ERRORS, ALARMS, the error, alarm and ready outputs, and the step it ends in;
 - the trims: each sampler's code is one of the two about the zero crossing of its trim threshold plus its die
-  offset, the nearer one or either whose threshold lies within 2.5 times the sampler noise (rms) of zero, and a
-  sampler without a crossing keeps code 0 and is marked in CAL_FAIL;
+  offset, the nearer one or either whose threshold lies within 2.5 times the sampler noise (rms) of zero, or
+  either when the nearer one lies more than 1.2 times the noise from zero (both counts may then read 0 and 32 and
+  tie; doc/notes/logic-bench-trim-ties.md), and a sampler without a crossing keeps code 0 and is marked in
+  CAL_FAIL;
 - the gate training: position, run, number of runs, low openings, and every curve word (edges, lvl, pass,
   class, re-read count);
 - the centring: the delay code, its run, the at-end flag and the pin mask follow the rules from the table the
