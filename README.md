@@ -18,11 +18,15 @@ Built so far:
   paths whose parameters the block runs (benches/blocks.py, doc/model_parameters.rst) measure at each corner;
 - the benches that close the logic around the model (`logic`, `model`), the strobe bench for the noisy idle, and
   the lane, which now runs on the codes that the logic found on the model;
-- two of the four faults (fault_logic, fault_circuit_model), and a short timing and voltage budget (budget/).
+- the drawn sampler pair (layout/sampler_pair.tcl, doc/sampler_pair_layout.md): a common-centroid layout drawn by
+  one Magic script, clean in DRC and LVS, whose capacitance extraction every bench and the lane now simulate;
+- the offset bench (doc/offset.md), which calibrates ten mismatch seeds a corner with the logic on the model and
+  measures the residual on the transistors;
+- the four faults (fault_logic, fault_circuit_model, fault_circuit, fault_layout), and a short timing and voltage
+  budget (budget/).
 
-The sampler layout, the offset bench, the logic's OpenROAD flow, the other two faults and the datasheet are not
-built yet. signoff/pending lists them with every row of the specification not met yet and the misses found at
-the crossed corners.
+The logic's OpenROAD flow and the datasheet are not built yet. signoff/pending lists them with every row of the
+specification not met yet and the misses found at the crossed corners.
 
 ## Block diagram
 
@@ -47,13 +51,14 @@ die are bench models in benches/.
 
 ## Results
 
-Figures marked schematic come from the schematics, netlisted by xschem with junction areas and estimated wire
-loads; figures marked model come from the lane model, whose parameters the block runs measured on those
-schematics in the same run. No layout is extracted yet. Runs of 2026-12-20, all at the locked corners
+Every block but sampler_pair is simulated from its schematic, netlisted by xschem with junction areas and
+estimated wire loads. sampler_pair is simulated from the capacitance extraction of its layout in every bench,
+the lane included; figures marked extracted rest on it. Figures marked model come from the lane model, whose
+parameters the block runs measured on these netlists in the same run. Runs of 2026-12-20, all at the locked corners
 (tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C), each by
 `signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff` unless said otherwise.
 
-### Lane (bench `lane`, schematic; codes from the logic on the model)
+### Lane (bench `lane`, schematic with the extracted sampler; codes from the logic on the model)
 
 A 64-bit PRBS7 write burst through ser8, predrv and drv to the far pad, then a 64-bit PRBS7 read burst from the
 memory die through dqdly, strx, gate, dline, sampler_pair and demux, both neighbours switching with their own
@@ -73,18 +78,22 @@ at the sampler input, by the same definitions in the model and on the transistor
 | read errors / bits (8 words, 64 gated edges) | 0 / 64 | 0 / 64 | 0 / 64 |
 | write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.4 |
 | write eye at the far pad, width (UI) | 0.99 | 0.96 | 0.98 |
-| codes from the logic: trim R and F, delay code, gate position (enable from UI) | 0, 0, 14, 38 (94) | 0, 0, 10, 38 (94) | 0, 0, 21, 38 (94) |
-| read eye height at the sampling instants, transistors / model (mV) | 108.7 / 108.3 | 112.1 / 119.2 | 115.4 / 115.6 |
-| difference (lane.eye_height_error_pct, at most 20) | 0.36 % | 6.33 % | 0.22 % |
-| sampling margin, transistors / model (ps) | 225.6 / 229.3 | 218.2 / 226.7 | 226.0 / 231.1 |
-| difference (lane.margin_error_pct, at most 20) | 1.64 % | 3.87 % | 2.23 % |
-| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +30.9 | +18.6 | +36.9 |
-| energy per bit, every supply, strobe path included (pJ/bit) | 5.06 | 4.56 | 6.13 |
+| codes from the logic: trim R and F, delay code, gate position (enable from UI) | -1, -1, 14, 38 (94) | -1, -1, 10, 38 (94) | -1, -1, 21, 38 (94) |
+| read eye height at the sampling instants, transistors / model (mV) | 109.1 / 108.1 | 109.7 / 118.0 | 117.0 / 116.0 |
+| difference (lane.eye_height_error_pct, at most 20) | 0.84 % | 7.54 % | 0.84 % |
+| sampling margin, transistors / model (ps) | 209.6 / 212.9 | 206.4 / 218.1 | 205.4 / 210.5 |
+| difference (lane.margin_error_pct, at most 20) | 1.57 % | 5.66 % | 2.48 % |
+| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +28.9 | +14.3 | +35.8 |
+| energy per bit, every supply, strobe path included (pJ/bit) | 5.15 | 4.63 | 6.23 |
+
+The sampler's extraction added about 20 ps of aperture (74 ps at tt against 54 ps on the schematic) and 8 fF of
+clock load on the delay line, which took 12 to 21 ps off the sampling margin; the read eye moved
+by less than 3 mV.
 
 doc/plots/eyes_tt.png shows the write eye at the far pad and the read eye at the controller's DQ pad of an
 earlier tt run, whose codes came from the lane's own search (benches/plot_eyes.py).
 
-### Training on the model (bench `model`, model)
+### Training on the model (bench `model`, model; parameters from the schematics and the extracted sampler)
 
 The controller logic brings the model up at 81 read arrivals, a 4 ns sweep of the memory's read latency at 50 ps
 steps, once without idle noise and once with 66 mV peak of seeded idle noise at the strx pins (reads 80 ns apart,
@@ -97,30 +106,68 @@ noise (doc/model.rst).
 |---|---|---|---|---|
 | arrivals trained (model.arrivals) | at least 81 | 81 | 81 | 81 |
 | gate margin, least (ps) | at least 400 | 648.4 | 660.1 | 612.4 |
-| centring error, largest over pins and arrivals (ps) | at most 40 | 27.8 | 14.6 | 29.1 |
+| centring error, largest over pins and arrivals (ps) | at most 40 | 35.3 | 27.0 | 35.1 |
 | isolated-point alarms on wider windows / missed on one-point windows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | trainings on a one-point window | at least 1 | 4 | 4 | 4 |
-| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.828 | 0.790 | 0.856 |
+| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.796 | 0.757 | 0.836 |
 | read errors at the trained codes / bits | | 0 / 93,312 | 0 / 93,312 | 0 / 93,312 |
 | first gated edge samples bit 0 (R1 checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
 
 At every arrival and corner the centring pass run starts at code 0, so the run-at-an-end alarm is raised in
-every bring-up (listed in signoff/pending as `centring_run_at_code0`).
+every bring-up (listed in signoff/pending as `centring_run_at_code0`). The extracted sampler's 20 ps of extra
+aperture moved the sampling instant at code 0 further into the eye, and the centring error grew from 27.8, 14.6
+and 29.1 ps on the schematic sampler to the figures above.
 
 ### Logic (bench `logic`, RTL around the model, no process corner)
 
-A Verilator testbench of the controller logic around the model on the tt parameter file, 24 cases (the nine of
-the specification and the design review's cases, doc/logic.rst), and an Icarus reset test of the RTL alone.
+A Verilator testbench of the controller logic around the model on the tt parameter file
+(tests/cases/model_nominal.txt, now from the extracted sampler), 24 cases (the nine of the specification and the
+design review's cases, doc/logic.rst), and an Icarus reset test of the RTL alone. The trim check accepts either
+code about the crossing when both counts can read 0 and 32 (doc/notes/logic-bench-trim-ties.md).
 
 | figure | limit | value |
 |---|---|---|
-| failed checks (logic.failures) | 0 | 0 of 13,546 |
+| failed checks (logic.failures) | 0 | 0 of 13,664 |
 | cases (logic.cases) | at least 9 | 24 |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 of 389 output bits |
 
 `make rtl-synth` synthesises the logic with Yosys (read_slang) to about 26,600 generic cells and 5,041
 flip-flops with no latch; `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs eight unit
 testbenches with no failure.
+
+### Sampler pair layout (signoff/sampler_pair.toml, extracted)
+
+layout/sampler_pair.tcl draws the pair from the kit's device generators in one Magic script (`make layout`): each
+input pair split as AABBBBAA with dummy fingers at the row ends, the trim arrays of d1 and d2 mirrored about each
+sampler's axis, and sampler F a mirror copy of R beside it with the inputs and the clocks routed alike
+(doc/sampler_pair_layout.md, doc/plots/sampler_pair_layout.png). `signoff run signoff/sampler_pair.toml` judges the
+cell alone:
+
+| figure | value |
+|---|---|
+| DRC, kit KLayout deck and Magic full rules | no violation |
+| LVS, Magic extraction against the schematic with netgen | 164 devices and 18 ports match |
+| size, area (sampler_pair.area_um2) | 31.59 x 34.14 um, 1078 um2 |
+| wiring capacitance of the extraction (sampler_pair.wiring_fF) | 317 fF |
+| wiring of d1 and d2, o1 and o2, q and qb, ck and ckb (fF) | 8.56 and 8.60, 5.17 and 5.07, 4.34 and 4.18, 8.04 and 8.04 |
+| fault_layout (a trim group's poly rung left out) | caught by LVS |
+
+The sampler bench on the extraction (`signoff sim signoff/aargate.toml sampler --corner tt|ss|ff`), against the
+schematic's figures before the layout:
+
+| figure | tt | ss | ff | schematic tt, ss, ff |
+|---|---|---|---|---|
+| resolve time for 20 mV (ps, at most 500 at ss) | 401.8 | 480.8 | 327.6 | 311, 376, 247 |
+| threshold at code +15 / -15 (mV) | 65.3 / -59.6 | 60.9 / -55.4 | 67.0 / -61.9 | about +-46 to +-50 |
+| threshold at code 0 (mV) | 3.50 | 2.80 | 3.29 | 0.12 to 0.14 |
+| largest trim step, mean step (mV) | 5.34, 4.16 | 5.94, 3.88 | 6.25, 4.30 | 3.35 to 3.85, 3.1 to 3.3 |
+| ck and ckb load (fF) | 26.7, 26.9 | 27.0, 27.0 | 26.8, 27.1 | 19.1 to 19.4 |
+
+The wiring made the trim step a third smaller and the resolve time about 100 ps longer than on the schematic. The
+trim unit was then lengthened from 0.15 to 0.35 um, because dqdly's offset of about 20 mV sigma, common to both
+samplers, left two of ten seeds without a crossing in the trim range (doc/notes/sampler_pair-trim-range.md). The
+first layout, a row-and-channel plan, held 714 fF of wiring and resolved in 692 ps at ss
+(doc/notes/sampler_pair-layout-resolve.md).
 
 ### Idle strobe (bench `strobe`, schematic)
 
@@ -133,7 +180,7 @@ idles at high impedance with the gate enable high, before each of two reads 40 n
 | peak noise at the strx pins (strobe.noise_peak_mv, mV) | at least 60 | 71.0 | 70.9 | 71.1 |
 | peak noise at its source, differential (mV) | | 1659 | 1509 | 1847 |
 
-### Blocks (schematic)
+### Blocks (schematic; sampler_pair extracted)
 
 The strx and gate rows are runs of the gate with its lvl flop; the other rows are unchanged by it.
 
@@ -154,8 +201,8 @@ The strx and gate rows are runs of the gate with its lvl flop; the other rows ar
 | dline, `delay` | delay at code 0 / code 47 (ps) | 392 / 1038 | 501 / 1412 | 315 / 752 |
 | dline, `delay` | span (ps), largest step (ps), reversals, largest duty-cycle error (ps) | 661, 17.0, 0, 11.1 | 929, 22.9, 0, 11.0 | 448, 12.0, 0, 11.1 |
 | dqdly, `dqdly` | delay (ps), chain bandwidth (GHz), current (mA) | 677, 0.95, 3.10 | 884, 0.69, 2.85 | 516, 1.33, 3.71 |
-| sampler_pair, `sampler` | resolve time for 20 mV (ps) | 311 | 376 | 247 |
-| sampler_pair, `sampler` | trim range (mV), largest trim step (mV) | +46.1 / -46.5, 3.35 | +47.1 / -47.1, 3.54 | +50.0 / -50.3, 3.85 |
+| sampler_pair, `sampler` (extracted) | resolve time for 20 mV (ps) | 401.8 | 480.8 | 327.6 |
+| sampler_pair, `sampler` (extracted) | trim range (mV), largest trim step (mV) | +65.3 / -59.6, 5.34 | +60.9 / -55.4, 5.94 | +67.0 / -61.9, 6.25 |
 | demux, `demux` | words / gated edges / word errors for 64 edges and a static postamble | 8 / 64 / 0 | 8 / 64 / 0 | 8 / 64 / 0 |
 | memory die, `memdie` | driver resistance up / down (ohm), far-pad edge (ps) | 48.5 / 47.9, 131 | 74.1 / 73.3, 200 | 33.8 / 33.5, 90 |
 
