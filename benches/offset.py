@@ -237,7 +237,9 @@ def as_integrated(search, t, jumped, reach, timing, sampler):
 # The table walks out from the zero codes, +0 up to +15 and then -0 down to -15, each walk starting with a wide
 # search, so that a code whose threshold lies beyond what dqdly can give the samplers spoils no code nearer zero.
 
-WIDE = (9, 96e-3)               # decisions and span about the start
+# The -0 walk starts from the end of the +15 search less 15 steps, which lies far above dqdly's range when the
+# upper codes ran past it, so the wide search reaches +-384 mV and still ends on the narrow searches' grid.
+WIDE = (11, 384e-3)             # decisions and span about the start
 NARROW = (5, 8e-3)
 TRIM_STEP = blocks.TRIM_STEP
 RESIDUAL = (9, 32e-3)

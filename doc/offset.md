@@ -23,7 +23,7 @@ No element may stand between dqdly and the samplers, so the bench moves dqdly's 
 
 A search is a successive approximation, with the search value in volts at the sampler input. The bench drives the source difference through the inverse of the seed's transfer (a B-source pwl of the DC sweep, clamped at its ends), so that the search value and the sampler input agree to the interpolation error of the sweep. Sampler R decides on each rising clock edge and F on each falling one. The input shows R's value while ck is low and F's while ck is high, each half period being the settling time rounded up to 50 ps, at least 0.9 ns (1.8 ns periods at ff, 2.3 to 2.4 ns at tt, 3.1 to 3.2 ns at ss). After a decision the sampler's value moves by its step against the decision in a smooth window that opens 0.4 ns after the decision and shuts 0.1 ns before the value is shown again. blocks.py supplies the search schedule, the trim code sequence and the reading of the thresholds. doc/notes/offset-bench.md has the reasons for the rest.
 
-The table walks out from the zero codes: +0 up to +15, then -0 down to -15. Each walk starts with a wide search of 9 decisions over plus or minus 96 mV, and each later code with 5 decisions over plus or minus 7.75 mV about the last threshold plus 3.2 mV, which ends within 0.25 mV. Both samplers step the codes together, as offset_cal does. A code whose threshold lies beyond what dqdly can give the samplers is held at that limit and printed; calibration decides the same on it as on the true threshold, since its input never reaches either. A search that runs out of reach inside dqdly's range fails the run.
+The table walks out from the zero codes: +0 up to +15, then -0 down to -15. Each walk starts with a wide search of 11 decisions over plus or minus 384 mV (the -0 walk starts from wherever the +15 search ended less 15 steps, far above dqdly's range when the upper codes ran past it; doc/notes/offset-bench-walk-start.md), and each later code with 5 decisions over plus or minus 7.75 mV about the last threshold plus 3.2 mV, which ends within 0.25 mV. Both samplers step the codes together, as offset_cal does. A code whose threshold lies beyond what dqdly can give the samplers is held at that limit and printed; calibration decides the same on it as on the true threshold, since its input never reaches either. A search that runs out of reach inside dqdly's range fails the run.
 
 The residual search runs R first and then F, each with 9 decisions from 0 over plus or minus 32 mV, which ends within 0.06 mV. While one sampler is searched, the other's input lies 10 mV above and below its threshold in turn, as data would leave it. The value that the bench adds for a decision is put on the input at the decision ahead of it, so that the input shows it while the sampler samples. With both samplers near their thresholds at once, F's threshold at ff moved by several mV (doc/notes/sampler_pair-both-at-threshold.md).
 
