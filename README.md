@@ -265,7 +265,7 @@ of wall time and 82 CPU minutes on this machine's 8 cores on 2026-12-20, with th
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: netlists every schematic from source, runs the unit tests, the logic's lint, synthesis and unit testbenches (`make rtl-checks`), the channel check and the review runs (`make review`), then `signoff run` whole on each configuration in signoff/, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the test command: netlists every schematic from source, runs the unit tests, the logic's lint, synthesis and unit testbenches (`make rtl-checks`), the channel check and the review runs (`make review`), draws the sampler layout (`make layout`), then `signoff run` whole on each configuration in signoff/ (aargate.toml and sampler_pair.toml), and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 | `make lane` | the transistor lane at tt on the codes that the logic found on the model, then its table |
 | `make model-bench` | the model bench at tt: block runs, then the logic trained on the model over the arrival sweep |
 | `make logic` | the logic bench (every case) and the Icarus reset test |
@@ -274,9 +274,11 @@ of wall time and 82 CPU minutes on this machine's 8 cores on 2026-12-20, with th
 | `make rtl-lint`, `make rtl-synth`, `make rtl-unit` | Verilator lint, Yosys synthesis with a latch check, and the RTL unit testbenches |
 | `make crossed` | every block bench at the four crossed corners, outside CI; its table lands in build/crossed/table.md |
 | `make budget` | prints the read timing and voltage budget from budget/inputs.txt |
+| `make layout` | draws sampler_pair with Magic into build/layout/sampler_pair.gds (`make test` runs it before sign-off) |
+| `make layout-plot` | redraws doc/plots/sampler_pair_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make plots` | redraws doc/plots/channel_loss.png, and doc/plots/eyes_tt.png from the lane run that `make lane` left (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs
-ngspice, xschem, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and the sky130A kit under
-$PDK_ROOT. .ci/run installs the packages, checks the tools and runs `make test`.
+ngspice, xschem, Magic, Netgen, KLayout, Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy,
+and the sky130A kit under $PDK_ROOT. .ci/run installs the packages, checks the tools and runs `make test`.

@@ -56,3 +56,7 @@ The NOR pull-ups were left as they were. In a copy of the extracted netlist at s
 | 10 | -5 / -7 | -0.29 / 1.76 | 23.83 / 34.47 | -29.43 | 0 / 0 |
 
 The largest residual is 3.29 mV (seed 8, R) against the specification's 12 mV. The untrimmed offsets reach 52.7 mV (seed 7, F), which code -11 cancels, and their sigma over the seeds is 25.8 mV for the worse sampler. Code -15 of seed 7's F sampler lies 68.7 mV below its code 0.
+
+The table above came from the offset bench before the fix of F's residual search (offset-bench-residual-order)
+and before its wider first searches (offset-bench-walk-start). doc/offset.md gives the runs of the final bench at
+tt, ss and ff.
