@@ -61,97 +61,94 @@ The residual search was shortened from 12 decisions over plus or minus 64 mV to 
 
 ## Results
 
-Schematic: dqdly and sampler_pair netlisted by xschem with junction areas and estimated wire loads; no layout is extracted yet. Seeds 1 to 10 at each locked corner, runs of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner C --samples 10 -j 2 --out build/signoff/offset_C`.
+Extracted sampler_pair (capacitance only, 0.44 x 0.35 um trim unit) with dqdly from its schematic. Seeds 1 to 10 at
+each locked corner, runs of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner C --samples 10 -j 2
+--out build/signoff/offset_C` (ff with `-j 4`), on a machine shared with other runs, which moves the CPU figures by
+10 to 30 %.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset, worse sampler, largest over the seeds (mV) | at most 12 | 2.66 (seed 2) | 1.68 (seed 8) | 2.51 (seed 10) |
-| untrimmed offset of the worse sampler, sigma over the seeds (mV) | reported | 20.9 | 25.3 | 19.7 |
-| untrimmed offset, largest magnitude (mV) | reported | 40.9 (seed 10) | 43.2 (seed 10) | 40.0 (seed 10) |
-| untrimmed offset of all 20 samplers, sigma (mV) | | 16.1 | 20.1 | 15.1 |
-| dqdly's zero at the samplers, sigma (mV) | | 16.3 | 20.7 | 15.1 |
-| samplers' own threshold at code 0, sigma (mV) | | 8.0 | 8.0 | 7.9 |
-| seeds with codes held at dqdly's limit | | 4 | 2 | 5 |
-| search clock period (ns) | | 2.3 to 2.4 | 3.1 to 3.2 | 1.8 |
-| CPU a seed, mean and largest (s) | at most 100 | 42, 54 | 44, 53 | 60, 72 |
-| CPU a seed: transfer, table, logic, residual (s, mean) | | 2.4, 32.4, 2.3, 5.3 | 2.7, 32.1, 2.6, 6.2 | 12.3, 37.9, 2.4, 7.4 |
+| residual offset, worse sampler, largest over the seeds (mV) | at most 12 | 3.32 (seed 8) | 3.85 (seed 5) | 3.90 (seed 3) |
+| untrimmed offset of the worse sampler, sigma over the seeds (mV) | reported | 21.7 | 25.8 | 20.5 |
+| untrimmed offset, largest magnitude (mV) | reported | 47.9 (seed 7) | 52.7 (seed 7) | 46.3 (seed 7) |
+| CPU a seed, mean and largest (s) | at most 100 | 67, 75 | 69, 77 | 94, 105 |
 
-These runs came before the fix of F's residual search (offset-bench-residual-order), so each F residual in them is at least -0.2 mV even where the true one was more negative, and offset_residual can read low.
+For offset_untrimmed_worst, a row without a limit, signoff's summary names the value of seed 1 with the range of
+all ten; the row above gives the largest. At ff the transfer run takes 20 s against 4 s at tt and ss, because each
+of its 41 DC points needs gmin stepping there, and two seeds went past 100 s while four runs shared the machine.
 
-For offset_untrimmed_worst, a row without a limit, signoff's summary names the value of seed 1 with the range of all ten; the row above gives the largest. The samplers' own threshold is the untrimmed offset plus dqdly's zero, the threshold at the sampler pins. The runs shared the machine with others, which moves the CPU figures by 10 to 30 %.
-
-In the tables below a code is the signed trim code, the residual is the fresh measurement at the chosen code and "table" the value of the offset table there, and the last but one column counts the codes of R and F held at dqdly's limit.
+In the tables below a code is the signed trim code, the residual is the fresh measurement at the chosen code and
+"table" the value of the offset table there, and "held" counts the codes of R and F held at dqdly's limit.
 
 ### tt
 
 | seed | codes R / F | residual R / F (mV) | table at the code R / F (mV) | untrimmed R / F (mV) | dqdly's zero (mV) | held | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 1 | +0 / +3 | +0.55 / -0.05 | -0.22 / -2.04 | -0.2 / -11.8 | +10.3 | 0 / 0 | 54 |
-| 2 | -2 / +3 | -2.66 / +0.28 | -2.76 / +0.70 | +4.7 / -9.6 | +5.8 | 0 / 0 | 53 |
-| 3 | -1 / -1 | -1.46 / +0.24 | -0.86 / -0.80 | +2.3 / +2.7 | -9.9 | 0 / 0 | 43 |
-| 4 | +5 / -1 | -1.08 / -0.12 | -1.02 / -0.42 | -17.1 / +2.7 | +13.4 | 0 / 0 | 41 |
-| 5 | +3 / +4 | +0.91 / -0.06 | +0.96 / -0.99 | -8.8 / -13.7 | +13.7 | 8 / 8 | 49 |
-| 6 | -5 / -9 | +0.75 / +0.88 | +0.68 / -0.91 | +17.4 / +28.6 | -18.0 | 0 / 0 | 48 |
-| 7 | -9 / -8 | +0.32 / +0.77 | -1.32 / +0.86 | +26.3 / +26.3 | -30.8 | 0 / 0 | 35 |
-| 8 | +0 / -1 | -0.44 / -0.04 | -0.53 / -1.33 | -0.5 / +3.2 | +1.7 | 5 / 6 | 34 |
-| 9 | -1 / +4 | +0.84 / +0.96 | +0.92 / +0.55 | +4.4 / -12.2 | +4.3 | 1 / 1 | 34 |
-| 10 | -5 / -13 | -0.03 / +0.08 | +1.13 / -0.76 | +17.0 / +40.9 | -24.8 | 0 / 5 | 34 |
+| 1 | +2 / +4 | +0.30 / +0.72 | +0.82 / +0.30 | -9.5 / -18.0 | +10.7 | 1 / 3 | 66 |
+| 2 | +2 / +1 | -0.84 / -1.32 | -0.58 / -0.35 | -9.9 / -5.8 | +8.0 | 0 / 0 | 73 |
+| 3 | -4 / -3 | -0.99 / -3.11 | -1.65 / -3.52 | +17.3 / +10.6 | -10.1 | 0 / 0 | 75 |
+| 4 | -1 / -2 | -1.51 / -1.86 | -1.65 / -1.57 | +2.9 / +7.2 | +11.3 | 5 / 6 | 72 |
+| 5 | +2 / +3 | +1.08 / -1.82 | +0.67 / -2.34 | -8.7 / -15.7 | +14.6 | 12 / 13 | 65 |
+| 6 | -3 / -1 | +0.35 / +0.98 | -0.31 / +1.43 | +13.5 / +5.5 | -10.8 | 6 / 6 | 67 |
+| 7 | -7 / -11 | -1.68 / -1.06 | -1.84 / -0.02 | +29.5 / +47.9 | -26.9 | 7 / 11 | 60 |
+| 8 | +2 / +0 | -2.69 / -3.32 | -2.38 / -2.80 | -12.3 / -2.8 | +12.2 | 0 / 2 | 65 |
+| 9 | +1 / -1 | +1.32 / +2.20 | +1.51 / +1.44 | -3.4 / +6.5 | +6.0 | 0 / 3 | 63 |
+| 10 | -5 / -7 | -2.08 / +0.73 | -2.13 / +0.34 | +20.9 / +31.5 | -26.3 | 0 / 2 | 66 |
+
+CPU a seed: mean 67 s, largest 75 s (transfer 3.7, table 53.5, logic 2.5, residual 7.4 s, means).
 
 ### ss
 
 | seed | codes R / F | residual R / F (mV) | table at the code R / F (mV) | untrimmed R / F (mV) | dqdly's zero (mV) | held | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 1 | +1 / +5 | -0.38 / +0.25 | -0.53 / +0.49 | -4.0 / -16.7 | +14.8 | 0 / 0 | 33 |
-| 2 | +0 / +4 | -0.36 / +0.06 | -0.24 / +0.19 | -0.2 / -12.6 | +9.5 | 0 / 0 | 36 |
-| 3 | -2 / -2 | -1.32 / +0.00 | -1.36 / -0.24 | +5.8 / +5.8 | -14.0 | 0 / 0 | 39 |
-| 4 | +7 / +0 | +0.54 / -0.04 | +0.50 / -2.89 | -23.0 / -2.9 | +18.7 | 0 / 0 | 42 |
-| 5 | +3 / +5 | -1.11 / +1.30 | -0.88 / +1.04 | -10.7 / -15.2 | +16.3 | 0 / 1 | 44 |
-| 6 | -8 / -12 | +0.50 / -0.02 | +0.19 / -0.78 | +26.4 / +37.6 | -27.2 | 0 / 0 | 45 |
-| 7 | -11 / -10 | -1.06 / +1.30 | -0.57 / +1.00 | +34.3 / +33.5 | -37.0 | 0 / 0 | 49 |
-| 8 | +1 / +0 | +1.68 / +0.29 | +1.26 / +0.26 | -2.1 / +0.3 | +3.0 | 0 / 1 | 46 |
-| 9 | -1 / +4 | -0.30 / -0.02 | +0.16 / +0.06 | +3.6 / -13.7 | +5.7 | 0 / 0 | 50 |
-| 10 | -6 / -14 | -1.04 / -0.01 | -1.28 / -0.95 | +19.3 / +43.2 | -27.3 | 0 / 0 | 53 |
+| 1 | +3 / +5 | +0.46 / +1.45 | +0.77 / +1.51 | -13.9 / -22.7 | +15.5 | 0 / 0 | 68 |
+| 2 | +3 / +2 | -0.98 / -1.47 | -0.76 / -1.44 | -15.8 / -11.3 | +13.3 | 0 / 0 | 66 |
+| 3 | -5 / -3 | -2.99 / +0.36 | -2.92 / +0.42 | +21.0 / +14.6 | -14.3 | 0 / 0 | 77 |
+| 4 | +0 / -1 | -1.21 / -2.21 | -1.53 / -1.95 | -1.5 / +2.6 | +15.6 | 0 / 1 | 77 |
+| 5 | +2 / +3 | -1.24 / -3.85 | -1.06 / -3.59 | -11.0 / -18.5 | +17.6 | 5 / 6 | 59 |
+| 6 | -4 / -2 | +0.08 / +1.00 | -0.12 / +0.97 | +19.5 / +10.9 | -16.1 | 0 / 0 | 73 |
+| 7 | -7 / -11 | +1.33 / +1.18 | +1.40 / +0.86 | +34.5 / +52.7 | -31.3 | 2 / 7 | 62 |
+| 8 | +4 / +1 | +1.59 / -3.36 | +2.03 / -3.26 | -17.8 / -8.7 | +17.6 | 0 / 0 | 62 |
+| 9 | +1 / -1 | +0.11 / +0.24 | +0.04 / +0.29 | -4.9 / +4.9 | +7.8 | 0 / 0 | 72 |
+| 10 | -5 / -7 | -0.23 / +1.74 | -0.03 / +1.55 | +23.6 / +34.5 | -29.4 | 0 / 0 | 71 |
+
+CPU a seed: mean 69 s, largest 77 s (transfer 4.0, table 55.2, logic 2.4, residual 7.0 s, means).
 
 ### ff
 
 | seed | codes R / F | residual R / F (mV) | table at the code R / F (mV) | untrimmed R / F (mV) | dqdly's zero (mV) | held | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| 1 | -1 / +3 | -1.61 / +1.47 | -1.51 / +1.22 | +1.9 / -10.4 | +8.8 | 0 / 0 | 58 |
-| 2 | -1 / +2 | +1.35 / -0.08 | +1.15 / -1.27 | +5.0 / -8.0 | +4.6 | 1 / 0 | 61 |
-| 3 | +0 / +0 | +0.36 / +1.20 | +0.37 / +1.73 | +0.4 / +1.7 | -8.8 | 0 / 0 | 47 |
-| 4 | +5 / -1 | +1.71 / +1.77 | +1.74 / -0.99 | -16.0 / +3.0 | +11.5 | 0 / 0 | 49 |
-| 5 | +2 / +3 | -0.94 / -0.14 | -1.07 / -2.22 | -8.3 / -12.9 | +13.5 | 10 / 10 | 56 |
-| 6 | -4 / -7 | -0.38 / +1.80 | -0.26 / +0.76 | +13.9 / +25.2 | -15.0 | 0 / 0 | 56 |
-| 7 | -8 / -7 | -2.02 / +0.69 | -2.01 / +0.63 | +23.8 / +25.0 | -29.0 | 0 / 0 | 69 |
-| 8 | +0 / +0 | -0.70 / +2.40 | -0.93 / +1.63 | -0.9 / +1.6 | +2.1 | 8 / 8 | 66 |
-| 9 | -1 / +3 | +0.81 / -0.15 | -0.13 / -1.61 | +3.8 / -12.6 | +4.1 | 2 / 3 | 72 |
-| 10 | -4 / -12 | +1.60 / +2.51 | +1.89 / -0.83 | +15.3 / +40.0 | -24.0 | 0 / 7 | 67 |
+| 1 | +1 / +3 | -2.55 / -1.66 | -1.42 / -2.29 | -7.0 / -15.6 | +9.1 | 1 / 4 | 103 |
+| 2 | +1 / +0 | -2.61 / -3.86 | -2.05 / -3.31 | -8.4 / -3.3 | +6.3 | 0 / 0 | 98 |
+| 3 | -4 / -3 | -2.52 / -3.90 | -1.70 / -4.19 | +14.8 / +10.3 | -9.0 | 0 / 0 | 97 |
+| 4 | -1 / -2 | +0.77 / -1.31 | -0.36 / -0.91 | +5.4 / +8.6 | +9.9 | 5 / 6 | 105 |
+| 5 | +2 / +3 | +1.43 / -1.18 | +0.82 / -0.57 | -8.4 / -15.5 | +14.2 | 14 / 13 | 91 |
+| 6 | -3 / -1 | -2.36 / -1.67 | -2.06 / -1.79 | +13.1 / +4.0 | -9.4 | 7 / 8 | 89 |
+| 7 | -6 / -10 | +1.45 / +1.25 | +1.27 / +0.81 | +28.5 / +46.3 | -25.8 | 8 / 12 | 86 |
+| 8 | +2 / +0 | -2.34 / +0.61 | -1.33 / -0.73 | -10.9 / -0.7 | +10.7 | 1 / 3 | 93 |
+| 9 | +1 / -2 | +1.39 / -3.18 | +1.23 / -2.14 | -4.2 / +6.3 | +5.5 | 1 / 3 | 87 |
+| 10 | -4 / -7 | +1.45 / -1.18 | +0.21 / -0.26 | +19.5 / +30.7 | -25.1 | 1 / 3 | 88 |
 
-### tt, extracted sampler_pair
+CPU a seed: mean 94 s, largest 105 s (transfer 20.2, table 61.9, logic 2.6, residual 9.1 s, means).
 
-Extracted sampler_pair (capacitance only) with dqdly from its schematic, after the fix of F's residual search and with the 9-decision residual search. Seeds 1 to 10 at tt, run of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner tt --samples 10 -j 2 --out build/signoff/offset_tt`, on a shared machine.
-
-| seed | codes R / F | residual R / F (mV) | table at the code R / F (mV) | untrimmed R / F (mV) | dqdly's zero (mV) | held | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| 1 | +3 / +3 | +1.37 / -1.35 | +1.35 / -1.38 | -6.3 / -9.2 | +10.7 | 0 / 0 | 70 |
-| 2 | +4 / +2 | +1.37 / -1.37 | +0.16 / -1.48 | -9.2 / -5.9 | +8.0 | 0 / 0 | 69 |
-| 3 | -10 / -8 | -0.72 / +0.23 | -1.38 / -0.39 | +21.1 / +17.8 | -10.1 | 0 / 0 | 58 |
-| 4 | -3 / -2 | +1.32 / +0.73 | +0.69 / +0.60 | +7.4 / +4.7 | +11.3 | 0 / 0 | 62 |
-| 5 | +4 / +1 | +0.30 / -1.34 | -1.32 / -0.07 | -10.7 / -3.0 | +14.6 | 0 / 0 | 68 |
-| 6 | -7 / -6 | +1.35 / +0.47 | +0.76 / -0.89 | +16.7 / +13.4 | -10.8 | 0 / 0 | 65 |
-| 7 | calibration failed | | | +24.6 / +39.2 | | | |
-| 8 | -1 / +7 | +0.33 / +0.74 | +0.12 / +1.50 | +3.0 / -14.8 | +12.2 | 0 / 0 | 59 |
-| 9 | +6 / -1 | -0.71 / -1.34 | -0.01 / -1.59 | -14.5 / +1.9 | +6.0 | 0 / 0 | 51 |
-| 10 | calibration failed | | | +31.2 / +34.7 | | | |
-
-The eight seeds that finished took 63 CPU s on average and 70 s at most (transfer 3.6 s, table 50.0 s, logic 2.5 s, residual 6.7 s, means), with a search clock period of 2.3 to 2.4 ns. Seeds 7 and 10 failed calibration with F samplers in CAL_FAIL, so the rows were not measured. On seed 7, F's table reads +4.3 mV at code -15, so F has no crossing in the trim range. On seed 10, F reads +1.8 mV and R -0.3 mV at -15. Their untrimmed thresholds are taken from the tables in the run folders.
-
-Two seeds at ss (seeds 1 and 2, `--samples 2 -j 2`) took 82 and 86 CPU s before the residual search was shortened, and 69 and 70 s after it, with the same table deck. Their residual runs fell from 10.5 s to 6.2 and 7.6 s, while their table runs fell from 65 and 69 s to 56 s only because the machine was less loaded.
+Earlier runs, each superseded by the tables above: on the schematic sampler (0.44 x 0.15 um unit) every seed
+calibrated with residuals within 2.7 mV, but F's residual search then could not read below about -0.2 mV
+(offset-bench-residual-order). On the first extraction with that unit, seeds 7 and 10 at tt and ss found no
+crossing in the trim range (sampler_pair-trim-range). On the longer unit, seed 7 at ff stopped in the table search
+before the wide searches were widened (offset-bench-walk-start).
 
 ## What the runs show
 
-- Every residual is within 2.7 mV, against the 12 mV limit, at all 30 seeds.
-- The untrimmed offset is mostly dqdly's. Its zero at the samplers spreads by 15 to 21 mV sigma, the samplers' own thresholds by 8 mV. The largest untrimmed offset, 43.2 mV at ss (seed 10, F at code -14), comes within 4 mV of the end of the trim range, so a seed somewhat further out would find no crossing and fail calibration. The design review had checked the trim range against the sampler pair alone (8 to 10 mV sigma).
-- A residual beyond half a trim step comes from the choice between the two codes about the crossing. With 1 mV rms of sampler noise and steps of 3 to 5 mV, both codes often give 0 or 32 ones, and offset_cal's rule (the count nearer 16) then has nothing to choose by. On ff seed 8 the nine pins split between F at 0 (+1.63 mV in the table) and -1 (-1.70 mV).
-- The table differs from the fresh residual at the same code by 0.4 to 0.8 mV on average and by up to 3.3 mV (ff). The table searches both samplers at once, each near its own threshold, which disturbs the other sampler (doc/notes/sampler_pair-both-at-threshold.md), and its steps then scatter: on tt seed 2 the R table reads -2.76 mV at -2 and +2.67 mV at -1, so the logic chose -2 and the residual is -2.66 mV. Calibration on the transistors does not meet this disturbance in the same way, since there the two samplers cross at different codes unless their offsets are alike.
-- Up to 10 codes of a sampler lie beyond what dqdly gives the samplers (ff seed 5, where dqdly's output spans -40 to +32 mV about its zero). These are outer codes that calibration never keeps.
+- Every residual is within 3.9 mV, against the 12 mV limit, at all 30 seeds on the extracted sampler.
+- The untrimmed offset is mostly dqdly's. Its zero at the samplers spreads by 15 to 20 mV sigma, the samplers' own
+  thresholds by 7.6 mV (all 60 samplers). The largest untrimmed offset, 52.7 mV at ss (seed 7, F), is cancelled at
+  code -11, four codes short of the end of the trim range.
+- A residual beyond half a trim step comes from the choice between the two codes about the crossing. With 1 mV rms
+  of sampler noise and steps of 2.5 to 6 mV, both codes often give 0 or 32 ones, and offset_cal's rule (the count
+  nearer 16, the earlier on a tie) then has nothing to choose by, so the residual is bounded by one step
+  (doc/notes/logic-bench-trim-ties.md).
+- The table differs from the fresh residual at the same code by 0.43 mV on average and by up to 1.35 mV (ff seed 8,
+  F). The table searches both samplers at once, each near its own threshold, which disturbs the other sampler
+  (doc/notes/sampler_pair-both-at-threshold.md).
+- Up to 14 codes of a sampler lie beyond what dqdly gives the samplers (ff seed 5). These are outer codes that
+  calibration never keeps.
