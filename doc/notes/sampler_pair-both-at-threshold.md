@@ -19,3 +19,7 @@ The offset bench's table still searches both samplers at once, and its steps sca
 ## Fix
 
 None applied. offset_cal could sweep the R trims with the F trims held far from their crossing (at +15 or -15) and then the F trims with R held at its chosen code plus several steps, or the sampler could be given a reset that clears its integrating nodes before the other sampler decides, whatever its own regeneration.
+
+The F readings of -0.09 and -0.07 mV above came from the residual search before its fix
+(offset-bench-residual-order), which could not read F below about -0.2 mV, so those two say nothing about R's code.
+The readings of 1.63 and 1.61 mV at seed 8 were above that floor and stand.
