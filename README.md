@@ -169,6 +169,23 @@ samplers, left two of ten seeds without a crossing in the trim range (doc/notes/
 first layout, a row-and-channel plan, held 714 fF of wiring and resolved in 692 ps at ss
 (doc/notes/sampler_pair-layout-resolve.md).
 
+### Sampler offset (bench `offset`, dqdly schematic and extracted sampler, ten mismatch seeds a corner)
+
+For each of the kit's mismatch seeds 1 to 10, the bench measures both samplers' thresholds at every trim code
+through dqdly with the cal switch closed, lets the controller's offset calibration choose the codes on the lane
+model with that table (Icarus), and measures the residual at those codes on the same transistors
+(doc/offset.md). Runs of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner C --samples 10`.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| residual offset after calibration, worse sampler, worst seed (offset.residual_mv, mV) | at most 12 | 3.32 | 3.85 | 3.90 |
+| untrimmed offset of the worse sampler, sigma over the seeds (offset.untrimmed_mv, mV) | reported | 21.7 | 25.8 | 20.5 |
+| untrimmed offset, largest magnitude (offset.untrimmed_abs_mv, mV) | reported | 47.9 | 52.7 | 46.3 |
+| seeds calibrated | | 10 of 10 | 10 of 10 | 10 of 10 |
+
+The untrimmed offset is mostly dqdly's own, 15 to 20 mV sigma at the samplers and common to both; the samplers'
+own thresholds spread by 7.6 mV.
+
 ### Idle strobe (bench `strobe`, schematic)
 
 Seeded noise, band-limited to about 2 GHz, reaches each strx pin through a kit MIM capacitor while the strobe
@@ -233,18 +250,24 @@ dqdly-gain-corners.md, dqdly-insertion-passives.md, sampler_pair-trim-cold.md, g
 ### CPU time of each bench (design review R8)
 
 CPU seconds, user and system, of one run at each corner on this machine on 2026-12-20, from the bench's own
-tally of its child processes where it prints one (`cpu_s`: lane, model, logic, blocks) and otherwise from
-/usr/bin/time around `signoff sim`. The machine was shared with other runs, which moves these by 10 to 30 %.
+tally of its child processes where it prints one (`cpu_s`: lane, model, logic, blocks, offset) and otherwise from
+/usr/bin/time around `signoff sim`. The lane, model, logic, blocks, offset and sampler figures are runs on the
+extracted sampler, made while six to ten runs shared the 8 cores, which moves them by 10 to 30 % and more; the other
+rows are earlier runs on the schematic sampler. With the extracted sampler_pair (718 capacitors) every deck that
+holds it runs longer (the lane's transistor run from 353 to 487 s at tt, an offset seed from 42 to 67 s at tt), and
+the lane at tt and ff, the model bench at every corner and the offset seeds at ff went past the budget column, our
+own figure for each bench. The blocks figures are the block runs within the lane.
 
 | bench | tt | ss | ff | budget | rows it carries |
 |---|---|---|---|---|---|
-| lane (block runs, Verilator build, training, transistor lane) | 627 (231, 43, 0.2, 353) | 520 (156, 38, 0.2, 325) | 682 (216, 52, 0.3, 414) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
-| model (block runs, Verilator build, sweeps) | 290 (203, 47, 60) | 246 (166, 42, 56) | 260 (184, 42, 51) | 400 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
-| logic (no corner) | 54 to 75 | | | 300 | logic_* |
+| lane (block runs, Verilator build, training, transistor lane) | 946 (407, 53, 0.3, 487) | 850 (366, 54, 0.3, 429) | 1031 (415, 54, 0.4, 562) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
+| model (block runs, Verilator build, sweeps) | 507 (399, 53, 81) | 482 (378, 51, 80) | 537 (429, 54, 80) | 400 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
+| logic (no corner) | 86 | | | 300 | logic_* |
+| offset, a seed (mean and largest of ten) | 67, 75 | 69, 77 | 94, 105 | 100 | offset_* |
 | strobe | 99 | 107 | 90 | 150 | idle_gate_edges, idle_noise |
-| blocks (the block runs alone) | 243 | 175 | 218 | | none; writes the parameter file (`make model-nominal`) |
+| blocks (the block runs alone) | 407 | 366 | 415 | | none; writes the parameter file (`make model-nominal`) |
 | delay | 60 | 56 | 59 | | delay_span, delay_step, delay_monotone |
-| sampler | 108 | 111 | 126 | | sampler_resolve |
+| sampler (extracted) | | about 90 | | | sampler_resolve |
 | gate | 126 | 137 | 119 | | none; run by `signoff sim` only, and at tt by `make review` |
 | ser8 | 81 | 62 | 77 | | none |
 | drv | 7 | 8 | 10 | | none |
