@@ -146,7 +146,8 @@ table takes 115 pulses. A corner takes 90 to 130 s of wall time.
 Results
 -------
 
-Runs of 2026-12-20 on the schematics, netlisted by xschem with junction areas and estimated wire loads:
+Runs of 2026-12-20 on the schematics, before sampler_pair was drawn, netlisted by xschem with junction areas and
+estimated wire loads:
 ``make model-nominal`` at tt and ``signoff sim signoff/aargate.toml blocks --corner ss|ff``. The gate is the one
 with the lvl output (ports ``ck en rstn out lvl vdd vss``).
 
@@ -238,6 +239,60 @@ with the lvl output (ports ``ck en rstn out lvl vdd vss``).
 A negative ``lvl_setup_ps`` means that lvl still takes a strobe change that comes that long after the enable's
 rising crossing. Every delay-line step is positive at every corner, and the largest trim step is 3.5 mV at tt
 and ss and 4.0 mV at ff.
+
+Since then every bench simulates the extraction of the drawn sampler_pair, with its longer trim unit. The block
+runs within the lane runs of 2026-12-20 (``signoff sim signoff/aargate.toml lane --corner tt|ss|ff``, parameter
+file params.txt in each run folder) gave these rows anew; the write, enable, strobe, strx, gate, setup and idle
+rows above moved by less than 1 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - parameter (extracted sampler)
+     - tt
+     - ss
+     - ff
+   * - aperture_r_ps, aperture_f_ps
+     - 74.1, 74.1
+     - 77.0, 77.1
+     - 63.9, 64.0
+   * - word_ps
+     - 1450
+     - 1912
+     - 1125
+   * - dq_rest_mv
+     - -60.9
+     - -83.1
+     - -59.6
+   * - dline_rise_ps at codes 0 and 48, step range
+     - 404.3, 1071.2, 10.6 to 17.0
+     - 521.4, 1463.2, 15.9 to 23.0
+     - 320.0, 773.6, 6.7 to 12.3
+   * - dline_fall_ps at codes 0 and 48, step range
+     - 390.1, 1061.7, 12.0 to 16.0
+     - 497.9, 1418.0, 11.9 to 22.6
+     - 311.6, 768.6, 8.1 to 10.9
+   * - trim_r_mv at codes -15 (31), 0, +15
+     - -60.30, 3.21, 66.22
+     - -54.60, 3.14, 60.37
+     - -61.28, 3.17, 67.55
+   * - trim_f_mv at codes -15 (31), 0, +15
+     - -59.99, 3.23, 65.10
+     - -54.60, 3.25, 60.28
+     - -61.48, 3.75, 67.62
+   * - largest trim step, R and F
+     - 6.39, 5.31
+     - 6.37, 6.37
+     - 5.32, 6.34
+   * - dq_rise_mv, dq_fall_mv at the end
+     - 121.5, -121.5
+     - 165.8, -165.9
+     - 118.8, -118.8
+
+The extraction's wiring lengthened the aperture by about 20 ps and loads the delay line with 8 fF more of sampler
+clock, which adds 2 to 3 ps to every code. The trim now reaches about 55 to 68 mV either side of a threshold of
+about 3 mV at code 0, in steps of up to 6.4 mV.
 
 Limits
 ------
