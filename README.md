@@ -277,12 +277,15 @@ own figure for each bench. The blocks figures are the block runs within the lane
 | demux | 98 | 91 | 96 | | none; run at tt by `make review` |
 | memdie | 12 | 12 | 13 | | none |
 
-`signoff run` simulates the benches that carry rows (lane, model, strobe, delay and sampler at their corners, and
-logic once) and reruns the model bench at three corners and the logic bench once for the two faults, about
-4,100 CPU seconds by the table above; `make test` adds the unit tests, the logic's lint, synthesis and unit testbenches, the
-channel check and the review runs. The whole of .ci/run on a clean clone with an empty HOME took 19 min 33 s
-of wall time and 82 CPU minutes on this machine's 8 cores on 2026-12-20, with the verdict SIGNOFF OPEN (25 of
-32 rows met, both faults caught).
+`signoff run signoff/aargate.toml` simulates the benches that carry rows (lane, model, strobe, offset with ten
+seeds, delay and sampler at their corners, and logic once) and reruns the model bench at three corners, the logic
+bench once and the delay bench at ss for the three faults on benches; signoff/sampler_pair.toml adds DRC, LVS,
+extraction, the sampler bench at ss and fault_layout, about two minutes. `make test` adds the unit tests, the
+logic's lint, synthesis and unit testbenches, the channel check, the review runs and the layout. The whole of
+.ci/run on a clean clone with an empty HOME took 29 min 2 s of wall time and 136 CPU minutes on this machine's 8
+cores on 2026-12-20, with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows pending, three
+faults caught) and SIGNOFF PASS for sampler_pair. That is just inside the 30 minutes that CI allows; the offset
+seeds and the lane's serial chain on the extracted sampler take most of it.
 
 ## Commands
 
