@@ -181,7 +181,7 @@ def main():
 
     # Builds
     sources = [*verilate.MODEL, MEM_DIE, *rtl_files(), BENCH]
-    built = verilate.build(sources, "logic_bench", folder / "verilator")
+    built = verilate.build(sources, "logic_bench", folder / "verilator", include_dirs=[BENCH.parent])
     cpu += built.cpu_s
     print(f"logic_bench build: {built.cpu_s:.1f} CPU s")
     reset_unknowns, reset_cpu = run_reset_test(folder / "icarus")

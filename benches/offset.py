@@ -449,8 +449,8 @@ def calibrate(folder, params):
     binary = folder / "offset_cal_bench.vvp"
     before = children_cpu()
     try:
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], capture_output=True,
-                               text=True, timeout=600)
+        build = subprocess.run(["iverilog", "-g2012", f"-I{BENCH_SV.parent}", "-o", str(binary), *map(str, sources)],
+                               capture_output=True, text=True, timeout=600)
         if build.returncode != 0:
             raise OffsetError(f"iverilog failed: {' | '.join(build.stderr.strip().splitlines()[-3:])}")
         done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+seed={MODEL_SEED}"],

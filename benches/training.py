@@ -271,7 +271,7 @@ def one_point_latency(values, position):
 
 def build(folder):
     try:
-        return verilate.build(SOURCES, TOP, folder)
+        return verilate.build(SOURCES, TOP, folder, include_dirs=[ROOT / "benches" / "sv"])
     except verilate.VerilatorError as error:
         raise TrainingError(str(error)) from None
 

@@ -94,21 +94,7 @@ module model_sweep;
   end
 
   // REGISTER ACCESS
-  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    reg_wdata = value;
-    reg_write = 1;
-    @(negedge clk);
-    reg_write = 0;
-  endtask
-
-  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
-    @(negedge clk);
-    reg_addr = address;
-    #(100.0);
-    value = reg_rdata;
-  endtask
+  `include "register_access.svh"
 
   // BRING-UP
   // A controller reset clears everything the last arrival left, then start with DBI off.

@@ -1,0 +1,17 @@
+// Register access of the controller testbenches, included inside the testbench module.
+
+task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+  @(negedge clk);
+  reg_addr  = address;
+  reg_wdata = value;
+  reg_write = 1;
+  @(negedge clk);
+  reg_write = 0;
+endtask
+
+task automatic read_register(input logic [7:0] address, output logic [31:0] value);
+  @(negedge clk);
+  reg_addr = address;
+  #(100.0);
+  value = reg_rdata;
+endtask
