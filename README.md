@@ -282,10 +282,10 @@ seeds, delay and sampler at their corners, and logic once) and reruns the model 
 bench once and the delay bench at ss for the three faults on benches; signoff/sampler_pair.toml adds DRC, LVS,
 extraction, the sampler bench at ss and fault_layout, about two minutes. `make test` adds the unit tests, the
 logic's lint, synthesis and unit testbenches, the channel check, the review runs and the layout. The whole of
-.ci/run on a clean clone with an empty HOME took 29 min 2 s of wall time and 136 CPU minutes on this machine's 8
-cores on 2026-12-20, with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows pending, three
-faults caught) and SIGNOFF PASS for sampler_pair. That is just inside the 30 minutes that CI allows; the offset
-seeds and the lane's serial chain on the extracted sampler take most of it.
+.ci/run on a clean clone with an empty HOME took 30 min 7 s of wall time and 145 CPU minutes on this machine's 8
+cores on 2026-12-20 (29 min 2 s in the run before, on the same design), with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows pending, three
+faults caught) and SIGNOFF PASS for sampler_pair. That is 7 s over the 30 minutes that we allow CI, a budget
+missed; the offset seeds and the lane's serial chain on the extracted sampler take most of it.
 
 ## Commands
 
