@@ -32,19 +32,31 @@ review: netlists
 	$(PYTHON) -m benches.review_runs
 
 # SIGN-OFF, EVERY CONFIGURATION
+# The configurations run at once, because the drawn cell's short run fits beside the slice's long one; each log is
+# printed when its run ends.
 signoff: netlists layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not sign off"; exit 1; }; \
-	done
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config did not sign off"; status=1; }; \
+	done; \
+	exit $$status
 
 # The logic's own checks come first: lint, synthesis with no latch, and the unit testbenches, built in parallel.
 rtl-checks: rtl-lint rtl-synth
 	$(MAKE) -j4 rtl-unit
 
-test: netlists unit rtl-checks channel review layout signoff
+# The checks ahead of sign-off are independent of each other, so they run side by side, each one's output kept
+# together.
+test: netlists layout
+	@$(MAKE) --no-print-directory -j4 --output-sync=target unit rtl-checks channel review
+	@$(MAKE) --no-print-directory signoff
 
 # TRANSISTOR LANE AT TYPICAL
 # Prints the table even when a row is unmeasured, then exits with the status of signoff sim, which is non-zero

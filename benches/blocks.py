@@ -348,26 +348,38 @@ def trim_table(search, t, values, timing=TRIM_TIMING, limited=None):
 DELAY_SLOT = 5.5e-9
 DELAY_SETTLE = 1e-9
 LONG_BURST_CODE = 32
+DELAY_PARTS = 4         # decks the code range is split into, run side by side
 
 
 def delay_pulses(code):
     return 3 if code >= LONG_BURST_CODE else 2
 
 
-def delay_deck(corner):
+def delay_parts(parts=DELAY_PARTS):
+    """The codes of each delay deck, in order: CODES split into parts of nearly equal length."""
+    edges = [round(k * CODES / parts) for k in range(parts + 1)]
+    return [range(low, high) for low, high in zip(edges, edges[1:])]
+
+
+def delay_deck(corner, codes=range(CODES), name="delay"):
+    """The table's deck for a run of consecutive codes. Selects below the first code are high from the start, so
+    the first slot of a part starts from the operating point as the first slot of code 0 does."""
+    first = codes[0]
     sels = " ".join(f"sel{k}" for k in range(SELECTS))
-    rises = [code * DELAY_SLOT + DELAY_SETTLE + pulse * 1e-9
-             for code in range(CODES) for pulse in range(delay_pulses(code))]
-    lines = [f"aargate delay-line table at {corner.name}", *includes(corner, "loads"), "Vvdd vcore 0 {vdd}",
+    rises = [index * DELAY_SLOT + DELAY_SETTLE + pulse * 1e-9
+             for index, code in enumerate(codes) for pulse in range(delay_pulses(code))]
+    lines = [f"aargate delay-line table at {corner.name}, codes {first} to {codes[-1]}", *includes(corner, "loads"),
+             "Vvdd vcore 0 {vdd}",
              *gate_instance(corner, "strobe", "en", "rstn", "gated"), f"Xdline gated ck ckb {sels} vcore 0 dline",
              *sampler_instance("inp inn", "ck ckb"), "Xload_ck ck vcore 0 small_load", *sampler_source("in", "0.1"),
              *static_trims(corner), *static("en", "en", corner.vdd), *static("rstn", "rstn", corner.vdd),
              f"Vstrobe strobe_src 0 {lane.stimulus.pwl(pulse_points(rises, corner.vdd))}",
              f"Rstrobe strobe_src strobe {lane.CLOCK_OHMS}"]
     for bit in range(SELECTS):
-        lines += lane.logic(f"sel{bit}", f"sel{bit}", lane.steps([((bit + 1) * DELAY_SLOT, 1)], 0), corner.vdd)
+        changes = [((bit - first + 1) * DELAY_SLOT, 1)] if bit >= first else []
+        lines += lane.logic(f"sel{bit}", f"sel{bit}", lane.steps(changes, int(bit < first)), corner.vdd)
     saved = ["v(gated)", "v(ck)"]
-    lines += transient(50e-12, CODES * DELAY_SLOT, "delay.txt", saved, TIMING_OPTIONS)
+    lines += transient(50e-12, len(codes) * DELAY_SLOT, f"{name}.txt", saved, TIMING_OPTIONS)
     return lines, saved
 
 
@@ -393,9 +405,9 @@ def slot_delays(t, start_wave, end_wave, level, slot, pulses):
     return {name: np.array(values) for name, values in table.items()}
 
 
-def delay_table(corner, data):
+def delay_table(corner, data, codes=range(CODES)):
     return slot_delays(data["time"], data["v(gated)"], data["v(ck)"], corner.vdd / 2, DELAY_SLOT,
-                       [delay_pulses(code) for code in range(CODES)])
+                       [delay_pulses(code) for code in codes])
 
 
 # READ PROBE
@@ -952,15 +964,19 @@ def run_trim(corner):
     return values, figures, [run]
 
 
-def run_delay(corner):
-    run = simulate(corner, "delay", *delay_deck(corner))
-    table = delay_table(corner, run.data)
+def run_delay_part(corner, codes):
+    run = simulate(corner, f"delay_{codes[0]}", *delay_deck(corner, codes, f"delay_{codes[0]}"))
+    return delay_table(corner, run.data, codes), run
+
+
+def delay_figures(table):
+    """Parameters and printed figures of the whole code range from its rise and fall tables (seconds)."""
     values = {f"dline_{edge}_ps_{code}": table[edge][code] * 1e12 for edge in ("rise", "fall") for code in range(CODES)}
     steps = np.diff(np.concatenate([table["rise"], table["fall"]]).reshape(2, CODES), axis=1) * 1e12
     figures = {"dline_rise_code0_ps": values["dline_rise_ps_0"], "dline_fall_code0_ps": values["dline_fall_ps_0"],
                "dline_span_ps": min(steps.sum(axis=1)), "dline_step_max_ps": steps.max(),
                "dline_step_min_ps": steps.min()}
-    return values, figures, [run]
+    return values, figures
 
 
 def run_read(corner):
@@ -1024,19 +1040,29 @@ def run_launch(corner):
     return values, figures, [run]
 
 
-# The longest deck goes first, so that the other slot takes the rest while it runs.
-DECKS = {"delay": run_delay, "trim": run_trim, "aperture": run_aperture, "strobe": run_strobe, "read": run_read,
-         "setup": run_setup, "word": run_word, "lvl": run_lvl, "launch": run_launch}
+# The delay table is the longest, so its parts go first and the other decks take the slots as they free.
+DECKS = {"trim": run_trim, "aperture": run_aperture, "strobe": run_strobe, "read": run_read, "setup": run_setup,
+         "word": run_word, "lvl": run_lvl, "launch": run_launch}
 
 
-def measure_corner(corner, parallel=2):
+def measure_corner(corner, parallel=4):
     """Every parameter of the corner, the figures to print, and the CPU seconds of each deck. At most parallel
     decks run at once, each ngspice on one thread."""
     values = {"vdd_v": corner.vdd, "vddq_v": corner.vddq, "temp_c": corner.temp}
-    figures, cpu = {}, {}
+    figures, cpu, failures = {}, {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        parts = [pool.submit(run_delay_part, corner, codes) for codes in delay_parts()]
         futures = {name: pool.submit(deck, corner) for name, deck in DECKS.items()}
-        failures = []
+        try:
+            found = [future.result() for future in parts]
+        except (BlockError, measure.MeasureError, spicerun.SimulationError) as error:
+            failures.append(f"delay: {error}")
+        else:
+            table = {edge: np.concatenate([part[edge] for part, _ in found]) for edge in ("rise", "fall")}
+            delay_values, delay_printed = delay_figures(table)
+            values |= delay_values
+            figures |= delay_printed
+            cpu["delay"] = sum(run.cpu for _, run in found)
         for name, future in futures.items():
             try:
                 found, printed, runs = future.result()

@@ -8,6 +8,7 @@ seen held open (the fault is real) and then cleared by rstn (the fix is built).
 
 Exits 1 when a figure is missing, out of its bound, or a run fails."""
 
+import concurrent.futures
 import subprocess
 import sys
 from pathlib import Path
@@ -63,13 +64,19 @@ def run_bench(bench):
     return log.read_text()
 
 
+def review(bench):
+    try:
+        return judge(run_bench(bench), bench, EXPECTED)
+    except ReviewError as error:
+        return [f"{bench}: {error}, FAIL"], 1
+
+
 def main():
+    benches = list(dict.fromkeys(entry[1] for entry in EXPECTED))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(benches)) as pool:
+        verdicts = list(pool.map(review, benches))
     misses = 0
-    for bench in dict.fromkeys(entry[1] for entry in EXPECTED):
-        try:
-            lines, missed = judge(run_bench(bench), bench, EXPECTED)
-        except ReviewError as error:
-            lines, missed = [f"{bench}: {error}, FAIL"], 1
+    for lines, missed in verdicts:
         print("\n".join(lines))
         misses += missed
     print(f"review runs: {misses} missed" if misses else "review runs: all held")

@@ -291,9 +291,9 @@ def run_sweep(binary, params, label, latencies, preamble=4, noise_mv=0.0, seed=1
     return parse(done.output, label), done.cpu_s
 
 
-def run_in_pairs(jobs):
-    """Run the jobs (callables) two at a time and return their results in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+def run_side_by_side(jobs):
+    """Run the jobs (callables) at once and return their results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         return [future.result() for future in [pool.submit(job) for job in jobs]]
 
 
@@ -304,7 +304,7 @@ def model_sweeps(binary, params):
             lambda: run_sweep(binary, params, "noise", arrivals, noise_mv=IDLE_NOISE_MV, seed=NOISE_SEED)]
     windows = (round(one_point_latency(values, ONE_POINT_FIRST), 1), ONE_POINT_SPACING * UI_PS, ONE_POINT_COUNT)
     jobs.append(lambda: run_sweep(binary, params, "one_point", windows, preamble=1))
-    results = run_in_pairs(jobs)
+    results = run_side_by_side(jobs)
     sweeps = [sweep for sweep, _ in results]
     return sweeps[:2], sweeps[2], sum(cpu for _, cpu in results)
 

@@ -16,7 +16,7 @@ tests/cases/model_nominal.txt, the nominal file of the logic bench. The model be
 Decks
 -----
 
-Two decks run at once, each ngspice on one thread. Clocks and data reach the blocks through 50 ohm and 200 ohm
+Four decks run at once, each ngspice on one thread. Clocks and data reach the blocks through 50 ohm and 200 ohm
 source resistors with real edges, and each block is loaded by its next stage.
 
 .. list-table::
@@ -38,7 +38,10 @@ source resistors with real edges, and each block is loaded by its next stage.
      - ``dline_rise_ps_C`` and ``dline_fall_ps_C`` at every code 0 to 48, from the gate's out crossing to the
        sampler ck crossing (vdd/2). Each code has a 5.5 ns slot: the selects change, and after 1 ns a burst of
        1 GHz pulses follows whose last pulse is measured, the second below code 32 and the third from code 32
-       up (see doc/notes/blocks-delay-table.md). Nothing is interpolated.
+       up (see doc/notes/blocks-delay-table.md). Nothing is interpolated. The codes are split into four decks of
+       12 or 13 codes that run side by side; a later deck starts with the selects below its first code already
+       high, so its first slot starts from the operating point as code 0's does. Split and whole tables differed
+       by at most 0.4 ps at ff (blocks bench, schematic with the extracted sampler).
    * - read
      - memory driver, pads, chan3 with both neighbours, the controller's DQ driver held off, dqdly (cal open,
        vref from its cell) and sampler_pair with its clocks held
@@ -141,7 +144,7 @@ the same netlist took 204 s in all at a lower load.
      - 218
 
 The delay deck is half of it: the sampler pair, which must load the line, regenerates on every edge, and the
-table takes 115 pulses. A corner takes 90 to 130 s of wall time.
+table takes 115 pulses, which is why it is split into four decks.
 
 Results
 -------

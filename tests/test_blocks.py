@@ -502,10 +502,60 @@ class Decks(unittest.TestCase):
         def bad(corner):
             raise blocks.BlockError("no crossing")
 
-        with mock.patch.dict(blocks.DECKS, {"word": good, "lvl": bad}, clear=True):
+        with mock.patch.dict(blocks.DECKS, {"word": good, "lvl": bad}, clear=True), \
+                mock.patch.object(blocks, "run_delay_part", self.delay_part):
             with self.assertRaises(blocks.BlockError) as caught:
                 blocks.measure_corner(CORNER)
         self.assertIn("lvl", str(caught.exception))
+
+    @staticmethod
+    def delay_part(corner, codes):
+        # 300 ps at code 0 and 10 ps a code on rise, 290 ps and 9 ps on fall
+        codes = np.array(list(codes))
+        table = {"rise": (300 + 10 * codes) * 1e-12, "fall": (290 + 9 * codes) * 1e-12}
+        return table, blocks.Run(f"delay_{codes[0]}", {}, 1.0)
+
+    def test_delay_parts_cover_every_code_once(self):
+        for parts in (1, 3, 4, 7):
+            codes = [code for part in blocks.delay_parts(parts) for code in part]
+            self.assertEqual(codes, list(range(blocks.CODES)))
+            self.assertEqual(len(blocks.delay_parts(parts)), parts)
+
+    def test_delay_table_joined_from_its_parts(self):
+        with mock.patch.dict(blocks.DECKS, {}, clear=True), \
+                mock.patch.object(blocks, "run_delay_part", self.delay_part):
+            values, figures, cpu = blocks.measure_corner(CORNER)
+        self.assertAlmostEqual(values["dline_rise_ps_0"], 300.0)
+        self.assertAlmostEqual(values["dline_fall_ps_48"], 290.0 + 9 * 48)
+        self.assertAlmostEqual(figures["dline_span_ps"], 9 * 48)
+        self.assertAlmostEqual(figures["dline_step_max_ps"], 10.0)
+        self.assertAlmostEqual(figures["dline_step_min_ps"], 9.0)
+        self.assertAlmostEqual(cpu["delay"], blocks.DELAY_PARTS * 1.0)
+
+    def test_a_failed_delay_part_fails_the_corner(self):
+        def broken(corner, codes):
+            if codes[0] > 0:
+                raise blocks.BlockError("slot 2: 1 rise edges in")
+            return self.delay_part(corner, codes)
+
+        with mock.patch.dict(blocks.DECKS, {}, clear=True), mock.patch.object(blocks, "run_delay_part", broken):
+            with self.assertRaises(blocks.BlockError) as caught:
+                blocks.measure_corner(CORNER)
+        self.assertIn("delay", str(caught.exception))
+
+    def test_a_later_part_starts_with_its_lower_selects_high(self):
+        corner = types.SimpleNamespace(name="tt", vdd=1.8)
+        with mock.patch.object(blocks, "includes", return_value=[]), \
+                mock.patch.object(blocks, "gate_instance", return_value=[]), \
+                mock.patch.object(blocks, "sampler_instance", return_value=[]), \
+                mock.patch.object(blocks, "static_trims", return_value=[]):
+            lines, _ = blocks.delay_deck(corner, range(12, 24), "delay_12")
+        sources = {line.split()[0]: line for line in lines if line.startswith("Vsel")}
+        self.assertEqual(sources["Vsel11"], "Vsel11 sel11_src 0 pwl(0.000000e+00 1.8)")
+        self.assertIn("5.450000e-09 0 5.550000e-09 1.8)", sources["Vsel12"])
+        self.assertIn("1.095000e-08 0 1.105000e-08 1.8)", sources["Vsel13"])
+        self.assertTrue(any(line.startswith(".tran 5.0000e-11 6.6") for line in lines))
+        self.assertIn("wrdata delay_12.txt v(gated) v(ck)", lines)
 
     def test_gate_by_its_port_list(self):
         with tempfile.TemporaryDirectory() as folder:
