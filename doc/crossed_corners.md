@@ -46,11 +46,11 @@ Runs of 2026-12-20 (`make crossed`), schematics with junction areas and estimate
 | vref | vref_error_mv | -5 to 5 | -5.813e-07 ok | 0.0003531 ok | 0.001002 ok | -6.715e-07 ok |
 | vref | hi_offset_mv | reported | 63.33 | 63.33 | 63.33 | 70 |
 | vref | vref_burst_mv | at most 5 | 2.634 ok | 2.489 ok | 2.889 ok | 1.912 ok |
-| strx | delay_ps | reported | 460.4 | 137.4 | 191.4 | 110.6 |
-| strx | dcd_ps | reported | 92.44 | -9.01 | 0.193 | 1.57 |
+| strx | delay_ps | reported | 182.7 | 134.6 | 181.9 | 101.3 |
+| strx | dcd_ps | reported | 6.398 | -2.161 | -4.819 | -2.56 |
 | strx | idle_diff_mv | at least 66 | 126.4 ok | 126.6 ok | 126.6 ok | 139.7 ok |
 | strx | idle_out_high | 1 | 1 ok | 1 ok | 1 ok | 1 ok |
-| strx | settle_ns | at most 20 | 18.32 ok | 14.33 ok | 14.38 ok | 18.73 ok |
+| strx | settle_ns | at most 20 | 18.33 ok | 14.31 ok | 14.37 ok | 18.73 ok |
 | gate | delay_ps | reported | 194.9 | 149.5 | 193 | 125.2 |
 | gate | dcd_ps | reported | 6.713 | -2.428 | 2.263 | -1.54 |
 | gate | runts | 0 | 0 ok | 0 ok | 1 missed | 0 ok |
@@ -81,27 +81,29 @@ Runs of 2026-12-20 (`make crossed`), schematics with junction areas and estimate
 | read | insertion_ps | -100 to 50 | 380.9 missed | -16.43 ok | 78.61 missed | -38.47 ok |
 | read | strobe_dcd_ps | at most 30 | 214.7 missed | 19.08 ok | 13.2 ok | 24.31 ok |
 
+The strx rows are later runs, made after the receiver gained a low-threshold tail and mirror (strx-cold-headroom), with the gate and its lvl flop as the load. The read rows still hold the earlier strx figures. Computed from the new strx rows and the other rows of the table, the relative insertion would read +103, -19, +69 and -48 ps and the strobe duty-cycle error 129, 12, 18 and 25 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high.
+
 The dqdly eye_mv figure is new in the dqdly bench. At the locked corners it reads 110.4, 117.6 and 115.1 mV at tt, ss and ff (`signoff sim signoff/aargate.toml dqdly --corner tt|ss|ff`, same day), within 2 mV of the read eye that the lane measures. One more run loaded the demux with the sampler's own resolve time at the slowest crossing (`signoff sim benches/crossed.toml demux --corner ss_cold --at tres=410p`): 8 words, 64 edges, no word error and 120.5 ps of capture hold.
 
 ## Failures
 
-Every miss, its cause and what was done. No block was changed, because none of the causes has a small repair that keeps the locked corners, so each stands for the pending list with its figure.
+Every miss, its cause and what was done. Only strx has been changed since, with low-threshold devices that hold its locked corners. The other causes have no small repair that keeps the locked corners, so each stands for the pending list with its figure.
 
 | bench, corner | figure | cause | done |
 |---|---|---|---|
-| strx, ss_cold | 460 ps delay, 92 ps duty error (193 ps and 0.6 ps at ss) | the self-biased tail is left with about 0.1 V of overdrive when both thresholds rise at 1.71 V (strx-cold-headroom) | low-threshold mirror tried in a scratch copy, not kept; pending |
+| strx, ss_cold | 460 ps delay, 92 ps duty error (193 ps and 0.6 ps at ss) | the self-biased tail is left with no overdrive when both thresholds rise at 1.71 V (strx-cold-headroom) | low-threshold tail and mirror: 183 ps and 6.4 ps, the strx rows above |
 | delay, ss_cold | step 28.8 ps, duty error 115.5 ps | the cold ss PMOS loses more drive than the NMOS, so units on the nodes that idle low add more to the rising edge, and the top codes stop settling (dline-cold-step) | pending |
 | dqdly, ss_cold | eye 32.4 mV | the tail current falls with the master's Vsg, and fifteen stages raise a stage gain of 0.92 to 0.29 (dqdly-gain-corners) | pending |
 | dqdly, ff_hot_low | eye 24.0 mV | low resistance and heat lower the stage gain to 0.86, 0.10 for the chain (dqdly-gain-corners) | pending |
 | sampler, ss_cold | trim range +26.2 / -26.4 mV | the trim units leave inversion early in the integration with a 0.87 V threshold (sampler_pair-trim-cold) | pending |
 | sampler, ff_hot_low | trim step 4.11 mV | the trim units stay inverted through the whole integration (sampler_pair-trim-cold) | pending |
 | gate, ss_rc_low | one runt of 83 cycles | the residual metastable window of the enable latch, the same single pulse as at the locked ss corner (gate-crossed) | reported, gate unchanged |
-| read path, ss_cold | insertion +381 ps, duty error 215 ps | strx and the delay line above | pending with them |
+| read path, ss_cold | insertion +381 ps, duty error 215 ps | strx (since mended) and the delay line above | pending with the delay line |
 | read path, ss_rc_low | insertion +78.6 ps | dqdly's delay follows its poly loads, the strobe path does not (dqdly-insertion-passives) | pending |
 
 Beyond the bounds, the gate's duty-cycle error at ss_cold is 6.7 ps, over its 5 ps share of the duty-cycle budget (gate-crossed), and dqdly's chain gain of 1.84 at ff_rc_high multiplies the chain's own offset at the samplers by the same factor.
 
-For the lane this means that the read path fails at ss_cold on three blocks (strx, dline, dqdly) and at ff_hot_low on the dqdly eye, and that at ss_rc_low the relative insertion leaves the window in which the scan sees the early edge of the eye and centring lands on the bit launched by the same strobe edge. At ff_rc_high every block holds. The write path (ser8, drv) and the demux hold at all four corners. The lane itself was not run at any crossed corner.
+For the lane this means that the read path fails at ss_cold on two blocks (dline, dqdly) and at ff_hot_low on the dqdly eye, and that at ss_rc_low the relative insertion leaves the window in which the scan sees the early edge of the eye and centring lands on the bit launched by the same strobe edge. At ff_rc_high every block holds. The write path (ser8, drv) and the demux hold at all four corners. The lane itself was not run at any crossed corner.
 
 ## CPU time
 

@@ -1,6 +1,6 @@
 # strx delay above its target
 
-The receiver takes 153 ps from the pad crossing to a rising out at tt, 197 ps at ss and 114 ps at ff (bench strx, with the gate and its lvl flop as the load). The targets were about 60 ps at tt and 80 ps at ss, so the strobe path is about 110 ps longer at ss than planned, and dqdly has to match the measured figures.
+The receiver takes 132 ps from the pad crossing to a rising out at tt, 181 ps at ss and 99 ps at ff (bench strx, with the gate and its lvl flop as the load, low-threshold tail and mirror). The targets were about 60 ps at tt and 80 ps at ss, so the strobe path is about 100 ps longer at ss than planned, and dqdly has to match the measured figures. Before the tail and mirror became low-threshold devices (strx-cold-headroom.md) it took 153, 197 and 114 ps.
 
 ## Cause
 
@@ -16,4 +16,4 @@ The receiver takes 153 ps from the pad crossing to a rising out at tt, 197 ps at
 - A tail-less PMOS pair and a resistive-feedback inverter after the amplifier: no better than 95 ps and more current.
 - A larger output stage for the 12 fF gate input: no gain, the extra gate load ate the drive.
 
-We kept the dual-amplifier receiver for its duty cycle. It draws about 420 uA from vdd at tt.
+We kept the dual-amplifier receiver for its duty cycle. It drew about 420 uA from vdd at tt, and 780 uA since the low-threshold tail and mirror.
