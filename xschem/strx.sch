@@ -40,8 +40,8 @@ T {fast (pull-up) edge of one amplifier and the slow (mirror) edge of the other,
 T {duty cycle holds over the corners.} 1500 -820 0 0 0.2 0.2 {}
 T {MPB1, MNB1: small first stage keeps amp_b light} 1500 -200 0 0 0.2 0.2 {}
 T {MPB2, MNB2: trimmed against path A for equal edges at out} 1500 -180 0 0 0.2 0.2 {}
-T {MPA, MNA: path A. MPA at 5 um puts rise and fall within 7 ps of each other at every corner,} 1500 -160 0 0 0.2 0.2 {}
-T {ss at -40 C included.} 1500 -140 0 0 0.2 0.2 {}
+T {MPA, MNA: path A. MPA at 5 um puts rise and fall within 7 ps of each other at the locked} 1500 -160 0 0 0.2 0.2 {}
+T {and the crossed corners, ss at -40 C included.} 1500 -140 0 0 0.2 0.2 {}
 T {Cwout: about 20 um of met1 to the gate ck input} 1500 -110 0 0 0.2 0.2 {}
 N -720 -580 -640 -580 {}
 N -640 -580 -640 -560 {}
