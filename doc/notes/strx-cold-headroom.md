@@ -6,7 +6,7 @@ At ss, 1.71 V and -40 C (res and cap high) the strx bench gave 520 ps on the ris
 
 ## Cause
 
-Each amplifier stacks the self-biased tail PMOS, the input PMOS and the NMOS mirror diode from vdd, and the tail's gate drive is vdd less the diode's Vgs. Cold slow devices raise both thresholds. With the inputs at 0.2 V and no differential, a scratch operating point at ss and -40 C gave the tail PMOS a |Vth| of 0.95 V against a |Vgs| of 0.95 V, and the mirror diode a Vth of 0.81 V against a Vgs of 0.76 V. Both sit at threshold, and the two amplifiers together draw 51 uA where they draw 500 uA at tt. The off-side input device is never quite off, the mirror NMOS that pulls amp_a down is near its threshold, and amp_a no longer swings far below the inverter threshold, so out moves slowly and unevenly.
+Each amplifier stacks the self-biased tail PMOS, the input PMOS and the NMOS mirror diode from vdd, and the tail's gate drive is vdd less the diode's Vgs. Cold slow devices raise both thresholds. With the inputs at 0.2 V and no differential, a scratch operating point at ss and -40 C gave the tail PMOS a |Vth| of 0.95 V against a |Vgs| of 0.95 V, and the mirror diode a Vth of 0.81 V against a Vgs of 0.76 V. The tail sits at its threshold and the mirror below it, and strx draws 51 uA where it draws 500 uA at tt. The off-side input device is never quite off, the mirror NMOS that pulls amp_a down is near its threshold, and amp_a no longer swings far below the inverter threshold, so out moves slowly and unevenly.
 
 The fix has to make room between Vgs of the mirror and Vsg of the tail. Low-threshold devices do that without giving up the self-bias.
 
@@ -14,11 +14,11 @@ The fix has to make room between Vgs of the mirror and Vsg of the tail. Low-thre
 
 The row is met when strx at ss and -40 C keeps within the 10 ps of duty-cycle error that the timing budget gives it (design review R7), and takes no longer than at the locked ss corner, so that it no longer moves the cold insertion by itself. Runs are `signoff sim benches/crossed.toml strx --corner ss_cold` and `signoff sim signoff/aargate.toml strx --corner tt|ss|ff`, on the schematic, with the gate and its lvl flop as the load. Delays are rise / fall.
 
-1. Low-threshold mirror NMOS (nfet_01v8_lvt, same size), made earlier in a scratch copy of the cell and recorded here before. 380 / 319 ps at ss and -40 C, a 61 ps duty error. The locked corners became 12 to 18 ps faster (131, 175 and 98 ps at tt, ss and ff). The mirror alone lowers the tail gate by only about 35 mV at the cold corner, so the tail stays starved. Not kept.
+1. Low-threshold mirror NMOS (nfet_01v8_lvt, same size), made earlier in a scratch copy of the cell, with the gate before its lvl flop, and recorded here before. 380 / 319 ps at ss and -40 C, a 61 ps duty error. The locked corners became 12 to 18 ps faster (131, 175 and 98 ps at tt, ss and ff). The mirror alone lowers the tail gate by only about 35 mV at the cold corner, so the tail stays starved. Not kept.
 2. Low-threshold tail PMOS (pfet_01v8_lvt, W=28 in 4 fingers, L=0.35, the kit's shortest for that device), regular mirror. 199.4 / 183.2 ps at ss and -40 C, a 16.2 ps duty error. tt 141.5 / 137.4 ps (4.0), ss 193.6 / 194.5 ps (-0.9), ff 108.2 / 102.2 ps (6.0). The delay is cured, but the duty error is over the 10 ps share. Not kept.
-3. Low-threshold tail and mirror: tail pfet_01v8_lvt W=16 L=0.35 in 4 fingers, mirror nfet_01v8_lvt 3/0.15, and the path A pull-up MPA widened from 4.5 to 5 um to centre rise against fall over the corners. 185.9 / 179.5 ps at ss and -40 C, a 6.4 ps duty error. The operating point above now leaves the tail 0.31 V and the mirror 0.14 V of overdrive at the cold corner. Kept, figures below.
+3. Low-threshold tail and mirror: tail pfet_01v8_lvt W=16 L=0.35 in 4 fingers, mirror nfet_01v8_lvt 3/0.15, and the path A pull-up MPA widened from 4.5 to 5 um to centre rise against fall over the corners. 185.9 / 179.5 ps at ss and -40 C, a 6.4 ps duty error. The scratch operating point above now leaves the tail 0.31 V and the mirror 0.14 V of overdrive at the cold corner. Kept, figures below.
 
-With both devices low-threshold, the tail width sets the current more than the delay. W=28 drew the most and gave 175 / 166 ps cold, W=16 gives the cold delay of the ss corner, and W=8 left a 10.5 ps duty error cold (scratch runs at ss and -40 C and at tt).
+With both devices low-threshold, the tail width sets the current more than the delay. With MPA still at 4.5 um, W=28 drew the most and gave 175 / 166 ps cold, W=16 gave about the cold delay of the ss corner, and W=8 left a 10.5 ps duty error cold (scratch runs at ss and -40 C and at tt).
 
 ## Figures of the kept circuit
 
