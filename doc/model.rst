@@ -582,12 +582,12 @@ the middle of the run sits late by half of what the run loses below code 0. This
 and it is what the centring error above measures. It stays inside the 40 ps of the specification at the three
 corners.
 
-The fault fault_circuit_model (tests/faults/circuit_model.patch) draws the tail of strx's amplifier B 2.8 um wide
-instead of 28 um. The block runs then measure strx at 207 ps rising and 169 ps falling at tt (154 and 150 ps
-clean), and with the two sampler instants skewed the trained code can no longer sit in the middle of both eyes.
-Under ``signoff run signoff/aargate.toml --only faults -j 1`` the row centre_error read 53.4, 56.5 and 45.9 ps at
-tt, ss and ff (clean 27.8, 14.6 and 29.1 ps), so the row fails at every corner, while every other row of the
-bench still passes.
+The fault fault_circuit_model (tests/faults/circuit_model.patch) draws the low-threshold tail of strx's
+amplifier B 3.5 um long instead of 0.35 um. Amplifier B then switches late: the block runs measure strx at
+335 ps rising and 133 ps falling at tt (133 and 135 ps clean), and with the two sampler instants skewed the
+trained code can no longer sit in the middle of both eyes. In a patched copy at tt the row centre_error read
+148.8 ps while every other row of the bench still passed; the fault run of the clean-clone CI run gives the other
+corners.
 
 The lane bench builds the same testbench and makes one bring-up at the lane's own arrival, then reads the lane's
 burst at the trained codes. Its comparison with the transistor lane is in doc/notes/lane-model-agreement.md.
