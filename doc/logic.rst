@@ -727,9 +727,11 @@ overlapping reads at the die are counted as failures.
 Positions are placed by the die's read latency, given as the time by which one opening precedes bit 0's rise at the gate's
 ck. Off the grid the middle of the three passing positions leads by ``gate_setup_ps`` + 750 ps, the middle of
 the pass window. On the grid an opening samples lvl within a few ps of bit 0's rise, and the one four positions
-earlier as close to the preamble's fall. At tt the low period at the gate is 1.5 ps longer than 4 UI, because
-the strobe's fall delays are shorter than its rise delays, so an offset of 0.7 ps puts both ties low, -2 ps
-puts the tie at bit 0's rise high and +3.5 ps the one at the preamble's fall. In the model a released strobe
+earlier as close to the preamble's fall. At tt the low period at the gate is 4.7 ps shorter than 4 UI (pad and
+strx together fall 4.7 ps later than they rise, tests/cases/model_nominal.txt), so half that gap past bit 0's
+rise puts both ties high, and each tie case puts one tie 2 ps on its high side and the other on its low side.
+The cases place their openings from the sign of the gap, because it changes with the receiver: the strx before
+its low-threshold tail made the low period 1.5 ps longer than 4 UI and both ties low. In the model a released strobe
 relaxes from its full driven level and crosses back to its idle high about 6.3 ns later at the gate, so the
 glitch cases drive their 0.3 UI glitch 12 to 12.5 UI ahead of the preamble for its low to end within the last
 UI before the preamble's fall.
@@ -761,8 +763,8 @@ UI before the preamble's fall.
      - 1 UI preamble, off the grid
      - run of 1 at 40, isolated-point alarm, preamble error, ERROR
    * - step_boundary
-     - on the grid, both lvl ties low (D1)
-     - gate 39, run 38 to 40, 5 low openings; no error
+     - on the grid, both lvl ties on the same side, each half the gap from its edge (D1)
+     - gate 39, run 38 to 40, 3 low openings (both ties high); no error
    * - failing_bit
      - pin 3 inverted by the die
      - PIN_MASK 0x008, pin masked error, ready; data right on the other pins
@@ -783,8 +785,8 @@ UI before the preamble's fall.
      - 2 UI preamble (C1)
      - run 40 to 41, 2 low openings, preamble error, ERROR
    * - preamble_1
-     - 1 UI preamble on the grid, both lvl ties low (C1)
-     - run of 1 at 40, 2 low openings, preamble error and isolated-point alarm, ERROR
+     - 1 UI preamble on the grid, the opening at the preamble's fall half the gap after it (C1)
+     - run of 1 at 40, 1 low opening, preamble error and isolated-point alarm, ERROR
    * - glitch_alone
      - a glitch whose return lies between the openings at 37 and 38, off the grid (C2, D3)
      - 2 runs, false-window alarm and no isolated-point alarm, run 39 to 41 taken, gate 40, 4 low openings

@@ -994,7 +994,7 @@ module logic_bench;
 
   // CASES
   real noise_mv;
-  real gap;                                 // low period at the gate less the preamble, both lvl ties low inside it
+  real gap;                                 // low period at the gate less the preamble, of either sign
 
   initial begin
     rst_n = 0;
@@ -1042,12 +1042,13 @@ module logic_bench;
         latency = anchored(40, 0.5 * (model.gate_setup_ps + first_rise() - preamble_fall() - model.lvl_setup_ps));
       end
 
-      // A 1 UI preamble on the grid, both lvl ties low: the opening at the preamble's fall passes and the one at
-      // bit 0's rise sees the low strobe but misses the setup, so two openings see the preamble.
+      // A 1 UI preamble on the grid, the opening at the preamble's fall half the gap after it, where it passes.
+      // With a low period longer than 1 UI the one at bit 0's rise also sees the low strobe but misses the setup,
+      // so two openings see the preamble; with a shorter one it sees the high strobe.
       "preamble_1": begin
         preamble = 1;
         gap = first_rise() - preamble_fall() - preamble * UI_PS;
-        latency = anchored(41, -model.lvl_setup_ps + 0.5 * gap);
+        latency = anchored(41, -model.lvl_setup_ps + gap - 0.5 * (gap < 0.0 ? -gap : gap));
       end
 
       // A 1 UI preamble with no passing opening: the one at bit 0's rise misses the setup, the one before it
@@ -1057,16 +1058,21 @@ module logic_bench;
         latency = anchored(41, model.gate_setup_ps - 50.0);
       end
 
-      // On the grid: an opening samples lvl 0.7 ps ahead of bit 0's rise at the gate, and the one four
-      // positions earlier just after the preamble's fall; the model's low period is a little longer than 4 UI.
+      // On the grid: an opening samples lvl half the gap ahead of bit 0's rise at the gate, and the one four
+      // positions earlier half the gap after the preamble's fall. Both ties fall low where the low period is
+      // a little longer than 4 UI, and high where it is a little shorter.
       "step_boundary": begin
         gap = first_rise() - preamble_fall() - preamble * UI_PS;
         latency = anchored(41, -model.lvl_setup_ps + 0.5 * gap);
       end
-      "tie_rise_high": latency = anchored(41, -model.lvl_setup_ps - 2.0);
+      // One tie 2 ps on its high side and the other on its low side, whichever sign the gap has.
+      "tie_rise_high": begin
+        gap = first_rise() - preamble_fall() - preamble * UI_PS;
+        latency = anchored(41, -model.lvl_setup_ps - 2.0 - (gap < 0.0 ? -gap : 0.0));
+      end
       "tie_fall_high": begin
         gap = first_rise() - preamble_fall() - preamble * UI_PS;
-        latency = anchored(41, -model.lvl_setup_ps + gap + 2.0);
+        latency = anchored(41, -model.lvl_setup_ps + 2.0 + (gap > 0.0 ? gap : 0.0));
       end
       "tie_setup_pass": latency = anchored(41, model.gate_setup_ps + 2.0);
       "tie_setup_fail": latency = anchored(41, model.gate_setup_ps - 2.0);
@@ -1112,9 +1118,11 @@ module logic_bench;
       "one_point":
         intend(want_runs == 1 && want_first == want_last && want_low == 1 && want_isolated && want_short, "a one-point window");
       "preamble_1":
-        intend(want_runs == 1 && want_first == want_last && want_low == 2 && want_short && want_isolated,
-               "one pass and two low openings");
-      "step_boundary": intend(!want_lvl[37 - scan_first] && !want_lvl[41 - scan_first], "both lvl ties low");
+        intend(want_runs == 1 && want_first == want_last && want_low == (gap >= 0.0 ? 2 : 1) && want_short
+               && want_isolated, "one pass and the low openings of the gap's sign");
+      "step_boundary":
+        intend(want_lvl[37 - scan_first] == (gap < 0.0) && want_lvl[41 - scan_first] == (gap < 0.0),
+               "both lvl ties on the side of the gap's sign");
       "tie_rise_high": intend(!want_lvl[37 - scan_first] && want_lvl[41 - scan_first], "the tie at bit 0's rise high");
       "tie_fall_high": intend(want_lvl[37 - scan_first] && !want_lvl[41 - scan_first], "the tie at the preamble's fall high");
       "tie_setup_pass": intend(want_pass[41 - scan_first] && !want_pass[38 - scan_first], "the opening at the setup tie passing");
