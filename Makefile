@@ -72,11 +72,19 @@ model-nominal: netlists
 	  cat $(NOMINAL_RUN)/spec/blocks/tt/params.txt; } > tests/cases/model_nominal.txt
 
 # PLOTS (need matplotlib)
-# doc/plots/eyes_tt.png is drawn from the lane run that `make lane` leaves in build/.
+# The eyes are drawn from the lane runs at tt, ss and ff in LANE_RUNS, by default those of the last whole sign-off
+# run in build/; LANE_LABEL names the run in their titles. The training trace and the bathtub come from one
+# bring-up of the logic on the model with the nominal parameter file.
+LANE_RUNS ?= build/signoff/aargate/spec/lane
+LANE_LABEL ?=
 plots:
 	$(PYTHON) benches/channel_check.py --plot-data build/channel_check/plot.npz
 	$(PYTHON) benches/plot_channel.py build/channel_check/plot.npz doc/plots/channel_loss.png
-	$(PYTHON) -m benches.plot_eyes build/signoff/aargate.sim.lane/spec/lane/tt tt doc/plots/eyes_tt.png
+	@for corner in tt ss ff; do \
+	  echo "eyes at $$corner from $(LANE_RUNS)/$$corner"; \
+	  $(PYTHON) -m benches.plot_eyes $(LANE_RUNS)/$$corner $$corner doc/plots/eyes_$$corner.png --label "$(LANE_LABEL)" || exit 1; \
+	done
+	$(PYTHON) -m benches.plot_training tests/cases/model_nominal.txt build/plots/training doc/plots
 
 # MODEL
 # Builds the model's check bench in Verilator once, runs its cases and compares three of them with Icarus.

@@ -46,9 +46,99 @@ def subckt_ports(netlist, name):
 
 
 def includes(corner):
-    files = [corner.header, corner.netlist, *(ROOT / "spice" / f"{name}.sp" for name in ("ser8", "dq_path", "strobe_path", "slice")),
+    """The corner, the cells, ser8, the metered copies of the slice's levels and the bench models."""
+    files = [corner.header, corner.netlist, ROOT / "spice" / "ser8.sp", *metered_levels(corner.folder),
              *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv", "loads"))]
     return [f'.include "{path}"' for path in files]
+
+
+# SUPPLY METERS
+# The lane simulates copies of the slice's SPICE levels in which every block takes vcore or vio through a 0 V
+# source of its own, so that its supply current can be read. The supplies themselves are unchanged.
+LEVELS = {"dq_path": "xslice.xdq", "strobe_path": "xslice.xstrobe", "slice": "xslice"}
+BLOCK_CELLS = {"ser2", "ser8", "predrv", "drv", "vref", "dqdly", "strx", "gate", "dline", "sampler_pair", "demux"}
+INSTANCES = {
+    ("dq_path", "xser"): ("dq_ser8", "vcore"),
+    ("dq_path", "xpre"): ("dq_predrv", "vcore"),
+    ("dq_path", "xdrv"): ("dq_drv", "vio"),
+    ("dq_path", "xdly"): ("dqdly", "vcore"),
+    ("dq_path", "xsamp"): ("sampler_pair", "vcore"),
+    ("dq_path", "xdemux"): ("demux", "vcore"),
+    ("strobe_path", "xser_t"): ("dqs_ser2", "vcore"),
+    ("strobe_path", "xser_c"): ("dqs_ser2", "vcore"),
+    ("strobe_path", "xpre_t"): ("dqs_predrv", "vcore"),
+    ("strobe_path", "xpre_c"): ("dqs_predrv", "vcore"),
+    ("strobe_path", "xdrv_t"): ("dqs_drv", "vio"),
+    ("strobe_path", "xdrv_c"): ("dqs_drv", "vio"),
+    ("strobe_path", "xrx"): ("strx", "vcore"),
+    ("strobe_path", "xser_en"): ("gate_ser8", "vcore"),
+    ("strobe_path", "xgate"): ("gate", "vcore"),
+    ("strobe_path", "xdline"): ("dline", "vcore"),
+    ("slice", "xvref"): ("vref", "vio"),
+}
+PADS = {"pads": ("pads", ("dq", "dqs_t", "dqs_c")), "neighbour_pads": ("nbr", ("nbr_a", "nbr_c"))}
+SUPPLY_OF = {"vcore": "vdd", "vio": "vddq"}
+
+
+def meters():
+    """(block, saved current, supply) of every meter in the lane, blocks in the order of INSTANCES, then the
+    pads."""
+    found = [(block, f"i(v.{LEVELS[level]}.vmeter_{instance})", SUPPLY_OF[net])
+             for (level, instance), (block, net) in INSTANCES.items()]
+    return found + [(block, f"i(vmeter_{tag})", "vddq") for block, (tag, _) in PADS.items()]
+
+
+def metered_level(text, level):
+    """A copy of one SPICE level in which every instance of a block cell takes its supply through a meter.
+    Every supply net on the instance's lines, tied inputs included, moves to the metered net. An instance of a
+    block cell that INSTANCES does not name, or one that takes another supply, fails."""
+    out, statement = [], []
+
+    def flush():
+        if not statement:
+            return
+        words = " ".join(line.lstrip("+") for line in statement).split()
+        name = words[0].lower()
+        if name.startswith("x") and words[-1].lower() in BLOCK_CELLS:
+            if (level, name) not in INSTANCES:
+                raise LaneError(f"{level}: block instance {words[0]} has no supply meter")
+            net = INSTANCES[level, name][1]
+            used = {word for word in words[1:-1] if word in SUPPLY_OF}
+            if used != {net}:
+                raise LaneError(f"{level}: {words[0]} takes {', '.join(sorted(used)) or 'no supply'}, {net} expected")
+            out.append(f"Vmeter_{name} {net} {net}_{name} 0")
+            statement[:] = [re.sub(rf"(?<=\s){net}(?=\s|$)", f"{net}_{name}", line) for line in statement]
+        out.extend(statement)
+        statement.clear()
+
+    for line in text.splitlines():
+        if line.startswith("+") and statement:
+            statement.append(line)
+            continue
+        flush()
+        if line.strip() and not line.lstrip().startswith("*"):
+            statement.append(line)
+        else:
+            out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
+
+
+def metered_levels(folder):
+    """Metered copies of dq_path, strobe_path and slice, written to folder. Every instance that INSTANCES names
+    must be found."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for level in LEVELS:
+        text = metered_level((ROOT / "spice" / f"{level}.sp").read_text(), level)
+        missing = [name for (where, name) in INSTANCES if where == level and f"Vmeter_{name} " not in text]
+        if missing:
+            raise LaneError(f"{level} has no instance {', '.join(missing)}")
+        path = folder / f"{level}_metered.sp"
+        path.write_text(text)
+        paths.append(path)
+    return paths
 
 
 # STIMULUS
@@ -162,9 +252,12 @@ def slice_instance(sel_count):
 
 
 def channel_and_pads():
+    """The lines and pads. The controller's pads and the neighbours' near pads clamp to vio through supply meters
+    of their own."""
     lines = ["Xdq_line nbr_a dq nbr_c far_a far_dq far_c chan3", "Xdqs_t_line dqs_t far_dqs_t chan1", "Xdqs_c_line dqs_c far_dqs_c chan1"]
-    for node in ("dq", "dqs_t", "dqs_c", "nbr_a", "nbr_c"):
-        lines.append(f"Xpad_{node} {node} vio 0 pad")
+    for tag, nodes in PADS.values():
+        lines.append(f"Vmeter_{tag} vio vio_{tag} 0")
+        lines += [f"Xpad_{node} {node} vio_{tag} 0 pad" for node in nodes]
     for node in ("far_dq", "far_dqs_t", "far_dqs_c", "far_a", "far_c"):
         lines.append(f"Xpad_{node} {node} mvio 0 pad")
     return lines
@@ -235,9 +328,10 @@ def read_sources(corner, schedule, codes, stop):
     return lines
 
 
-def transient(stop, table, saved):
-    """The closing lines of every deck: KLU, a 20 ps step ceiling, and the saved vectors written to table."""
-    return [".options klu", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+def transient(stop, table, saved, solver="klu"):
+    """The closing lines of every deck: the matrix solver, a 20 ps step ceiling, and the saved vectors written to
+    table."""
+    return [f".options {solver}", f".tran 20p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=8", "run", f"wrdata {table} {' '.join(saved)}", ".endc", ".end"]
 
 
@@ -269,7 +363,9 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    lines += transient(stop, "lane.txt", saved)
+    # The lane runs on ngspice's sparse solver, because under KLU the supply meters cost it its operating point
+    # and most of its speed (doc/notes/lane-supply-meters.md).
+    lines += transient(stop, "lane.txt", saved, solver="sparse")
     return "\n".join(lines) + "\n"
 
 
@@ -278,7 +374,7 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
 READ_SAVED = ["time", "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
               *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)",
-              "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
+              "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)", *(current for _, current, _ in meters())]
 
 
 def simulate(corner, name, deck, saved, table):
@@ -502,15 +598,39 @@ def read_eye(corner, data, schedule):
     return {"read_eye_mv": eye.height * 1e3, "read_eye_ui": eye.width}
 
 
+def energy_windows(schedule):
+    """The write and the read burst, from the first bit's launch to the last bit's end."""
+    return [(schedule.write_launch, schedule.write_launch + BURST * UI), (schedule.read_first_bit, schedule.read_end)]
+
+
 def lane_energy(corner, data, schedule):
     t = data["time"]
-    windows = [(schedule.write_launch, schedule.write_launch + BURST * UI),
-               (schedule.read_first_bit, schedule.read_end)]
     total = 0.0
-    for start, stop in windows:
+    for start, stop in energy_windows(schedule):
         total += measure.energy(t, data["i(Vvdd)"], corner.vdd, start, stop)
         total += measure.energy(t, data["i(Vvddq)"], corner.vddq, start, stop)
     return total / (2 * BURST) * 1e12
+
+
+def block_energies(corner, data, schedule, total):
+    """Energy per bit of each block (pJ/bit) over the same windows and bits as lane_energy, from its supply
+    meters. A meter's current flows into its block, the opposite sign of a supply source's. The blocks must add
+    up to total (pJ/bit) within 0.1 %, or some current reached a block past its meter."""
+    if not (np.isfinite(total) and total > 0):
+        raise LaneError(f"the lane's energy of {total:.4g} pJ/bit cannot be split by block")
+    t = data["time"]
+    volts = {"vdd": corner.vdd, "vddq": corner.vddq}
+    parts = {}
+    for block, current, supply in meters():
+        if current not in data:
+            raise LaneError(f"the lane run saved no supply current of {block} ({current})")
+        drawn = np.asarray(data[current], dtype=float)
+        energy = sum(measure.energy(t, -drawn, volts[supply], start, stop) for start, stop in energy_windows(schedule))
+        parts[block] = parts.get(block, 0.0) + energy / (2 * BURST) * 1e12
+    metered = sum(parts.values())
+    if abs(metered - total) > 1e-3 * total:
+        raise LaneError(f"the block meters add up to {metered:.4f} pJ/bit against {total:.4f} pJ/bit from the supplies")
+    return parts
 
 
 # CODES FROM THE LOGIC
@@ -565,6 +685,8 @@ def main():
     figures["errors"] = figures["write_errors"] + figures["read_errors"]
     figures["bits"] = figures["write_bits"] + figures["read_bits"]
     figures["energy_pj_per_bit"] = lane_energy(corner, data, schedule)
+    parts = block_energies(corner, data, schedule, figures["energy_pj_per_bit"])
+    figures |= {f"energy_{block}_pj_per_bit": energy for block, energy in parts.items()}
     figures |= read_eye(corner, data, schedule)
 
     # MODEL AGAINST TRANSISTORS

@@ -224,5 +224,122 @@ class Agreement(unittest.TestCase):
             lane.agreement_pct(float("nan"), 100.0, "margin")
 
 
+# ENERGY BY BLOCK
+# Constant currents over the whole run: dqdly draws 2 mA from vdd and the DQ driver 5 mA from vddq, the two
+# strobe drivers 1 mA each, every other meter nothing. Over the two 32 ns bursts, 128 bits, that is
+# 1.8 V x 2 mA x 64 ns / 128 = 1.8 pJ/bit, 0.4 V x 5 mA x 64 ns / 128 = 1.0 pJ/bit and 0.4 pJ/bit.
+DQDLY = "i(v.xslice.xdq.vmeter_xdly)"
+DQ_DRV = "i(v.xslice.xdq.vmeter_xdrv)"
+DQS_DRV = ("i(v.xslice.xstrobe.vmeter_xdrv_t)", "i(v.xslice.xstrobe.vmeter_xdrv_c)")
+
+
+def metered_run(dqdly=2e-3, drv=5e-3, strobe=1e-3):
+    corner = lane.Corner("tt", 1.8, 0.4, Path(), Path(), Path())
+    schedule = lane.Schedule.make(lane.LANE_READ, writes=True)
+    t = np.linspace(0.0, schedule.stop, 2001)
+    data = {"time": t, **{current: np.zeros_like(t) for _, current, _ in lane.meters()}}
+    data[DQDLY] = np.full_like(t, dqdly)
+    data[DQ_DRV] = np.full_like(t, drv)
+    for name in DQS_DRV:
+        data[name] = np.full_like(t, strobe)
+    data["i(Vvdd)"] = np.full_like(t, -dqdly)
+    data["i(Vvddq)"] = np.full_like(t, -drv - 2 * strobe)
+    return corner, data, schedule
+
+
+class EnergyByBlock(unittest.TestCase):
+    def test_known_answer(self):
+        corner, data, schedule = metered_run()
+        total = lane.lane_energy(corner, data, schedule)
+        self.assertAlmostEqual(total, 3.2, places=6)
+        parts = lane.block_energies(corner, data, schedule, total)
+        self.assertEqual(set(parts), {block for block, _, _ in lane.meters()})
+        self.assertAlmostEqual(parts["dqdly"], 1.8, places=6)
+        self.assertAlmostEqual(parts["dq_drv"], 1.0, places=6)
+        self.assertAlmostEqual(parts["dqs_drv"], 0.4, places=6)
+        self.assertAlmostEqual(sum(parts.values()), total, places=6)
+
+    def test_missing_current_fails(self):
+        corner, data, schedule = metered_run()
+        total = lane.lane_energy(corner, data, schedule)
+        del data["i(v.xslice.xstrobe.vmeter_xgate)"]
+        with self.assertRaises(lane.LaneError):
+            lane.block_energies(corner, data, schedule, total)
+
+    def test_current_past_the_meters_fails(self):
+        corner, data, schedule = metered_run()
+        data["i(Vvdd)"] = data["i(Vvdd)"] - 0.1e-3
+        with self.assertRaises(lane.LaneError):
+            lane.block_energies(corner, data, schedule, lane.lane_energy(corner, data, schedule))
+
+    def test_meter_sign_is_into_the_block(self):
+        corner, data, schedule = metered_run()
+        total = lane.lane_energy(corner, data, schedule)
+        data[DQ_DRV] = -data[DQ_DRV]
+        with self.assertRaises(lane.LaneError):
+            lane.block_energies(corner, data, schedule, total)
+
+    def test_no_total_fails(self):
+        corner, data, schedule = metered_run(dqdly=0.0, drv=0.0, strobe=0.0)
+        with self.assertRaises(lane.LaneError):
+            lane.block_energies(corner, data, schedule, lane.lane_energy(corner, data, schedule))
+
+
+LEVEL = """* A LEVEL
+.subckt level a b vcore vio vss
+Xone a q vcore vss ser8
+Xtwo q1 q2
++ vcore vss ser2
+Xdrive a b vio vss drv
+Xsub a vcore vio vss other
+.ends level
+"""
+
+
+class MeteredLevels(unittest.TestCase):
+    def setUp(self):
+        self.instances = {("level", "xone"): ("one", "vcore"), ("level", "xtwo"): ("two", "vcore"),
+                          ("level", "xdrive"): ("drive", "vio")}
+
+    def metered(self, text=LEVEL):
+        original = lane.INSTANCES
+        lane.INSTANCES = self.instances
+        try:
+            return lane.metered_level(text, "level")
+        finally:
+            lane.INSTANCES = original
+
+    def test_known_copy(self):
+        lines = self.metered().splitlines()
+        self.assertIn("Vmeter_xone vcore vcore_xone 0", lines)
+        self.assertIn("Xone a q vcore_xone vss ser8", lines)
+        self.assertIn("+ vcore_xtwo vss ser2", lines)
+        self.assertIn("Vmeter_xdrive vio vio_xdrive 0", lines)
+        self.assertIn("Xdrive a b vio_xdrive vss drv", lines)
+        self.assertIn("Xsub a vcore vio vss other", lines)
+        self.assertEqual(lines.index("Vmeter_xtwo vcore vcore_xtwo 0") + 1, lines.index("Xtwo q1 q2"))
+
+    def test_block_without_meter_fails(self):
+        del self.instances["level", "xtwo"]
+        with self.assertRaises(lane.LaneError):
+            self.metered()
+
+    def test_block_on_another_supply_fails(self):
+        self.instances["level", "xone"] = ("one", "vio")
+        with self.assertRaises(lane.LaneError):
+            self.metered()
+        self.instances["level", "xone"] = ("one", "vcore")
+        with self.assertRaises(lane.LaneError):
+            self.metered(LEVEL.replace("Xdrive a b vio", "Xdrive vcore b vio"))
+
+    def test_the_slice_levels(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        texts = [path.read_text() for path in lane.metered_levels(folder.name)]
+        meters = sum(text.count("Vmeter_") for text in texts)
+        self.assertEqual(meters, len(lane.INSTANCES))
+        self.assertNotRegex("".join(texts), r"(?m)^X\S* .*\bvcore .*(ser2|ser8|predrv|dqdly|strx|gate|dline|demux)$")
+
+
 if __name__ == "__main__":
     unittest.main()

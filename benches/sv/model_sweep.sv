@@ -11,7 +11,7 @@ module model_sweep;
   // Registers
   localparam logic [7:0] CONTROL = 8'h00, STATUS = 8'h01, ERRORS = 8'h02, ALARMS = 8'h03, GATE_RESULT = 8'h05,
                          GATE_COUNTS = 8'h06, CENTRE_RESULT = 8'h07, PIN_MASK = 8'h08, TRIMS = 8'h10,
-                         HOLDS = 8'h41, CURVE = 8'h60;
+                         SCAN_FIRST = 8'h40, HOLDS = 8'h41, CURVE = 8'h60, CENTRE_TABLE = 8'h80;
   localparam logic [2:0] STEP_DONE = 3'd6, STEP_ERROR = 3'd7;
 
   // CONTROLLER, MODEL AND MEMORY DIE
@@ -158,10 +158,12 @@ module model_sweep;
   string label;
   real   first_ps = 18000.0, step_ps = 50.0;
   int    count = 1, preamble = 4, lane_pin = -1;
+  bit    dump = 0;                          // register dumps of the scan curve and the centring table
   logic [63:0] lane_bits [0:2];             // the lane's DQ and its two neighbours, bit 0 first
 
   initial begin
     logic [31:0] errors_flags, alarms_flags, gate_result, gate_counts, centre_result, pin_mask, trims, curve, holds;
+    logic [31:0] scan_first, passed;
     real latency, gate_margin, centre, worst_centre, eye, worst_eye, margin, worst_margin, window, worst_window;
     real first_bit;
     int worst_pin, passes;
@@ -172,6 +174,7 @@ module model_sweep;
     if ($value$plusargs("step_ps=%s", text)) step_ps = text.atoreal();
     void'($value$plusargs("count=%d", count));
     void'($value$plusargs("preamble=%d", preamble));
+    dump = $test$plusargs("dump");
     if ($value$plusargs("lane_pin=%d", lane_pin)) begin
       if (lane_pin < 1 || lane_pin > PINS - 2) $fatal(1, "model_sweep: the lane pin must have two neighbours");
       if (!$value$plusargs("lane_dq=%h", lane_bits[1]) || !$value$plusargs("lane_a=%h", lane_bits[0])
@@ -206,11 +209,21 @@ module model_sweep;
       $display("trims %s latency_ps %0.1f%s", label, latency, text);
       passes = 0;
       text = "";
+      if (dump) read_register(SCAN_FIRST, scan_first);
       for (int i = 0; i < 32; i++) begin
         read_register(CURVE + 8'(i), curve);
         passes += curve[8];
         text = {text, curve[11] ? (curve[8] ? "P" : curve[7] ? "h" : "l") : "."};
+        if (dump)
+          $display("curve %s latency_ps %0.1f position %0d edges %0d lvl %0d pass %0d class %0d scanned %0d reread_edges %0d reread %0d",
+                   label, latency, scan_first[7:0] + 8'(i), curve[6:0], curve[7], curve[8], curve[10:9], curve[11],
+                   curve[22:16], curve[23]);
       end
+      if (dump)
+        for (int c = 0; c < 49; c++) begin
+          read_register(CENTRE_TABLE + 8'(c), passed);
+          $display("centre %s latency_ps %0.1f code %0d pins %03h", label, latency, c, passed[8:0]);
+        end
       $display("bring-up %s latency_ps %0.1f preamble %0d outcome %0d errors %0h alarms %0h gate %0d run %0d %0d runs %0d low %0d passes %0d code %0d centre_run %0d %0d at_end %0d mask %0h curve %s",
                label, latency, preamble, outcome, errors_flags, alarms_flags, gate_result[7:0], gate_result[15:8],
                gate_result[23:16], gate_counts[5:0], gate_counts[13:8], passes, centre_result[5:0],
@@ -251,6 +264,12 @@ module model_sweep;
           $display("lane %s pin %0d trim_r %0d trim_f %0d gate %0d hold %0d code %0d eye_mv %0.4f margin_ps %0.4f",
                    label, lane_pin, $signed(trims[7:0]), $signed(trims[15:8]), gate_result[7:0], holds[15:8],
                    centre_result[5:0], model.read_eye_mv(lane_pin), model.sampling_margin_ps(lane_pin));
+          // Eye edges at each sampler's threshold, as shifts of its instants, for the bathtub
+          if (dump)
+            for (int s = 0; s < 2; s++)
+              $display("eye %s pin %0d sampler %s left_ps %0.4f right_ps %0.4f duty_cycle_error_ps %0.4f jitter_ps %0.4f",
+                       label, lane_pin, s == 0 ? "R" : "F", model.eye_edge(lane_pin, s == 0, -1),
+                       model.eye_edge(lane_pin, s == 0, 1), model.duty_cycle_error_ps(), model.jitter_ps);
         end
       end
     end

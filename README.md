@@ -24,9 +24,11 @@ Built so far:
   measures the residual on the transistors;
 - the four faults (fault_logic, fault_circuit_model, fault_circuit, fault_layout), and a short timing and voltage
   budget (budget/).
+- the datasheet (doc/datasheet.md): ports, registers, operating conditions, results at tt, ss and ff, energy by
+  block, and a chapter on each change from the HBM-style original.
 
-The logic's OpenROAD flow and the datasheet are not built yet. signoff/pending lists them with every row of the
-specification not met yet and the misses found at the crossed corners.
+The logic's OpenROAD flow is not built yet. signoff/pending lists it with every row of the specification not
+met yet and the misses found at the crossed corners.
 
 ## Block diagram
 
@@ -90,8 +92,8 @@ The sampler's extraction added about 20 ps of aperture (74 ps at tt against 54 p
 clock load on the delay line, which took 12 to 21 ps off the sampling margin; the read eye moved
 by less than 3 mV.
 
-doc/plots/eyes_tt.png shows the write eye at the far pad and the read eye at the controller's DQ pad of an
-earlier tt run, whose codes came from the lane's own search (benches/plot_eyes.py).
+doc/plots/eyes_tt.png, eyes_ss.png and eyes_ff.png show the write eye at the far pad and the read eye at the
+controller's DQ pad and at the sampler input of the clean-clone CI run of 58af0cf (benches/plot_eyes.py).
 
 ### Training on the model (bench `model`, model; parameters from the schematics and the extracted sampler)
 
@@ -302,7 +304,7 @@ missed; the offset seeds and the lane's serial chain on the extracted sampler ta
 | `make budget` | prints the read timing and voltage budget from budget/inputs.txt |
 | `make layout` | draws sampler_pair with Magic into build/layout/sampler_pair.gds (`make test` runs it before sign-off) |
 | `make layout-plot` | redraws doc/plots/sampler_pair_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
-| `make plots` | redraws doc/plots/channel_loss.png, and doc/plots/eyes_tt.png from the lane run that `make lane` left (needs matplotlib) |
+| `make plots` | redraws doc/plots/channel_loss.png, the eyes at tt, ss and ff from the lane runs in LANE_RUNS (by default those of the last whole sign-off run), and the training trace and bathtub from the model (needs matplotlib) |
 
 The project needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN. It also needs
