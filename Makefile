@@ -54,6 +54,13 @@ lane: netlists
 	cat build/signoff/aargate.sim.lane/spec/table.md || status=1; \
 	exit $$status
 
+# ENERGY BY BLOCK
+# The lane at tt with a supply meter on every block, on ngspice's sparse solver (doc/notes/lane-supply-meters.md).
+# Outside CI, about twice the lane's CPU.
+.PHONY: energy
+energy: netlists layout
+	signoff sim signoff/aargate.toml energy --corner tt --out build/signoff/energy
+
 # CROSSED CORNERS
 # Every block bench at ss cold, ff hot at low supply, and both passive corners against the transistors, through
 # benches/crossed.toml, two simulations at a time. Outside CI; the table lands in build/crossed/table.md.

@@ -45,15 +45,18 @@ def subckt_ports(netlist, name):
     return match.group(1).replace("\n+", " ").split()
 
 
-def includes(corner):
-    """The corner, the cells, ser8, the metered copies of the slice's levels and the bench models."""
-    files = [corner.header, corner.netlist, ROOT / "spice" / "ser8.sp", *metered_levels(corner.folder),
+def includes(corner, metered=False):
+    """The corner, the cells, ser8, the slice's levels (their metered copies for the energy run) and the bench
+    models."""
+    levels = (metered_levels(corner.folder) if metered
+              else [ROOT / "spice" / f"{name}.sp" for name in ("dq_path", "strobe_path", "slice")])
+    files = [corner.header, corner.netlist, ROOT / "spice" / "ser8.sp", *levels,
              *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv", "loads"))]
     return [f'.include "{path}"' for path in files]
 
 
 # SUPPLY METERS
-# The lane simulates copies of the slice's SPICE levels in which every block takes vcore or vio through a 0 V
+# The energy run (`python3 -m benches.lane energy`, bench energy) simulates copies of the slice's SPICE levels in which every block takes vcore or vio through a 0 V
 # source of its own, so that its supply current can be read. The supplies themselves are unchanged.
 LEVELS = {"dq_path": "xslice.xdq", "strobe_path": "xslice.xstrobe", "slice": "xslice"}
 BLOCK_CELLS = {"ser2", "ser8", "predrv", "drv", "vref", "dqdly", "strx", "gate", "dline", "sampler_pair", "demux"}
@@ -251,13 +254,14 @@ def slice_instance(sel_count):
     return text + [line + " slice"]
 
 
-def channel_and_pads():
-    """The lines and pads. The controller's pads and the neighbours' near pads clamp to vio through supply meters
-    of their own."""
+def channel_and_pads(metered=False):
+    """The lines and pads. In the energy run the controller's pads and the neighbours' near pads clamp to vio
+    through supply meters of their own."""
     lines = ["Xdq_line nbr_a dq nbr_c far_a far_dq far_c chan3", "Xdqs_t_line dqs_t far_dqs_t chan1", "Xdqs_c_line dqs_c far_dqs_c chan1"]
     for tag, nodes in PADS.values():
-        lines.append(f"Vmeter_{tag} vio vio_{tag} 0")
-        lines += [f"Xpad_{node} {node} vio_{tag} 0 pad" for node in nodes]
+        if metered:
+            lines.append(f"Vmeter_{tag} vio vio_{tag} 0")
+        lines += [f"Xpad_{node} {node} {f'vio_{tag}' if metered else 'vio'} 0 pad" for node in nodes]
     for node in ("far_dq", "far_dqs_t", "far_dqs_c", "far_a", "far_c"):
         lines.append(f"Xpad_{node} {node} mvio 0 pad")
     return lines
@@ -335,8 +339,9 @@ def transient(stop, table, saved, solver="klu"):
             "option numdgt=8", "run", f"wrdata {table} {' '.join(saved)}", ".endc", ".end"]
 
 
-def lane_deck(corner, schedule, codes, sel_count, saved):
-    lines = [f"aargate lane at {corner.name}", *includes(corner), *supplies(), *channel_and_pads(), *slice_instance(sel_count)]
+def lane_deck(corner, schedule, codes, sel_count, saved, metered=False):
+    lines = [f"aargate lane at {corner.name}", *includes(corner, metered), *supplies(), *channel_and_pads(metered),
+             *slice_instance(sel_count)]
     stop = schedule.stop
 
     # CLOCKS
@@ -363,9 +368,9 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
     lines += static_sources(corner, codes, 0, sel_count)
 
     # RUN
-    # The lane runs on ngspice's sparse solver, because under KLU the supply meters cost it its operating point
-    # and most of its speed (doc/notes/lane-supply-meters.md).
-    lines += transient(stop, "lane.txt", saved, solver="sparse")
+    # The energy run takes ngspice's sparse solver, because under KLU the supply meters cost the lane its
+    # operating point and most of its speed (doc/notes/lane-supply-meters.md).
+    lines += transient(stop, "lane.txt", saved, solver="sparse" if metered else "klu")
     return "\n".join(lines) + "\n"
 
 
@@ -374,7 +379,8 @@ def lane_deck(corner, schedule, codes, sel_count, saved):
 READ_SAVED = ["time", "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
               *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)",
-              "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)", *(current for _, current, _ in meters())]
+              "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
+METERED_SAVED = [*LANE_SAVED, *(current for _, current, _ in meters())]
 
 
 def simulate(corner, name, deck, saved, table):
@@ -659,7 +665,8 @@ def agreement_pct(model, transistor, what):
 
 # MAIN
 
-def main():
+def main(metered=False):
+    """The lane bench, or with metered the energy run: the same lane with a supply meter on every block."""
     from benches import blocks, training
 
     corner = Corner.from_environment()
@@ -679,14 +686,16 @@ def main():
 
     # TRANSISTOR LANE
     before = training.children_cpu()
-    data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, LANE_SAVED), LANE_SAVED, "lane.txt")
+    saved = METERED_SAVED if metered else LANE_SAVED
+    data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, saved, metered), saved, "lane.txt")
     cpu["lane"] = training.children_cpu() - before
     figures = {**analyse_write(corner, data, schedule), **analyse_read(corner, data, schedule)}
     figures["errors"] = figures["write_errors"] + figures["read_errors"]
     figures["bits"] = figures["write_bits"] + figures["read_bits"]
     figures["energy_pj_per_bit"] = lane_energy(corner, data, schedule)
-    parts = block_energies(corner, data, schedule, figures["energy_pj_per_bit"])
-    figures |= {f"energy_{block}_pj_per_bit": energy for block, energy in parts.items()}
+    if metered:
+        parts = block_energies(corner, data, schedule, figures["energy_pj_per_bit"])
+        figures |= {f"energy_{block}_pj_per_bit": energy for block, energy in parts.items()}
     figures |= read_eye(corner, data, schedule)
 
     # MODEL AGAINST TRANSISTORS
@@ -714,11 +723,12 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["model"]:
         training.main()
         sys.exit(0)
-    if sys.argv[1:]:
-        print(f"lane: unknown arguments {' '.join(sys.argv[1:])}; 'model' runs the model bench", file=sys.stderr)
+    if sys.argv[1:] not in ([], ["energy"]):
+        print(f"lane: unknown arguments {' '.join(sys.argv[1:])}; 'model' runs the model bench and 'energy' the "
+              "lane with a supply meter on every block", file=sys.stderr)
         sys.exit(2)
     try:
-        main()
+        main(metered=sys.argv[1:] == ["energy"])
     except (LaneError, training.TrainingError, blocks.BlockError, spicerun.SimulationError, measure.MeasureError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

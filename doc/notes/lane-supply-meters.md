@@ -19,11 +19,13 @@ the deck without meters by plain Newton steps and 4,985 iterations over 1,280 ti
 1,281 under KLU without meters. A meter adds a branch row with no diagonal term, and KLU keeps the pivot order of
 its first factorisation, which these rows appear to spoil.
 
-The lane therefore runs on the sparse solver. Its iterations cost about 1.6 times those of KLU (105 s against 66 s
-for the first 14 ns of the deck without meters). Over those 14 ns the metered deck under the sparse solver
-differs from the deck without meters under KLU by at most 59 uV at the pads and 0.6 mV on the serialiser's
-edges. The other decks keep KLU.
+The energy run therefore takes the sparse solver. Its iterations cost about 1.6 times those of KLU (105 s
+against 66 s for the first 14 ns of the deck without meters). Over those 14 ns the metered deck under the sparse
+solver differs from the deck without meters under KLU by at most 59 uV at the pads and 0.6 mV on the serialiser's
+edges.
 
-The whole tt lane with the meters (`signoff sim signoff/aargate.toml lane --corner tt --out
-build/signoff/lane_tt`) took 808 CPU s in its transistor run against 436 s in the last clean-clone CI run,
-both on a shared machine. Its block energies add up to the total within 3e-6 pJ/bit.
+The whole tt lane with the meters took 808 CPU s in its transistor run against 436 s in the last clean-clone CI
+run, both on a shared machine, which CI has no room for. The meters and the sparse solver are therefore kept to a
+bench of their own, `energy` (`python3 -m benches.lane energy`, `make energy`), which no row uses and CI does not
+run; the lane bench keeps KLU and its deck without meters. Its block energies add up to the total within 3e-6
+pJ/bit.
