@@ -77,7 +77,7 @@ energy: netlists layout
 # Every block bench at ss cold, ff hot at low supply, and both passive corners against the transistors, through
 # benches/crossed.toml, two simulations at a time. Outside CI; the table lands in build/crossed/table.md.
 .PHONY: crossed
-crossed: netlists
+crossed: netlists layout
 	$(PYTHON) -m benches.crossed_table
 
 # BLOCK RUNS
