@@ -807,7 +807,7 @@ UI before the preamble's fall.
      - on the grid of the gate's setup, 2 ps either side (D1)
      - run 39 to 41 or 38 to 40; 4 low openings; no error
 
-Every bring-up that reaches DONE chose delay code 14 from a pass run of codes 0 to 29. The run touches code 0,
+Every bring-up that reaches DONE chose delay code 15 from a pass run of codes 0 to 31. The run touches code 0,
 so the run-at-an-end alarm is raised in every such case: at tt the model's read eye reaches past the shortest
 delay. The model's pass window is exactly 3 UI, so on the grid the run stays at 3 positions and a setup tie
 moves it by one position. With no preamble (four positions) or a 1 UI preamble (three), the openings up to about

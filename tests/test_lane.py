@@ -67,7 +67,7 @@ class ParameterFile(unittest.TestCase):
         codes = lane.Codes(trim_r=1, trim_f=-3, delay=19)
         values = lane.read_parameters(NOMINAL, lane.figure_parameters(codes))
         self.assertAlmostEqual(values["aperture_r_ps"], 74.092)
-        self.assertAlmostEqual(values["dline_rise_ps_19"], 656.056)
+        self.assertAlmostEqual(values["dline_rise_ps_19"], 641.053)
         self.assertIn("trim_f_mv_19", lane.figure_parameters(codes))
 
     def test_trim_numbers(self):
