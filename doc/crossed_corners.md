@@ -51,9 +51,9 @@ Runs of 2026-12-20 (`make crossed`), schematics with junction areas and estimate
 | strx | idle_diff_mv | at least 66 | 126.4 ok | 126.6 ok | 126.6 ok | 139.7 ok |
 | strx | idle_out_high | 1 | 1 ok | 1 ok | 1 ok | 1 ok |
 | strx | settle_ns | at most 20 | 18.33 ok | 14.31 ok | 14.37 ok | 18.73 ok |
-| gate | delay_ps | reported | 194.9 | 149.5 | 193 | 125.2 |
-| gate | dcd_ps | reported | 6.713 | -2.428 | 2.263 | -1.54 |
-| gate | runts | 0 | 0 ok | 0 ok | 1 missed | 0 ok |
+| gate | delay_ps | reported | 194.9 | 149.5 | 193 | 125.3 |
+| gate | dcd_ps | reported | 6.736 | -2.426 | 2.276 | -1.544 |
+| gate | runts | 0 | 0 ok | 0 ok | 0 ok | 0 ok |
 | gate | held_high | 1 | 1 ok | 1 ok | 1 ok | 1 ok |
 | gate | cleared | 1 | 1 ok | 1 ok | 1 ok | 1 ok |
 | delay | code0_ps | reported | 479.3 | 380.9 | 495.3 | 311.6 |
@@ -83,6 +83,8 @@ Runs of 2026-12-20 (`make crossed`), schematics with junction areas and estimate
 
 The strx rows are later runs, made after the receiver gained a low-threshold tail and mirror (strx-cold-headroom), with the gate and its lvl flop as the load. The read rows still hold the earlier strx figures. Computed from the new strx rows and the other rows of the table, the relative insertion would read +103, -19, +69 and -48 ps and the strobe duty-cycle error 129, 12, 18 and 25 ps at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high.
 
+The gate rows are later runs of the gate bench alone with the cell that has the lvl flop (`signoff sim benches/crossed.toml gate --corner CORNER`). The first runs, made before the flop, held one runt at ss_rc_low; the flop moved the enable into the latch by about 2 ps and the bench's grid no longer falls in the latch's band of late pulses (gate-crossed). The read rows still hold the gate figures of the first runs, which differ by less than 0.1 ps.
+
 The dqdly eye_mv figure is new in the dqdly bench. At the locked corners it reads 110.4, 117.6 and 115.1 mV at tt, ss and ff (`signoff sim signoff/aargate.toml dqdly --corner tt|ss|ff`, same day), within 2 mV of the read eye that the lane measures. One more run loaded the demux with the sampler's own resolve time at the slowest crossing (`signoff sim benches/crossed.toml demux --corner ss_cold --at tres=410p`): 8 words, 64 edges, no word error and 120.5 ps of capture hold.
 
 ## Failures
@@ -97,7 +99,7 @@ Every miss, its cause and what was done. strx was changed for its headroom at ss
 | dqdly, ff_hot_low | eye 23.8 mV | low resistance and heat lower the stage gain to 0.86, 0.10 for the chain (dqdly-gain-corners) | pending with ss_cold |
 | sampler, ss_cold | resolve 533.9 ps, trim not measured (about +33 / -30 mV in a scratch copy of the bench) | the trim units leave inversion early in the integration with a 0.87 V threshold, and the drawn cell resolves after the 495 ps at which the bench reads each decision (sampler_pair-trim-cold) | three attempts, none kept; pending |
 | sampler, ff_hot_low, ss_rc_low, ff_rc_high | trim step 6.38, 5.94 and 6.25 mV | the 0.35 um unit of the drawn cell, whose step target is 7 mV (sampler_pair-trim-range); at ff_hot_low the units also stay inverted through the whole integration | reported |
-| gate, ss_rc_low | one runt of 83 cycles | the residual metastable window of the enable latch, the same single pulse as at the locked ss corner (gate-crossed) | reported, gate unchanged |
+| gate, ss_rc_low | one runt of 83 cycles in the first runs, none now | the residual metastable window of the enable latch, about 2.5 ps of enable phases wide at ss_rc_low in a fine sweep, which the bench's 25 ps grid now misses (gate-crossed) | three latch attempts, none kept; reported |
 | read path, ss_cold | insertion +375.9 ps, duty error 156.4 ps | the strx before its low-threshold tail (the strx rows give the receiver's figures now), and dqdly 130 ps faster than at 125 C (dqdly-insertion-passives) | three attempts, none kept; pending |
 | read path, ss_rc_low | insertion +71.7 ps | dqdly's delay follows its poly loads, the strobe path does not (dqdly-insertion-passives) | three attempts, none kept; pending |
 
