@@ -188,3 +188,10 @@ layout:
 # doc/plots/sampler_pair_layout.png, drawn with KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) benches/plot_layout.py build/layout/sampler_pair.gds doc/plots/sampler_pair_layout.png
+
+# STOCK FLOW
+# The logic through OpenROAD-flow-scripts on sky130hd (flow/config.mk), its figures and the reset test on the routed
+# netlist, through the flow bench row.
+.PHONY: flow
+flow:
+	signoff sim signoff/aargate.toml flow --corner tt --out build/signoff/flow

@@ -125,11 +125,17 @@ module aargate_ctrl (
   // MISSION
   logic               ms_burst, ms_write, ms_host, ms_prbs, ms_begin, ms_count;
 
+  // HELD BEAT
+  logic [16*PINS-1:0] rx_held;
+  logic               take_held, check_held;
+  logic [16*PINS-1:0] mismatch_held;
+  logic               counting;
+
   // PRBS
   logic               prbs_mode, prbs_load;
   logic [16*PINS-1:0] prbs_beat;
   logic [16*PINS-1:0] mismatch;
-  logic [5*PINS-1:0]  beat_errors;
+  logic [4:0]         beat_errors [PINS];
   logic [PINS-1:0]    clean;
   logic [PINS-1:0]    read_clean;
   logic [7*PINS-1:0]  error_sum, prbs_errors;
@@ -190,7 +196,7 @@ module aargate_ctrl (
   offset_cal #(.PINS(PINS)) offset (
     .clk(clk), .rst_n(rst_clk_n), .clear(clear), .start(offset_start), .done(oc_done),
     .burst_start(oc_burst), .burst_done(burst_done && step == STEP_OFFSET),
-    .beat_take(beat_take), .rx_beat(rx_beat), .beats(beats),
+    .beat_take(take_held), .rx_beat(rx_held), .beats(beats),
     .sweep_code(oc_sweep), .codes(oc_codes), .failed(oc_failed), .short_burst(oc_short)
   );
 
@@ -303,12 +309,43 @@ module aargate_ctrl (
     .mem_read(mem_read), .mem_write(mem_write), .slice_reset(slice_reset), .flush(flush)
   );
 
+  // HELD BEAT
+  // A read beat changes on the clk2x edge in the middle of a clk cycle, half
+  // a cycle before clk takes it. The counts and the PRBS check need more
+  // than that, so they work on a copy held for one cycle, and the generators
+  // step for a read beat when its copy is checked. The check's mismatches are
+  // held for one more cycle before their errors are summed. The last beat is
+  // summed well before burst_done, which follows the settle and slice reset.
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
+      rx_held       <= '0;
+      take_held     <= 1'b0;
+      check_held    <= 1'b0;
+      mismatch_held <= '0;
+      counting      <= 1'b0;
+    end else begin
+      if (beat_take)  rx_held       <= rx_beat;
+      if (check_held) mismatch_held <= mismatch;
+      take_held  <= beat_take && !clear;
+      check_held <= prbs_mode && beat_take && !clear;
+      counting   <= check_held;
+    end
+
+  always_comb
+    for (int p = 0; p < PINS; p++) begin
+      beat_errors[p] = 5'd0;
+      for (int k = 0; k < 16; k++) beat_errors[p] = beat_errors[p] + {4'd0, mismatch_held[16*p + k]};
+    end
+
   // PRBS, CENTRING AND MISSION LOOP
   // Training and the PRBS loop send PRBS on all nine pins, DBI pin included,
   // so that every pin is centred on a busy pattern.
   assign prbs_mode = step == STEP_CENTRE || (step == STEP_DONE && ms_prbs);
   assign prbs_load = ct_load || ms_begin;
 
+  // The generators' own error counts are left open (lint waived): the sums
+  // are taken from the held mismatches above.
+  /* verilator lint_off PINCONNECTEMPTY */
   for (genvar p = 0; p < PINS; p++) begin : pin
     prbs generator (
       .clk(clk), .rst_n(rst_clk_n),
@@ -317,14 +354,15 @@ module aargate_ctrl (
       .load(prbs_load),
       .mark(prbs_mode && write_take && write_index == 2'd0),
       .restore(prbs_mode && burst_start && burst_kind == READ && !burst_busy),
-      .advance(prbs_mode && (write_take || beat_take)),
+      .advance((prbs_mode && write_take) || check_held),
       .bits(prbs_beat[16*p +: 16]),
-      .check(prbs_mode && beat_take),
-      .received(rx_beat[16*p +: 16]),
+      .check(check_held),
+      .received(rx_held[16*p +: 16]),
       .mismatch(mismatch[16*p +: 16]),
-      .errors(beat_errors[5*p +: 5])
+      .errors()
     );
   end
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // Per read: pins clean in every beat, and their error sums.
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -334,10 +372,10 @@ module aargate_ctrl (
     end else if (burst_start && !burst_busy) begin
       clean     <= '1;
       error_sum <= '0;
-    end else if (prbs_mode && beat_take) begin
+    end else if (counting) begin
       for (int p = 0; p < PINS; p++) begin
-        clean[p]            <= clean[p] && mismatch[16*p +: 16] == 16'd0;
-        error_sum[7*p +: 7] <= error_sum[7*p +: 7] + {2'd0, beat_errors[5*p +: 5]};
+        clean[p]            <= clean[p] && mismatch_held[16*p +: 16] == 16'd0;
+        error_sum[7*p +: 7] <= error_sum[7*p +: 7] + {2'd0, beat_errors[p]};
       end
     end
 

@@ -363,23 +363,26 @@ module gate_train (
     end
 
   // CURVE WORD
-  // Classes: 0 not judged, 1 pass, 2 early, 3 late.
-  logic [1:0] curve_class;
+  // Classes: 0 not judged, 1 pass, 2 early, 3 late. Each position's class is formed from its own registers, so
+  // that a register read only selects among them.
+  logic [1:0] position_class [POSITIONS];
 
-  always_comb begin
-    if (!curve_scanned[curve_index])
-      curve_class = CLASS_NONE;
-    else if (curve_pass[curve_index])
-      curve_class = CLASS_PASS;
-    else if (taken)
-      curve_class = curve_index < taken_start ? CLASS_EARLY : CLASS_LATE;
-    else if (reread_done[curve_index])
-      curve_class = {1'b0, reread_edges[curve_index]} == {1'b0, curve_edges[curve_index]} + 8'd2 ? CLASS_EARLY : CLASS_LATE;
-    else
-      curve_class = CLASS_NONE;
+  always_comb
+    for (int i = 0; i < POSITIONS; i++) begin
+      if (!curve_scanned[i])
+        position_class[i] = CLASS_NONE;
+      else if (curve_pass[i])
+        position_class[i] = CLASS_PASS;
+      else if (taken)
+        position_class[i] = 5'(i) < taken_start ? CLASS_EARLY : CLASS_LATE;
+      else if (reread_done[i])
+        position_class[i] = {1'b0, reread_edges[i]} == {1'b0, curve_edges[i]} + 8'd2 ? CLASS_EARLY : CLASS_LATE;
+      else
+        position_class[i] = CLASS_NONE;
+    end
 
-    curve_word = {8'd0, reread_done[curve_index], reread_edges[curve_index], 4'd0, curve_scanned[curve_index],
-                  curve_class, curve_pass[curve_index], curve_lvl[curve_index], curve_edges[curve_index]};
-  end
+  assign curve_word = {8'd0, reread_done[curve_index], reread_edges[curve_index], 4'd0, curve_scanned[curve_index],
+                       position_class[curve_index], curve_pass[curve_index], curve_lvl[curve_index],
+                       curve_edges[curve_index]};
 
 endmodule

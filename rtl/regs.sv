@@ -92,34 +92,40 @@ module regs #(
   logic [31:0] prbs_bits;
   logic [31:0] prbs_error_count [PINS];
   logic        range_error;
-  logic [4:0]  trim_address;
-  logic [4:0]  pin_r, pin_f;
   logic        trim_hit;
+  logic        gate_in_range, delay_in_range, trim_in_range, scan_in_range;
   logic        written_in_range;
+  logic [31:0] trim_word     [PINS];
+  logic [31:0] override_word [2*PINS];
+  logic [31:0] read_word;
 
   assign error       = |errors;
   assign alarm       = |alarms;
   assign curve_index = reg_addr[4:0];
   assign table_index = reg_addr[5:0] - TABLE[5:0];
-  assign trim_address = 5'(reg_addr - TRIM_OVERRIDE);
-  assign pin_r        = {1'b0, reg_addr[3:0]};
-  assign pin_f        = pin_r + 5'(PINS);
-  assign trim_hit     = reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'(2*PINS);
+  assign trim_hit    = reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'(2*PINS);
 
   // RANGE OF CODE WRITES
   // A gate position must lie inside the scan, a delay code at most 48, a
   // trim within 15 of zero and the first scan position low enough for the
   // scan to end by 255. A write outside is refused and flagged.
+  // Each register's write checks its own range only, so that the write enables of the others do not wait for
+  // the comparisons.
+  assign gate_in_range  = reg_wdata[7:0] >= scan_first && {1'b0, reg_wdata[7:0]} <= {1'b0, scan_first} + 9'd31;
+  assign delay_in_range = reg_wdata[7:0] <= 8'd48;
+  assign trim_in_range  = $signed(reg_wdata[7:0]) >= -8'sd15 && $signed(reg_wdata[7:0]) <= 8'sd15;
+  assign scan_in_range  = reg_wdata[7:0] <= 8'd224;
+
   always_comb begin
     written_in_range = 1'b1;
     if (reg_addr == GATE_OVERRIDE)
-      written_in_range = reg_wdata[7:0] >= scan_first && {1'b0, reg_wdata[7:0]} <= {1'b0, scan_first} + 9'd31;
+      written_in_range = gate_in_range;
     else if (reg_addr == DELAY_OVERRIDE)
-      written_in_range = reg_wdata[7:0] <= 8'd48;
+      written_in_range = delay_in_range;
     else if (trim_hit)
-      written_in_range = $signed(reg_wdata[7:0]) >= -8'sd15 && $signed(reg_wdata[7:0]) <= 8'sd15;
+      written_in_range = trim_in_range;
     else if (reg_addr == SCAN_FIRST)
-      written_in_range = reg_wdata[7:0] <= 8'd224;
+      written_in_range = scan_in_range;
   end
 
   assign range_error = reg_write && !written_in_range;
@@ -153,7 +159,7 @@ module regs #(
       start      <= 1'b0;
       restart    <= 1'b0;
       prbs_clear <= 1'b0;
-      if (reg_write && written_in_range)
+      if (reg_write)
         case (reg_addr)
           CONTROL: begin
             start       <= reg_wdata[0];
@@ -164,15 +170,17 @@ module regs #(
             prbs_run    <= reg_wdata[8];
             prbs_clear  <= reg_wdata[9];
           end
-          GATE_OVERRIDE: begin
-            gate_value    <= reg_wdata[7:0];
-            gate_override <= reg_wdata[31];
-          end
-          DELAY_OVERRIDE: begin
-            delay_value    <= reg_wdata[5:0];
-            delay_override <= reg_wdata[31];
-          end
-          SCAN_FIRST:     scan_first     <= reg_wdata[7:0];
+          GATE_OVERRIDE:
+            if (gate_in_range) begin
+              gate_value    <= reg_wdata[7:0];
+              gate_override <= reg_wdata[31];
+            end
+          DELAY_OVERRIDE:
+            if (delay_in_range) begin
+              delay_value    <= reg_wdata[5:0];
+              delay_override <= reg_wdata[31];
+            end
+          SCAN_FIRST:     if (scan_in_range) scan_first <= reg_wdata[7:0];
           HOLDS:          {mission_hold, train_hold} <= reg_wdata[15:0];
           READ_GAP:       read_gap       <= reg_wdata[7:0];
           SETTLE:         settle         <= reg_wdata[7:0];
@@ -181,10 +189,11 @@ module regs #(
           TIMEOUT_GATE:   timeout_gate   <= reg_wdata;
           TIMEOUT_CENTRE: timeout_centre <= reg_wdata;
           default:
-            if (trim_hit) begin
-              trim_value[5*trim_address +: 5] <= reg_wdata[4:0];
-              trim_override[trim_address]     <= reg_wdata[31];
-            end
+            for (int s = 0; s < 2*PINS; s++)
+              if (reg_addr == TRIM_OVERRIDE + 8'(s) && trim_in_range) begin
+                trim_value[5*s +: 5] <= reg_wdata[4:0];
+                trim_override[s]     <= reg_wdata[31];
+              end
         endcase
     end
 
@@ -218,46 +227,57 @@ module regs #(
     end
 
   // READS
+  // No two addresses overlap, so every word is decoded on its own and the words are ORed, rather than chained by
+  // priority behind the address comparisons.
+  always_comb
+    for (int p = 0; p < PINS; p++)
+      trim_word[p] = {3'd0, trim_codes[5*(PINS + p) +: 5], 3'd0, trim_codes[5*p +: 5],
+                      {3{trained_trims[5*(PINS + p) + 4]}}, trained_trims[5*(PINS + p) +: 5],
+                      {3{trained_trims[5*p + 4]}}, trained_trims[5*p +: 5]};
+
+  always_comb
+    for (int s = 0; s < 2*PINS; s++)
+      override_word[s] = {trim_override[s], 23'd0, {3{trim_value[5*s + 4]}}, trim_value[5*s +: 5]};
+
   always_comb begin
-    reg_rdata = 32'd0;
+    read_word = 32'd0;
     case (reg_addr)
-      CONTROL:        reg_rdata = {22'd0, 1'b0, prbs_run, prbs_select, dbi_enable, skip, 2'b00};
-      STATUS:         reg_rdata = {21'd0, step, 3'd0, busy, host_ready, alarm, error, ready};
-      ERRORS:         reg_rdata = {22'd0, errors};
-      ALARMS:         reg_rdata = {28'd0, alarms};
-      CAL_FAIL:       reg_rdata = {{(32-2*PINS){1'b0}}, cal_failed};
-      GATE_RESULT:    reg_rdata = {7'd0, gate_taken, gate_run_last, gate_run_first, gate_trained};
-      GATE_COUNTS:    reg_rdata = {18'd0, gate_low_openings, 2'd0, gate_runs};
-      CENTRE_RESULT:  reg_rdata = {7'd0, centre_at_end, 2'd0, centre_run_last, 2'd0, centre_run_first,
+      CONTROL:        read_word = {22'd0, 1'b0, prbs_run, prbs_select, dbi_enable, skip, 2'b00};
+      STATUS:         read_word = {21'd0, step, 3'd0, busy, host_ready, alarm, error, ready};
+      ERRORS:         read_word = {22'd0, errors};
+      ALARMS:         read_word = {28'd0, alarms};
+      CAL_FAIL:       read_word = {{(32-2*PINS){1'b0}}, cal_failed};
+      GATE_RESULT:    read_word = {7'd0, gate_taken, gate_run_last, gate_run_first, gate_trained};
+      GATE_COUNTS:    read_word = {18'd0, gate_low_openings, 2'd0, gate_runs};
+      CENTRE_RESULT:  read_word = {7'd0, centre_at_end, 2'd0, centre_run_last, 2'd0, centre_run_first,
                                    2'd0, centre_trained};
-      PIN_MASK:       reg_rdata = {{(32-PINS){1'b0}}, pin_mask};
-      CODES:          reg_rdata = {18'd0, delay_code, gate_position};
-      GATE_OVERRIDE:  reg_rdata = {gate_override, 23'd0, gate_value};
-      DELAY_OVERRIDE: reg_rdata = {delay_override, 25'd0, delay_value};
-      SCAN_FIRST:     reg_rdata = {24'd0, scan_first};
-      HOLDS:          reg_rdata = {16'd0, mission_hold, train_hold};
-      READ_GAP:       reg_rdata = {24'd0, read_gap};
-      SETTLE:         reg_rdata = {24'd0, settle};
-      VREF_WAIT:      reg_rdata = vref_wait;
-      TIMEOUT_OFFSET: reg_rdata = timeout_offset;
-      TIMEOUT_GATE:   reg_rdata = timeout_gate;
-      TIMEOUT_CENTRE: reg_rdata = timeout_centre;
-      PRBS_BITS:      reg_rdata = prbs_bits;
-      default:
-        if (reg_addr >= TRIMS && reg_addr < TRIMS + 8'(PINS))
-          reg_rdata = {3'd0, trim_codes[5*pin_f +: 5], 3'd0, trim_codes[5*pin_r +: 5],
-                       {3{trained_trims[5*pin_f + 4]}}, trained_trims[5*pin_f +: 5],
-                       {3{trained_trims[5*pin_r + 4]}}, trained_trims[5*pin_r +: 5]};
-        else if (trim_hit)
-          reg_rdata = {trim_override[trim_address], 23'd0,
-                       {3{trim_value[5*trim_address + 4]}}, trim_value[5*trim_address +: 5]};
-        else if (reg_addr >= PRBS_ERRORS && reg_addr < PRBS_ERRORS + 8'(PINS))
-          reg_rdata = prbs_error_count[reg_addr[3:0] - 4'd1];
-        else if (reg_addr >= CURVE && reg_addr < TABLE)
-          reg_rdata = curve_word;
-        else if (reg_addr >= TABLE && reg_addr < TABLE + 8'd49)
-          reg_rdata = {{(32-PINS){1'b0}}, table_word};
+      PIN_MASK:       read_word = {{(32-PINS){1'b0}}, pin_mask};
+      CODES:          read_word = {18'd0, delay_code, gate_position};
+      GATE_OVERRIDE:  read_word = {gate_override, 23'd0, gate_value};
+      DELAY_OVERRIDE: read_word = {delay_override, 25'd0, delay_value};
+      SCAN_FIRST:     read_word = {24'd0, scan_first};
+      HOLDS:          read_word = {16'd0, mission_hold, train_hold};
+      READ_GAP:       read_word = {24'd0, read_gap};
+      SETTLE:         read_word = {24'd0, settle};
+      VREF_WAIT:      read_word = vref_wait;
+      TIMEOUT_OFFSET: read_word = timeout_offset;
+      TIMEOUT_GATE:   read_word = timeout_gate;
+      TIMEOUT_CENTRE: read_word = timeout_centre;
+      PRBS_BITS:      read_word = prbs_bits;
+      default:        ;
     endcase
+  end
+
+  always_comb begin
+    reg_rdata = read_word;
+    for (int p = 0; p < PINS; p++) begin
+      reg_rdata |= {32{reg_addr == TRIMS + 8'(p)}} & trim_word[p];
+      reg_rdata |= {32{reg_addr == PRBS_ERRORS + 8'(p)}} & prbs_error_count[p];
+    end
+    for (int s = 0; s < 2*PINS; s++)
+      reg_rdata |= {32{reg_addr == TRIM_OVERRIDE + 8'(s)}} & override_word[s];
+    reg_rdata |= {32{reg_addr >= CURVE && reg_addr < TABLE}} & curve_word;
+    reg_rdata |= {32{reg_addr >= TABLE && reg_addr < TABLE + 8'd49}} & {{(32-PINS){1'b0}}, table_word};
   end
 
 endmodule

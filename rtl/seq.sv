@@ -35,14 +35,17 @@ module seq (
   logic [31:0] elapsed;
   logic        entered;                   // first cycle of a step
   logic        rerun;                     // leave RESET for VREF
+  logic        resetting;                 // state is RESET, held in a flop of its own
   logic [31:0] limit;
   logic        step_done, step_fail;
   logic [2:0]  after;
 
   assign step       = state;
   assign ready      = state == DONE;
-  assign slice_hold = state == RESET;
-  assign clear      = state == RESET;
+  // clear reaches the clk2x half of the gearbox and the FIFO within half a clk cycle, so it comes straight from a
+  // flop rather than from a decode of the state.
+  assign slice_hold = resetting;
+  assign clear      = resetting;
 
   assign offset_start = state == OFFSET && entered;
   assign gate_start   = state == GATE   && entered;
@@ -71,17 +74,19 @@ module seq (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state   <= RESET;
-      elapsed <= '0;
-      entered <= 1'b0;
-      rerun   <= 1'b0;
-      timeout <= '0;
+      state     <= RESET;
+      resetting <= 1'b1;
+      elapsed   <= '0;
+      entered   <= 1'b0;
+      rerun     <= 1'b0;
+      timeout   <= '0;
     end else if (restart) begin
-      state   <= RESET;
-      elapsed <= '0;
-      entered <= 1'b0;
-      rerun   <= 1'b1;
-      timeout <= '0;
+      state     <= RESET;
+      resetting <= 1'b1;
+      elapsed   <= '0;
+      entered   <= 1'b0;
+      rerun     <= 1'b1;
+      timeout   <= '0;
     end else begin
       timeout <= '0;
       entered <= 1'b0;
@@ -91,9 +96,10 @@ module seq (
         // The slices are held in reset for four cycles.
         RESET:
           if (elapsed == 32'd3) begin
-            state   <= rerun ? VREF : IDLE;
-            rerun   <= 1'b0;
-            elapsed <= '0;
+            state     <= rerun ? VREF : IDLE;
+            resetting <= 1'b0;
+            rerun     <= 1'b0;
+            elapsed   <= '0;
           end
 
         IDLE:
