@@ -35,8 +35,11 @@ export ENABLE_DPO             = 0
 export BUFFER_PORTS_ARGS      = -buffer_cell sky130_fd_sc_hd__buf_2
 
 # REPAIR
-# Timing is repaired once, after global routing, against both corners.
+# Timing is repaired once, after global routing, against both corners. After the clock tree the constraints are
+# read again, for port budgets from the tree's mean arrival; SDC_FILE is not set by then.
 export SKIP_CTS_REPAIR_TIMING = 1
+export AARGATE_SDC            = $(SDC_FILE)
+export POST_CTS_TCL           = $(FLOW_DIR)cts_budgets.tcl
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.0
 export TNS_END_PERCENT        = 10

@@ -1,5 +1,9 @@
 current_design aargate_ctrl
 
+# The kit's sign-off helper gives port budgets that count from the mean clock arrival at our registers once the
+# tree is built (at_mean_arrival), and from the clock edge before it.
+source /opt/signoff/sdc.tcl
+
 # CLOCKS
 # clk and clk2x come from one source and their rising edges coincide, so the paths between them are timed.
 create_clock -name clk -period 8.0 [get_ports clk]
@@ -8,9 +12,15 @@ create_clock -name wclk -period 4.0 [get_ports wclk]
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# Derate every delay by 5% early and late, so that repair works against it
+# DERATE
+# Every delay is derated by 5% early and late, so that repair works against it.
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+
+# PORT ELECTRICAL
+# Loads and drivers come ahead of the port budgets, which measure the tree's arrival with them in place.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
+set_load 0.02 [all_outputs]
 
 # WORD CLOCK CROSSINGS
 # wclk is the slices' burst clock and bears no phase to clk2x. Every path between them goes through the read
@@ -29,27 +39,31 @@ set_max_delay 4.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # HOST SIDE
-# The host logic runs on clk from the same source. Its inputs arrive 2.0 ns after the clock edge (a flop's
-# clock-to-output and the host's own tree latency at the slow corner), and its flops need our outputs 1.0 ns ahead
-# of the edge, with no credit taken for their tree latency. The register read, combinational from reg_addr to
-# reg_rdata, gets the rest of the cycle.
+# The host logic runs on clk from the same source, its registers on a tree like ours, so its budgets count from
+# our mean clock arrival. Its inputs arrive 2.0 ns after that (a flop's clock-to-output and the wire at the slow
+# corner), and its flops need our outputs 1.0 ns ahead of the next edge. The register read, combinational from
+# reg_addr to reg_rdata, gets the rest of the cycle.
+set host [at_mean_arrival clk]
 set host_inputs [get_ports {reg_addr[*] reg_write reg_wdata[*] host_write host_read host_wdata[*]}]
 set host_outputs [get_ports {reg_rdata[*] host_ready host_rdata[*] host_rvalid ready error alarm mem_read mem_write}]
-set_input_delay -max 2.0 -clock clk $host_inputs
-set_input_delay -min 0.5 -clock clk $host_inputs
-set_output_delay -max 1.0 -clock clk $host_outputs
-set_output_delay -min 0.0 -clock clk $host_outputs
+set_input_delay {*}$host -max 2.0 $host_inputs
+set_input_delay {*}$host -min 0.5 $host_inputs
+set_output_delay {*}$host -max 1.0 $host_outputs
+set_output_delay {*}$host -min 0.0 $host_outputs
 
 # SLICE SIDE, CK250 WORDS
-# Each slice's serialiser takes w, g and the enables at the clk2x edge after the one that launched them. 1.0 ns
-# covers its setup and the route to the slices, and the serialiser's hold is taken as 0.1 ns.
+# Each slice's serialiser takes w, g and the enables at the clk2x edge after the one that launched them, on a
+# ck250 that reaches the slices about when clk2x reaches our registers. 1.0 ns covers its setup and the route to
+# the slices, and the serialiser's hold is taken as 0.1 ns.
+set slice [at_mean_arrival clk2x]
 set slice_words [get_ports {w[*] g[*] oe_dq oe_dqs}]
-set_output_delay -max 1.0 -clock clk2x $slice_words
-set_output_delay -min -0.1 -clock clk2x $slice_words
+set_output_delay {*}$slice -max 1.0 $slice_words
+set_output_delay {*}$slice -min -0.1 $slice_words
 
 # SLICE SIDE, READ WORDS
 # The demux sets a word about 1.45 ns ahead of wclk rising and holds it until the next word, 4 ns after the
-# last. The constraint asks for 1.0 ns of setup and 2.0 ns of hold at the pins.
+# last. The constraint asks for 1.0 ns of setup and 2.0 ns of hold at the pins, so it counts from the wclk edge at
+# the port and the tree's latency falls on our side.
 set_input_delay -max 3.0 -clock wclk [get_ports {word[*]}]
 set_input_delay -min 2.0 -clock wclk [get_ports {word[*]}]
 
@@ -66,7 +80,3 @@ set_false_path -hold -to $slice_static
 # The synchroniser's first stage is bounded to one clk2x period and has no hold requirement.
 set_max_delay 4.0 -from [get_ports {edges[*] lvl}]
 set_false_path -hold -from [get_ports {edges[*] lvl}]
-
-# PORT ELECTRICAL
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
-set_load 0.02 [all_outputs]

@@ -103,7 +103,7 @@ module aargate_ctrl (
   logic [8*PINS-1:0]  fifo_word;
   logic [16*PINS-1:0] rx_beat;
   logic               rx_valid;
-  logic               fifo_flush;
+  logic               fifo_flush, flush_2x;
 
   // TRAINERS
   logic               oc_burst, oc_done, oc_short;
@@ -408,11 +408,19 @@ module aargate_ctrl (
   // SLICE SIDE
   assign fifo_flush = flush || clear;
 
+  // The flush reaches the gearbox and the FIFO's read side from a clk2x
+  // flop, a clk2x edge after the clk edge that raised it, rather than in half
+  // a clk cycle across the two clock trees. It lasts at least four clk
+  // cycles and ends long before the next read's words arrive.
+  always_ff @(posedge clk2x or negedge rst_2x_n)
+    if (!rst_2x_n) flush_2x <= 1'b1;
+    else           flush_2x <= fifo_flush;
+
   gearbox #(.PINS(PINS)) words (
     .clk2x(clk2x), .rst_n(rst_2x_n), .clk_toggle(clk_toggle),
     .tx_beat(tx_beat), .tx_gate(tx_gate), .tx_oe_dq(tx_oe_dq), .tx_oe_dqs(tx_oe_dqs),
     .w(w), .g(g), .oe_dq(oe_dq), .oe_dqs(oe_dqs),
-    .flush(fifo_flush), .fifo_empty(fifo_empty), .fifo_word(fifo_word), .fifo_read(fifo_read),
+    .flush(flush_2x), .fifo_empty(fifo_empty), .fifo_word(fifo_word), .fifo_read(fifo_read),
     .rx_beat(rx_beat), .rx_valid(rx_valid)
   );
 
@@ -422,7 +430,7 @@ module aargate_ctrl (
   // open here (lint waived) because nothing in clk2x could act on it.
   /* verilator lint_off PINCONNECTEMPTY */
   rdfifo #(.WIDTH(8*PINS), .DEPTH(16)) fifo (
-    .rst_n(rst_n), .clk2x(clk2x), .read_rst_n(rst_2x_n), .flush(fifo_flush),
+    .rst_n(rst_n), .clk2x(clk2x), .read_rst_n(rst_2x_n), .flush(flush_2x),
     .wclk(wclk), .write(1'b1), .wdata(word), .full(),
     .read(fifo_read), .rdata(fifo_word), .empty(fifo_empty)
   );
