@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -190,16 +191,22 @@ def run_flow(folder, work):
     env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(work), NUM_CORES=cores)
     target = paths(work)["logs"] / "6_report.log"
     log = folder / "flow.log"
+
+    # A run starts from an empty work tree, so that make reuses nothing of an earlier one. The flow runs in a
+    # session of its own, so that the guard can stop every tool it started.
+    shutil.rmtree(work, ignore_errors=True)
     with log.open("w") as out:
+        make = subprocess.Popen(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", str(target)],
+                                cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
         try:
-            done = subprocess.run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", str(target)],
-                                  cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=FLOW_GUARD_MINUTES * 60)
+            status = make.wait(timeout=FLOW_GUARD_MINUTES * 60)
         except subprocess.TimeoutExpired:
+            os.killpg(make.pid, signal.SIGTERM)
+            make.wait()
             raise FlowError(f"the flow still ran after {FLOW_GUARD_MINUTES} minutes") from None
-    if done.returncode != 0:
+    if status != 0:
         tail = "".join(log.read_text().splitlines(keepends=True)[-15:])
-        raise FlowError(f"the flow stopped (make exit {done.returncode}), see {log}:\n{tail}")
+        raise FlowError(f"the flow stopped (make exit {status}), see {log}:\n{tail}")
 
 
 def stage_times(work):
@@ -318,6 +325,9 @@ def main():
     for key, value in values.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"flow bench: {time.time() - start:.0f} s wall")
+    if reset_unknowns:
+        print(f"flow bench: {reset_unknowns} outputs of the routed netlist were unknown after reset", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,41 @@
+# Flow: CPU time far over the 15-minute budget
+
+The flow must take at most 15 CPU minutes. On this machine the logic, about 26,000 cells after synthesis, takes
+several times that. The stock flow's own logs give each step's CPU time; the figures below are from runs with
+4 threads on a shared machine.
+
+| step | CPU time |
+|---|---|
+| synthesis (yosys, abc) | 92 s |
+| floorplan, placement, clock tree | 240 to 250 s |
+| global route: pin access | 840 to 1010 s |
+| global route: route, repair_design, repair_timing | several minutes, repair not converged |
+| detailed route: pin access again | about 850 s |
+| detailed route: each search-and-repair iteration | 1,450 to 1,550 s at 45% utilisation (17,392 violations after the first) |
+
+A first run with the stock defaults spent 706 CPU s in timing- and routability-driven global placement alone.
+
+## Cause
+
+The detailed router's pin access costs about 25 ms of CPU for each of the 33,000 placed instances (cells and
+taps) and about 0.5 s for each of the 306 to 324 unique cell placements, and the stock flow runs it twice, once before
+global routing and once in the detailed router. The kit's stock flow on its own small example (gcd, about 540
+cells) took 290 CPU s up to the end of detailed routing, of which pin access was 91 s. Every search-and-repair iteration of the detailed
+router costs about as much as both pin accesses.
+
+The logic holds 5,334 flip-flops (5,041 before the held read beats). The largest groups are the read FIFO's
+memory (1,152), the gate scan curve and reread counts (735 in gate_train), the PRBS generators and their kept
+states (558), the centring pass table (441), the register file (577, of which the nine 32-bit PRBS error
+counters are 288) and the beat registers of the gearbox, burst engine and DBI path (about 650). Each of these is
+part of what the logic does (the FIFO holds two bursts because its write side sees the read pointer only on wclk
+edges, the curves and tables are read back through registers), so no module can shed flip-flops without a change
+to the specification.
+
+## Fix
+
+Not found within the stock flow. flow/config.mk turns off what costs CPU without changing the result:
+timing- and routability-driven global placement, the detailed placement optimiser, timing repair after the clock
+tree (repair runs once, after global routing), the metrics of every stage but the last, and the IR drop analysis.
+That brought the steps up to the clock tree from about 1,100 to about 340 CPU s. The two pin accesses and the
+detailed router's iterations remain, and together they are many times the budget. The budget needs either a
+smaller logic (a change to the specification) or more CPU time for this bench.
