@@ -217,8 +217,8 @@ layout-plot: layout
 	$(PYTHON_EXE) benches/plot_layout.py build/layout/sampler_pair.gds doc/plots/sampler_pair_layout.png
 
 # STOCK FLOW
-# The logic through OpenROAD-flow-scripts on sky130hd (flow/config.mk), its figures and the reset test on the routed
-# netlist, through the flow bench row.
+# The logic through OpenROAD-flow-scripts on sky130hd (flow/config.mk), the flow rows' figures and the reset test
+# on the routed netlist, into build/flow. Outside CI: it takes several CPU hours (doc/notes/flow-cpu.md).
 .PHONY: flow
 flow:
-	signoff sim signoff/aargate.toml flow --corner tt --out build/signoff/flow
+	$(PYTHON) -m flow.flow
