@@ -1,13 +1,16 @@
 # Logic through the stock flow
 
 The controller logic (rtl/, top aargate_ctrl, every module of the Makefile's RTL_MODULES) is taken through the
-kit's stock OpenROAD-flow-scripts flow on sky130hd, from RTL to a routed and extracted layout. The command bench
-`flow` (flow/flow.py) runs the flow with flow/config.mk and flow/constraint.sdc, reads its reports, runs the logic's
-reset test on the routed netlist and prints the figures of the rows flow_violations, flow_setup_slow,
-flow_hold_slow, flow_setup_fast, flow_hold_fast and flow_derate. signoff runs it once, at tt, since the flow times
-its own slow and fast views in the same run.
+kit's stock OpenROAD-flow-scripts flow on sky130hd, from RTL to a routed and extracted layout. flow/flow.py runs
+the flow with flow/config.mk and flow/constraint.sdc, reads its reports, runs the logic's reset test on the routed
+netlist and prints the figures of the rows flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast,
+flow_hold_fast and flow_derate, with the slow and fast views timed in the same run.
 
-    make flow        # signoff sim signoff/aargate.toml flow --corner tt --out build/signoff/flow
+    make flow        # python3 -m flow.flow, into build/flow
+
+The logic takes several CPU hours through the flow (doc/notes/flow-cpu.md), against the 15 minutes that CI has
+for it, so the script is not a bench of signoff/aargate.toml and CI does not run it. The six rows stand in
+signoff/pending.
 
 ## Flow
 
