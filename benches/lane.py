@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import re
 import sys
 from pathlib import Path
@@ -717,10 +718,14 @@ def main(metered=False):
         print(f"{name} = {value:.6g}")
 
 
+MODEL_NICENESS = 5
+
 if __name__ == "__main__":
     from benches import blocks, training
 
     if sys.argv[1:] == ["model"]:
+        # Below the lane's priority, so that the lane's serial run keeps its core on a busy machine.
+        os.nice(MODEL_NICENESS)
         training.main()
         sys.exit(0)
     if sys.argv[1:] not in ([], ["energy"]):

@@ -527,7 +527,12 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+# The seeds are many short runs beside the lane's long serial one, so they run at a lower priority: on a busy
+# machine the lane then keeps its core, and the seeds take what is left. The figures do not depend on it.
+SEED_NICENESS = 10
+
 if __name__ == "__main__":
+    os.nice(SEED_NICENESS)
     try:
         main()
     except (OffsetError, blocks.BlockError, measure.MeasureError, spicerun.SimulationError) as error:
