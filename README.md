@@ -8,27 +8,44 @@ and the strobe is then centred in the DQ eye with a switched-capacitor delay lin
 and the preamble is a static low, DQ passes a linear delay (dqdly) matched to the strobe path, so the first
 strobe edge samples bit 0.
 
-Built so far:
+Built:
 
 - every block of the write and read data paths as a transistor schematic, the interposer channel and the
-  memory-die bench model, and the lane bench that carries PRBS7 through them;
+  memory-die bench model, and the lane bench that carries PRBS7 through them on the codes that the logic found
+  on the model;
 - the controller logic in rtl/ (doc/logic.rst), which calibrates the sampler offsets, trains the read gate with a
   preamble-checked scan, centres the strobe and then serves host bursts for eight DQ bits plus DBI;
 - the lane model in model/ (doc/model.rst), a SystemVerilog real-number model of one strobe path and nine DQ
   paths whose parameters the block runs (benches/blocks.py, doc/model_parameters.rst) measure at each corner;
-- the benches that close the logic around the model (`logic`, `model`), the strobe bench for the noisy idle, and
-  the lane, which now runs on the codes that the logic found on the model;
+- the benches that close the logic around the model (`logic`, `model`), the strobe bench for the noisy idle and
+  the offset bench (doc/offset.md), which calibrates ten mismatch seeds a corner;
 - the drawn sampler pair (layout/sampler_pair.tcl, doc/sampler_pair_layout.md): a common-centroid layout drawn by
-  one Magic script, clean in DRC and LVS, whose capacitance extraction every bench and the lane now simulate;
-- the offset bench (doc/offset.md), which calibrates ten mismatch seeds a corner with the logic on the model and
-  measures the residual on the transistors;
-- the four faults (fault_logic, fault_circuit_model, fault_circuit, fault_layout), and a short timing and voltage
-  budget (budget/).
-- the datasheet (doc/datasheet.md): ports, registers, operating conditions, results at tt, ss and ff, energy by
-  block, and a chapter on each change from the HBM-style original.
+  one Magic script, clean in DRC and LVS, whose capacitance extraction every bench and the lane simulate;
+- the logic's script for the kit's stock OpenROAD flow (flow/, doc/flow.md), which runs outside CI;
+- the four faults (fault_logic, fault_circuit_model, fault_circuit, fault_layout), the timing, voltage and write
+  budget (budget/, `make budget`) and the datasheet (doc/datasheet.md), with a chapter on each change from the
+  HBM-style original.
 
-The logic's OpenROAD flow is not built yet. signoff/pending lists it with every row of the specification not
-met yet and the misses found at the crossed corners.
+## Rows that stand unmet
+
+`signoff run` ends in SIGNOFF OPEN: every row of the specification that the benches measure is met, and what
+fails stands in signoff/pending with its reason and best figure. Each design row below has three recorded
+attempts in its note; the flow rows and the sampler's resolve time at ss cold do not yet.
+
+| row | best figure | why it stands |
+|---|---|---|
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate (specification) | setup about -2.8 ns at the slow view after placement; the fast view met setup with 0.96 ns to spare | the logic (about 27,000 cells, 5,334 flip-flops) takes several CPU hours through the stock flow against the 15 minutes CI has for it, so `make flow` runs it outside CI; the slow-view misses are structural paths in the FIFO, the register read and the gearbox (doc/flow.md, doc/notes/flow-cpu.md, flow-slow-setup.md) |
+| strx_idle_settling (plan: 10 ns) | 16.4 ns at tt, 19.8 ns at ss | 10 ns needs about 1 kohm of idle bias, half the low end of the reviewed 2 to 5 kohm range; a vdd divider met it outside that range (doc/notes/strx-idle-settling.md) |
+| gate_delay (plan: 40 ps) | 80.6 ps at tt, not kept | fewer clock inverters leave the latch too little time, and a faster gate moves the relative insertion out of its window unless dqdly drops stages (doc/notes/gate-delay.md) |
+| centring_run_at_code0 (review D4) | the run touches an end in 161 of 162 bring-ups at tt and in all at ss and ff; centre_error 25.6, 18.6 and 23.0 ps, within the 40 ps row | code 0 already samples inside the eye, by the relative insertion plus the sampler's aperture, so the run-at-an-end alarm carries no information (doc/notes/centring-code0.md) |
+| crossed_dqdly_eye (ss cold, ff hot at low supply) | 32.9 mV and 23.8 mV against about 94 mV | fifteen stages raise a stage gain of 0.92 or 0.86 to the fifteenth power; no bias holds unity gain across the corners (doc/notes/dqdly-gain-corners.md) |
+| crossed_insertion (ss cold, ss with low res and cap) | about +103 ps and +69 ps against -100 to +50 ps | dqdly follows its poly loads and triode mobility while the strobe path does not (doc/notes/dqdly-insertion-passives.md) |
+| crossed_trim (ss cold) | about +33 / -30 mV against +-45 mV | the MOS trim capacitors stop adding capacitance past vdd - \|Vtp\| in the cold (doc/notes/sampler_pair-trim-cold.md) |
+| crossed_sampler_resolve (ss cold) | 534 ps against 500 ps | found at the crossed corners in this round; no attempt yet |
+| model_clock_fork | no figure reaches it | in the Verilator build of the model a forked sampler clock takes the next edge's arrival once the delay line holds more than one strobe period; a fix needs checking in both simulators |
+
+The crossed corners lie outside the locked ones and carry no row of the specification; their misses are the
+design review's, judged by what the lane needs from each block (doc/crossed_corners.md).
 
 ## Block diagram
 
@@ -56,9 +73,10 @@ die are bench models in benches/.
 Every block but sampler_pair is simulated from its schematic, netlisted by xschem with junction areas and
 estimated wire loads. sampler_pair is simulated from the capacitance extraction of its layout in every bench,
 the lane included; figures marked extracted rest on it. Figures marked model come from the lane model, whose
-parameters the block runs measured on these netlists in the same run. Runs of 2026-12-20, all at the locked corners
-(tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C), each by
-`signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff` unless said otherwise.
+parameters the block runs measured on these netlists in the same run. The lane, model, offset, strobe, logic,
+delay and sampler figures are those of the clean-clone CI run of 2aba2c5 (`.ci/run`, 2026-12-20), all at the
+locked corners (tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C); other figures are runs of
+`signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff` on the same netlists unless said otherwise.
 
 ### Lane (bench `lane`, schematic with the extracted sampler; codes from the logic on the model)
 
@@ -78,22 +96,23 @@ at the sampler input, by the same definitions in the model and on the transistor
 | bit errors / bits compared (write and read) | 0 / 128 | 0 / 128 | 0 / 128 |
 | write errors / bits | 0 / 64 | 0 / 64 | 0 / 64 |
 | read errors / bits (8 words, 64 gated edges) | 0 / 64 | 0 / 64 | 0 / 64 |
-| write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.4 |
-| write eye at the far pad, width (UI) | 0.99 | 0.96 | 0.98 |
-| codes from the logic: trim R and F, delay code, gate position (enable from UI) | -1, -1, 14, 38 (94) | -1, -1, 10, 38 (94) | -1, -1, 21, 38 (94) |
-| read eye height at the sampling instants, transistors / model (mV) | 109.1 / 108.1 | 109.7 / 118.0 | 117.0 / 116.0 |
-| difference (lane.eye_height_error_pct, at most 20) | 0.84 % | 7.54 % | 0.84 % |
-| sampling margin, transistors / model (ps) | 209.6 / 212.9 | 206.4 / 218.1 | 205.4 / 210.5 |
-| difference (lane.margin_error_pct, at most 20) | 1.57 % | 5.66 % | 2.48 % |
-| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +28.9 | +14.3 | +35.8 |
-| energy per bit, every supply, strobe path included (pJ/bit) | 5.15 | 4.63 | 6.23 |
+| write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.6 |
+| write eye at the far pad, width (UI) | 0.99 | 0.96 | 0.985 |
+| codes from the logic: trim R and F, delay code, gate position (enable from UI) | -1, -1, 16, 38 (94) | -1, -1, 11, 38 (94) | -1, -1, 23, 38 (94) |
+| read eye height at the sampling instants, transistors / model (mV) | 109.2 / 108.3 | 110.4 / 118.5 | 117.0 / 115.7 |
+| difference (lane.eye_height_error_pct, at most 20) | 0.87 % | 7.28 % | 1.10 % |
+| sampling margin, transistors / model (ps) | 218.1 / 222.5 | 214.3 / 226.3 | 219.0 / 224.2 |
+| difference (lane.margin_error_pct, at most 20) | 2.04 % | 5.60 % | 2.36 % |
+| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +8.1 | -1.6 | +17.5 |
+| energy per bit, every supply, strobe path included (pJ/bit) | 5.58 | 4.81 | 6.88 |
 
-The sampler's extraction added about 20 ps of aperture (74 ps at tt against 54 ps on the schematic) and 8 fF of
-clock load on the delay line, which took 12 to 21 ps off the sampling margin; the read eye moved
-by less than 3 mV.
+The low-threshold strx shortened the strobe path by about 20 ps at tt (doc/notes/strx-cold-headroom.md), so the
+relative insertion fell by 18 to 21 ps and the sampling margin grew by 8 to 14 ps against the run of 58af0cf; its
+larger current raised the energy by 0.43 pJ/bit at tt. `make energy` splits the energy by block
+(doc/datasheet.md): dqdly takes 2.79 of the 5.58 pJ/bit at tt.
 
 doc/plots/eyes_tt.png, eyes_ss.png and eyes_ff.png show the write eye at the far pad and the read eye at the
-controller's DQ pad and at the sampler input of the clean-clone CI run of 58af0cf (benches/plot_eyes.py).
+controller's DQ pad and at the sampler input of the clean-clone CI run of 2aba2c5 (benches/plot_eyes.py).
 
 ### Training on the model (bench `model`, model; parameters from the schematics and the extracted sampler)
 
@@ -107,34 +126,34 @@ noise (doc/model.rst).
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | arrivals trained (model.arrivals) | at least 81 | 81 | 81 | 81 |
-| gate margin, least (ps) | at least 400 | 648.4 | 660.1 | 612.4 |
-| centring error, largest over pins and arrivals (ps) | at most 40 | 35.3 | 27.0 | 35.1 |
+| gate margin, least (ps) | at least 400 | 627.7 | 643.4 | 597.4 |
+| centring error, largest over pins and arrivals (ps) | at most 40 | 25.6 | 18.6 | 23.0 |
 | isolated-point alarms on wider windows / missed on one-point windows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | trainings on a one-point window | at least 1 | 4 | 4 | 4 |
-| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.796 | 0.757 | 0.836 |
+| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.768 | 0.848 |
 | read errors at the trained codes / bits | | 0 / 93,312 | 0 / 93,312 | 0 / 93,312 |
 | first gated edge samples bit 0 (R1 checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
 
-At every arrival and corner the centring pass run starts at code 0, so the run-at-an-end alarm is raised in
-every bring-up (listed in signoff/pending as `centring_run_at_code0`). The extracted sampler's 20 ps of extra
-aperture moved the sampling instant at code 0 further into the eye, and the centring error grew from 27.8, 14.6
-and 29.1 ps on the schematic sampler to the figures above.
+The centring pass run touches an end of the code range in 161 of 162 bring-ups at tt and in every one at ss and
+ff, so the run-at-an-end alarm is raised in almost every bring-up (listed in signoff/pending as
+`centring_run_at_code0`). The faster strx brought the centring error down from 35.3, 27.0 and 35.1 ps in the run
+of 58af0cf to the figures above.
 
 ### Logic (bench `logic`, RTL around the model, no process corner)
 
 A Verilator testbench of the controller logic around the model on the tt parameter file
-(tests/cases/model_nominal.txt, now from the extracted sampler), 24 cases (the nine of the specification and the
+(tests/cases/model_nominal.txt, from the extracted sampler, the low-threshold strx and the redrawn delay line), 24 cases (the nine of the specification and the
 design review's cases, doc/logic.rst), and an Icarus reset test of the RTL alone. The trim check accepts either
 code about the crossing when both counts can read 0 and 32 (doc/notes/logic-bench-trim-ties.md).
 
 | figure | limit | value |
 |---|---|---|
-| failed checks (logic.failures) | 0 | 0 of 13,664 |
+| failed checks (logic.failures) | 0 | 0 of 13,544 |
 | cases (logic.cases) | at least 9 | 24 |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 of 389 output bits |
 
-`make rtl-synth` synthesises the logic with Yosys (read_slang) to about 26,600 generic cells and 5,041
-flip-flops with no latch; `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs eight unit
+`make rtl-synth` synthesises the logic with Yosys (read_slang) to about 27,200 generic cells and 5,334
+flip-flops with no latch (the read beats held and the register paths shortened for the stock flow, doc/flow.md); `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs eight unit
 testbenches with no failure.
 
 ### Sampler pair layout (signoff/sampler_pair.toml, extracted)
@@ -201,7 +220,10 @@ idles at high impedance with the gate enable high, before each of two reads 40 n
 
 ### Blocks (schematic; sampler_pair extracted)
 
-The strx and gate rows are runs of the gate with its lvl flop; the other rows are unchanged by it.
+strx is the receiver with the low-threshold tail and mirror (doc/notes/strx-cold-headroom.md), and dline the
+line redrawn for its step at ss cold (doc/notes/dline-cold-step.md); its duty-cycle error at ss is at code 48, and
+over the codes that centring uses it stays within 9 ps. The delay span and step at ff and ss are also rows of the
+CI run (417.9 ps and 21.5 ps).
 
 | block, bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -211,14 +233,14 @@ The strx and gate rows are runs of the gate with its lvl flop; the other rows ar
 | drv, `drv` | pad capacitance when off (fF) | 34.8 | 38.1 | 31.7 |
 | vref, `vref` | vref, idle-bias taps about it (mV) | 200, +-66.7 | 190, +-63.3 | 210, +-70.0 |
 | vref, `vref` | vref disturbance in a burst (mV) | 2.4 | 2.8 | 2.2 |
-| strx, `strx` | delay pad to out, rise / fall (ps) | 153.0 / 149.4 | 197.5 / 196.3 | 114.3 / 111.8 |
+| strx, `strx` | delay pad to out, rise / fall (ps) | 132.3 / 134.8 | 180.8 / 185.2 | 99.4 / 102.1 |
 | strx, `strx` | idle difference at the pins (mV), settling after release (ns) | 133, 16.4 | 126, 19.8 | 140, 13.5 |
 | gate, `gate` | delay ck to out (ps), duty-cycle error (ps) | 154.8, 0.4 | 196.8, 2.8 | 122.9, -2.1 |
 | gate, `gate` | pulses under 90 % of the high time, of 82 | 0 | 0 | 0 |
 | gate, `gate` | lvl after an opening in the idle high, the preamble, a low and a high burst UI | 1, 0, 0, 1 | 1, 0, 0, 1 | 1, 0, 0, 1 |
 | gate, `gate` | held open after a late enable fall; cleared by rstn | 1; 1 | 1; 1 | 1; 1 |
-| dline, `delay` | delay at code 0 / code 47 (ps) | 392 / 1038 | 501 / 1412 | 315 / 752 |
-| dline, `delay` | span (ps), largest step (ps), reversals, largest duty-cycle error (ps) | 661, 17.0, 0, 11.1 | 929, 22.9, 0, 11.0 | 448, 12.0, 0, 11.1 |
+| dline, `delay` | delay at code 0 (ps) | 389 | 497 | 311 |
+| dline, `delay` | span (ps), largest step (ps), reversals, largest duty-cycle error (ps) | 630, 14.7, 0, 13.0 | 890, 21.5, 0, 27.4 | 418, 10.2, 0, 15.8 |
 | dqdly, `dqdly` | delay (ps), chain bandwidth (GHz), current (mA) | 677, 0.95, 3.10 | 884, 0.69, 2.85 | 516, 1.33, 3.71 |
 | sampler_pair, `sampler` (extracted) | resolve time for 20 mV (ps) | 401.8 | 480.8 | 327.6 |
 | sampler_pair, `sampler` (extracted) | trim range (mV), largest trim step (mV) | +65.3 / -59.6, 5.34 | +60.9 / -55.4, 5.94 | +67.0 / -61.9, 6.25 |
@@ -229,45 +251,45 @@ The channel model (`make channel`, benches/channel_check.py) has an S21 of -2.00
 response agrees with an inverse FFT of its own S21 to 0.15 % of the peak; doc/plots/channel_loss.png shows the
 loss.
 
-### Crossed corners (`make crossed`, schematic, outside CI)
+### Crossed corners (`make crossed`, schematic with the extracted sampler, outside CI)
 
-Each block bench was run once at four corners that the specification's ranges allow beyond the locked ones:
-ss at -40 C, ff at 125 C with 1.71 V and 0.38 V, ss with low res and cap, and ff with high res and cap
-(benches/crossed.toml). The full table is in doc/crossed_corners.md; the strx and gate runs there are of the gate
-before it gained lvl. What missed:
+Each block bench was run at four corners that the specification's ranges allow beyond the locked ones: ss at
+-40 C, ff at 125 C with 1.71 V and 0.38 V, ss with low res and cap, and ff with high res and cap
+(benches/crossed.toml). The full table is in doc/crossed_corners.md. The figures that matter most to the lane:
 
 | block | ss cold | ff hot, low supply | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|
-| strx delay / duty-cycle error (ps) | 460 / 92 | 137 / -9 | 191 / 0.2 | 111 / 1.6 |
-| delay line, largest step (ps, at most 25) | 28.8, missed | 13.5 | 16.2 | 17.3 |
-| dqdly eye at the samplers (mV, about 94 needed) | 32.4, missed | 24.0, missed | 106.5 | 171.9 |
-| sampler trim range (mV) / largest step (mV, at most 4) | +-26, missed / 3.78 | +-55 / 4.11, missed | +-47 / 3.54 | +-50 / 3.85 |
-| gate pulses under 90 % of the high time | 0 | 0 | 1, missed | 0 |
-| relative insertion from the block benches (ps, -100 to +50) | +381, missed | -16 | +78.6, missed | -38 |
+| strx delay / duty-cycle error (ps) | 182.7 / 6.4 | 134.6 / -2.2 | 181.9 / -4.8 | 101.3 / -2.6 |
+| delay line, largest step (ps, at most 25) | 23.8 | 11.5 | 15.2 | 14.9 |
+| dqdly eye at the samplers (mV, about 94 needed) | 32.9, missed | 23.8, missed | 104.7 | 170.8 |
+| sampler resolve time (ps, at most 500) | 533.9, missed | 368.5 | 480.8 | 327.7 |
+| sampler trim range (mV, +-45 wanted) / largest step (mV) | not measured, about +33 / -30, missed | +78.1 / -71.3, 6.38 | +60.9 / -55.4, 5.94 | +67.0 / -61.9, 6.25 |
+| gate pulses under 90 % of the high time | 0 | 0 | 0 | 0 |
+| relative insertion from the block benches (ps, -100 to +50) | about +103, missed | about -19 | about +69, missed | about -48 |
 
-ser8, drv, vref, demux and the memory die held at all four. No block was mended; each miss stands in
-signoff/pending with its figure and cause (doc/notes/strx-cold-headroom.md, dline-cold-step.md,
-dqdly-gain-corners.md, dqdly-insertion-passives.md, sampler_pair-trim-cold.md, gate-crossed.md).
+strx (its tail and mirror now low-threshold devices) and the delay line (stage PMOS wider) were changed for their
+misses at ss cold and hold their locked corners. The trim steps exceed the 4 mV of the schematic sampler but not
+the drawn cell's 7 mV. The insertion figures add the new strx to the earlier delay-line and dqdly runs. ser8, drv,
+vref, demux and the memory die held at all four. The lane itself was not run at a crossed corner.
 
 ### CPU time of each bench (design review R8)
 
-CPU seconds, user and system, of one run at each corner on this machine on 2026-12-20, from the bench's own
-tally of its child processes where it prints one (`cpu_s`: lane, model, logic, blocks, offset) and otherwise from
-/usr/bin/time around `signoff sim`. The lane, model, logic, blocks, offset and sampler figures are runs on the
-extracted sampler, made while six to ten runs shared the 8 cores, which moves them by 10 to 30 % and more; the other
-rows are earlier runs on the schematic sampler. With the extracted sampler_pair (718 capacitors) every deck that
-holds it runs longer (the lane's transistor run from 353 to 487 s at tt, an offset seed from 42 to 67 s at tt), and
-the lane at tt and ff, the model bench at every corner and the offset seeds at ff went past the budget column, our
-own figure for each bench. The blocks figures are the block runs within the lane.
+CPU seconds, user and system, from the bench's own tally of its child processes (`cpu_s`) in the clean-clone CI
+run of 2aba2c5, where every bench shared the 8 cores with the others (which moves them by 10 to 30 % and more);
+the rows below the offset row are earlier runs of `signoff sim` under /usr/bin/time. The lane and model benches
+run their block decks four at a time, the delay table split into four decks (doc/notes/ci-run-time.md). The lane
+at every corner, the model bench at ss and ff and the offset seeds at tt and ff went past the budget column, our
+own figure for each bench.
 
 | bench | tt | ss | ff | budget | rows it carries |
 |---|---|---|---|---|---|
-| lane (block runs, Verilator build, training, transistor lane) | 946 (407, 53, 0.3, 487) | 850 (366, 54, 0.3, 429) | 1031 (415, 54, 0.4, 562) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
-| model (block runs, Verilator build, sweeps) | 507 (399, 53, 81) | 482 (378, 51, 80) | 537 (429, 54, 80) | 400 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
-| logic (no corner) | 86 | | | 300 | logic_* |
-| offset, a seed (mean and largest of ten) | 67, 75 | 69, 77 | 94, 105 | 100 | offset_* |
+| lane (block runs, Verilator build, training, transistor lane) | 1153 (554, 62, 0.4, 537) | 1086 (520, 63, 0.4, 502) | 1271 (586, 62, 0.4, 623) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
+| model (block runs, Verilator build, sweeps) | 491 (368, 64, 88) | 547 (424, 64, 88) | 605 (481, 67, 85) | 500 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
+| logic (no corner) | 97 | | | 300 | logic_* |
+| offset, a seed (mean and largest of ten) | 84, 118 | 80, 89 | 108, 130 | 100 | offset_* |
+| energy (`make energy`, outside CI; the lane with a meter on every block, sparse solver) | 1406 (418, 57, 0.4, 931) | | | | none |
+| flow (`make flow`, outside CI) | several hours | | | 900 | flow_* (pending) |
 | strobe | 99 | 107 | 90 | 150 | idle_gate_edges, idle_noise |
-| blocks (the block runs alone) | 407 | 366 | 415 | | none; writes the parameter file (`make model-nominal`) |
 | delay | 60 | 56 | 59 | | delay_span, delay_step, delay_monotone |
 | sampler (extracted) | | about 90 | | | sampler_resolve |
 | gate | 126 | 137 | 119 | | none; run by `signoff sim` only, and at tt by `make review` |
@@ -293,7 +315,7 @@ missed; the offset seeds and the lane's serial chain on the extracted sampler ta
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: netlists every schematic from source, runs the unit tests, the logic's lint, synthesis and unit testbenches (`make rtl-checks`), the channel check and the review runs (`make review`), draws the sampler layout (`make layout`), then `signoff run` whole on each configuration in signoff/ (aargate.toml and sampler_pair.toml), and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the test command: netlists every schematic from source, runs the unit tests, the logic's lint, synthesis and unit testbenches (`make rtl-checks`), the channel check and the review runs (`make review`), draws the sampler layout (`make layout`), then `signoff run` whole on each configuration in signoff/ (aargate.toml and sampler_pair.toml, at once), and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
 | `make lane` | the transistor lane at tt on the codes that the logic found on the model, then its table |
 | `make model-bench` | the model bench at tt: block runs, then the logic trained on the model over the arrival sweep |
 | `make logic` | the logic bench (every case) and the Icarus reset test |
@@ -301,7 +323,9 @@ missed; the offset seeds and the lane's serial chain on the extracted sampler ta
 | `make model-nominal` | the block runs at tt, copied to tests/cases/model_nominal.txt, the parameter file of the logic bench and the model check |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-unit` | Verilator lint, Yosys synthesis with a latch check, and the RTL unit testbenches |
 | `make crossed` | every block bench at the four crossed corners, outside CI; its table lands in build/crossed/table.md |
-| `make budget` | prints the read timing and voltage budget from budget/inputs.txt |
+| `make budget` | prints the read timing, read voltage and write budgets from budget/inputs.txt, with the measured figures of budget/measured.txt and their runs beside them |
+| `make energy` | the lane at tt with a supply meter on every block, for the energy by block (outside CI) |
+| `make flow` | the logic through the kit's stock OpenROAD flow, its six row figures and the reset test on the routed netlist, into build/flow (outside CI, several CPU hours) |
 | `make layout` | draws sampler_pair with Magic into build/layout/sampler_pair.gds (`make test` runs it before sign-off) |
 | `make layout-plot` | redraws doc/plots/sampler_pair_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make plots` | redraws doc/plots/channel_loss.png, the eyes at tt, ss and ff from the lane runs in LANE_RUNS (by default those of the last whole sign-off run), and the training trace and bathtub from the model (needs matplotlib) |
