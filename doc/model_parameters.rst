@@ -150,7 +150,10 @@ Results
 -------
 
 Runs of 2026-12-20 on the schematics, before sampler_pair was drawn, netlisted by xschem with junction areas and
-estimated wire loads:
+estimated wire loads. strx (low-threshold tail and mirror) and the delay line (wider stage PMOS) have changed
+since: tests/cases/model_nominal.txt holds the tt parameters of the current netlists (strx 133.2 ps rising and
+135.3 ps falling at tt), and every CI run writes those of its corner into the run folders of the lane and model
+benches. The runs below were:
 ``make model-nominal`` at tt and ``signoff sim signoff/aargate.toml blocks --corner ss|ff``. The gate is the one
 with the lvl output (ports ``ck en rstn out lvl vdd vss``).
 
