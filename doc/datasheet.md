@@ -146,8 +146,9 @@ this page.
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of 58af0cf, `signoff run
-signoff/aargate.toml` on a fresh clone, at tt, ss and ff. Every figure names its source:
+Unless a row says otherwise, the figures come from the clean-clone CI run of 2aba2c5, `signoff run
+signoff/aargate.toml` on a fresh clone, at tt, ss and ff. That run met every row that it measured. The six rows of
+the logic's layout flow were not measured (open items). Every figure names its source:
 
 - transistors: every block of the data path from its schematic, with junction areas and estimated wire loads,
   and sampler_pair from the capacitance extraction of its layout
@@ -168,15 +169,15 @@ same definitions in the model and on the transistors (doc/model.rst).
 |---|---|---|---|---|
 | write bit errors / bits compared | 0 | 0 / 64 | 0 / 64 | 0 / 64 |
 | read bit errors / bits compared (8 words, 64 gated edges) | 0 | 0 / 64 | 0 / 64 | 0 / 64 |
-| write eye height at the far pad (mV) | at least 230 | 388.8 | 344.1 | 415.4 |
-| write eye width at the far pad (UI) | at least 0.7 | 0.99 | 0.96 | 0.98 |
-| read eye height at the sampling instants (mV) | | 109.1 | 109.7 | 117.0 |
-| sampling margin, R and F (ps) | | 209.6, 226.2 | 206.4, 233.2 | 205.4, 214.0 |
-| model against transistors, eye height | at most 20 % | 0.84 % | 7.54 % | 0.84 % |
-| model against transistors, sampling margin | at most 20 % | 1.57 % | 5.66 % | 2.48 % |
-| relative insertion at code 0 (ps) | -100 to +50 | +28.9 | +14.3 | +35.8 |
-| trained codes: trim R, F, delay code, gate position | | -1, -1, 14, 38 | -1, -1, 10, 38 | -1, -1, 21, 38 |
-| energy, every supply, strobe path included (pJ/bit) | at most 12 at tt | 5.15 | 4.63 | 6.23 |
+| write eye height at the far pad (mV) | at least 230 | 388.8 | 344.1 | 415.6 |
+| write eye width at the far pad (UI) | at least 0.7 | 0.99 | 0.96 | 0.985 |
+| read eye height at the sampling instants (mV) | | 109.2 | 110.4 | 117.0 |
+| sampling margin, R and F (ps) | | 218.1, 225.1 | 214.3, 236.2 | 219.0, 222.3 |
+| model against transistors, eye height | at most 20 % | 0.87 % | 7.28 % | 1.10 % |
+| model against transistors, sampling margin | at most 20 % | 2.04 % | 5.60 % | 2.36 % |
+| relative insertion at code 0 (ps) | -100 to +50 | +8.1 | -1.6 | +17.5 |
+| trained codes: trim R, F, delay code, gate position | | -1, -1, 16, 38 | -1, -1, 11, 38 | -1, -1, 23, 38 |
+| energy, every supply, strobe path included (pJ/bit) | at most 12 at tt | 5.58 | 4.81 | 6.88 |
 
 Over the three corners that is 384 bits compared with no error. doc/plots/eyes_tt.png, eyes_ss.png and
 eyes_ff.png show the write eye at the far pad and the read eye at the controller's pad and at the sampler
@@ -184,43 +185,47 @@ input of this run.
 
 ![eyes at tt](plots/eyes_tt.png)
 
-### Energy by block (bench `lane` at tt, transistors)
+### Energy by block (bench `energy` at tt, transistors)
 
-The lane deck takes every block's supply through a 0 V source of its own, and the energy of each block is
-integrated over the same two bursts as the total, 128 bits. Run `signoff sim signoff/aargate.toml lane --corner
-tt --out build/signoff/lane_tt` of this tree (same circuits, logic and model as 58af0cf).
+The energy bench is the lane at tt with every block's supply taken through a 0 V source of its own, and the
+energy of each block is integrated over the same two bursts as the total, 128 bits. It is not part of the CI
+run. The figures come from `make energy` (`signoff sim signoff/aargate.toml energy --corner tt`) on 830d36b, which
+has the same circuits and model parameters as 2aba2c5 and the logic before its changes for the layout flow. The
+lane trained to the same codes in both runs.
 
 | block | path | supply | pJ/bit | share |
 |---|---|---|---|---|
-| dqdly | read DQ | vdd | 2.793 | 54.2 % |
-| sampler_pair | read DQ | vdd | 0.273 | 5.3 % |
-| demux | read DQ | vdd | 0.229 | 4.4 % |
-| dline | read strobe | vdd | 0.707 | 13.7 % |
-| strx | read strobe | vdd | 0.393 | 7.6 % |
-| gate | read strobe | vdd | 0.175 | 3.4 % |
+| dqdly | read DQ | vdd | 2.793 | 50.1 % |
+| sampler_pair | read DQ | vdd | 0.273 | 4.9 % |
+| demux | read DQ | vdd | 0.229 | 4.1 % |
+| dline | read strobe | vdd | 0.818 | 14.7 % |
+| strx | read strobe | vdd | 0.706 | 12.7 % |
+| gate | read strobe | vdd | 0.176 | 3.2 % |
 | ser8 of the gate enable | read strobe | vdd | 0.004 | 0.1 % |
-| ser2 x2 | write strobe | vdd | 0.057 | 1.1 % |
-| predrv x2 | write strobe | vdd | 0.236 | 4.6 % |
-| drv x2 | write strobe | vddq | 0.137 | 2.7 % |
-| ser8 | write DQ | vdd | 0.050 | 1.0 % |
-| predrv | write DQ | vdd | 0.050 | 1.0 % |
-| drv | write DQ | vddq | 0.030 | 0.6 % |
+| ser2 x2 | write strobe | vdd | 0.057 | 1.0 % |
+| predrv x2 | write strobe | vdd | 0.236 | 4.2 % |
+| drv x2 | write strobe | vddq | 0.137 | 2.5 % |
+| ser8 | write DQ | vdd | 0.050 | 0.9 % |
+| predrv | write DQ | vdd | 0.050 | 0.9 % |
+| drv | write DQ | vddq | 0.030 | 0.5 % |
 | vref ladder and strobe idle bias | | vddq | 0.022 | 0.4 % |
 | pads (DQ, DQS_t, DQS_c) and the neighbours' near pads | | vddq | 0.000 | 0.0 % |
-| sum of the blocks | | | 5.154 | |
-| total from the two supplies (lane.energy_pj_per_bit) | | | 5.154 | |
+| sum of the blocks | | | 5.579 | |
+| total from the two supplies (energy_pj_per_bit) | | | 5.579 | |
 
-By path, the read DQ path takes 3.29 pJ/bit (64 %), the read strobe path 1.28 (25 %), the write strobe 0.43 (8 %)
-and the write DQ path 0.13 (3 %). dqdly's fifteen linear stages draw 3.1 mA without a break and take more than
-half of the slice's energy, and half of their share falls in the write burst. The three 0.4 V drivers take
-0.17 pJ/bit together. The pads draw nothing net over a burst, because their clamps carry only the displacement
-current of their junctions, which returns.
+By path, the read DQ path takes 3.29 pJ/bit (59 %), the read strobe path 1.70 (31 %), the write strobe 0.43 (8 %)
+and the write DQ path 0.13 (2 %). dqdly's fifteen linear stages draw 3.1 mA without a break and take half of the
+slice's energy, and half of their share falls in the write burst. strx, with its low-threshold tail and mirror,
+draws 784 uA over the bursts, and only dqdly and the delay line take more. The strx bench at tt (outside CI) gave
+the same 784 uA for this cell and 436 uA for the cell before it. The three 0.4 V drivers take 0.17 pJ/bit
+together. The pads draw nothing net over a burst, because their clamps carry only the displacement current of
+their junctions, which returns.
 
-The blocks add up to the total within 3e-6 pJ/bit, and the bench fails if they differ by more than 0.1 %. The
-total is 5.154 pJ/bit against 5.152 pJ/bit in the CI run without meters. With the meters the lane runs on
-ngspice's sparse solver instead of KLU (doc/notes/lane-supply-meters.md). Against the CI run that moved the
-energy by 0.03 %, the model agreement on eye height from 0.837919 to 0.837913 % and the relative insertion from
-+28.9005 to +28.9004 ps. Every other figure of the lane, CPU time aside, printed the same to six digits.
+The blocks add up to the total within 6e-6 pJ/bit, and the bench fails if they differ by more than 0.1 %. The
+total is 5.5793 pJ/bit against 5.5787 pJ/bit in the CI run's lane without meters. With the meters the lane runs
+on ngspice's sparse solver instead of KLU (doc/notes/lane-supply-meters.md). Against the CI run that moved the
+energy by 0.01 %, the model agreement on eye height from 0.870471 to 0.870547 % and the relative insertion from
++8.11478 to +8.11481 ps. Every other figure of the lane, CPU time aside, printed the same.
 
 ### Training (bench `model`, model)
 
@@ -233,12 +238,12 @@ strobe's duty-cycle error and a 40 ps aperture allowance off the eye width.
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | arrivals trained in both sweeps | at least 81 | 81 | 81 | 81 |
-| gate opening from either end of the preamble's low period, least (ps) | at least 400 | 648.4 | 660.1 | 612.4 |
-| trained strobe from the read eye's centre, largest (ps) | at most 40 | 35.3 | 27.0 | 35.1 |
+| gate opening from either end of the preamble's low period, least (ps) | at least 400 | 627.7 | 643.4 | 597.4 |
+| trained strobe from the read eye's centre, largest (ps) | at most 40 | 25.6 | 18.6 | 23.0 |
 | isolated-point alarms on wider windows | 0 | 0 | 0 | 0 |
 | one-point windows without the alarm | 0 | 0 | 0 | 0 |
 | trainings on a one-point window | at least 1 | 4 | 4 | 4 |
-| read timing margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.796 | 0.757 | 0.836 |
+| read timing margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.768 | 0.848 |
 | read bits at the trained codes, errors | | 93,312, 0 | 93,312, 0 | 93,312, 0 |
 | first gated edge samples bit 0 (checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
 
@@ -271,9 +276,13 @@ The untrimmed offset is mostly dqdly's own and common to both samplers (doc/offs
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| span over the code range (ps) | at least 400 at ff | 660.6 | 929.0 | 448.2 |
-| largest step between adjacent codes (ps) | at most 25 at ss | 17.0 | 22.9 | 12.0 |
+| span over the code range (ps) | at least 400 at ff | 629.5 | 890.1 | 417.9 |
+| largest step between adjacent codes (ps) | at most 25 at ss | 14.7 | 21.5 | 10.2 |
 | steps that do not add delay | 0 | 0 | 0 | 0 |
+
+The sign-off judges the span at ff and the step at ss. The other corners' figures are taken from the same run's
+delay printout in the same way: the span is the lesser of the rising and the falling edge's, and the step the
+largest of either edge.
 
 ### Logic (bench `logic`, RTL)
 
@@ -297,7 +306,7 @@ Every plot is drawn by a committed script through `make plots` (matplotlib neede
 | plot | what | source | script |
 |---|---|---|---|
 | channel_loss.png | S21 of the victim line and its pulse against an inverse FFT | channel model | benches/plot_channel.py |
-| eyes_tt.png, eyes_ss.png, eyes_ff.png | write eye at the far pad, read eye at the controller pad and at the sampler input | transistors, clean-clone CI run of 58af0cf | benches/plot_eyes.py |
+| eyes_tt.png, eyes_ss.png, eyes_ff.png | write eye at the far pad, read eye at the controller pad and at the sampler input | transistors, clean-clone CI run of 2aba2c5 | benches/plot_eyes.py |
 | training_trace.png | gate scan and centring sweep of one bring-up at the lane's read arrival | model, tt parameters | benches/plot_training.py |
 | bathtub.png | bit error ratio against sampling offset, an estimate | model, tt parameters | benches/plot_training.py |
 | sampler_pair_layout.png | the drawn sampler pair | layout | benches/plot_layout.py |
@@ -307,19 +316,19 @@ parameter file that the block runs write at tt (tests/cases/model_nominal.txt, t
 tt in the CI run). Both panels are register dumps. The gate scan (GATE_CURVE) shows early positions that open on
 the idle high and keep 50 to 62 edges, a run of three passing positions (37 to 39) with four openings on the
 low strobe (36 to 39), and late positions after it. The gate opens at 38, the middle of the run. The centring
-sweep (CENTRE_TABLE) passes every pin from code 0 to 28, and six of the nine at 29 too. The code is 14, the lower
-middle of 0 to 28, and because the run touches code 0 the run-at-an-end alarm is raised. The read at these
-codes matched all 576 bits, and the lane at tt in the CI run took the same codes.
+sweep (CENTRE_TABLE) passes every pin from code 0 to 32 and none from 33. The code is 16, the middle of 0 to 32,
+and because the run touches code 0 the run-at-an-end alarm is raised. The read at these codes matched all 576
+bits, and the lane at tt in the CI run took the same codes.
 
 ![training trace](plots/training_trace.png)
 
 bathtub.png takes the eye edges of pin 4's two samplers at their thresholds from the same bring-up (R from
--283.3 to +212.9 ps and F from -266.7 to +229.5 ps about the trained instants), takes the strobe's duty-cycle
-error at code 14 (16.1 ps) and the 40 ps aperture allowance off them, half on each side, and puts 1.5 ps rms of
+-273.7 to +222.5 ps and F from -267.6 to +228.6 ps about the trained instants), takes the strobe's duty-cycle
+error at code 16 (5.5 ps) and the 40 ps aperture allowance off them, half on each side, and puts 1.5 ps rms of
 Gaussian random jitter on both edges. Sampler noise (1 mV rms in the model) enters the model's decisions, not
-this width, and is left out here as in the model's read window. Each sampler is open for 419.0 ps at 1e-12,
-which is the model's read window of that pin (419.1 ps, 0.838 UI). This is an estimate that rests on those
-assumptions. The model bench's read margin, the least over pins and arrivals, is 0.796 UI at tt.
+this width, and is left out here as in the model's read window. Each sampler is open for 429.5 ps (F) and 429.6
+ps (R) at 1e-12, which is the model's read window of that pin (429.6 ps, 0.859 UI). This is an estimate that
+rests on those assumptions. The model bench's read margin, the least over pins and arrivals, is 0.813 UI at tt.
 
 ![read bathtub](plots/bathtub.png)
 
@@ -337,8 +346,8 @@ HBM-style PHYs are built on advanced CMOS and run their interposer pins at sever
 sampling clock in the eye.
 
 SKY130's 1.8 V devices are several times slower, and the rate is set by what the read path can resolve in a
-UI. The StrongARM samplers need close to 500 ps at ss to make a full-swing decision from 20 mV, and strx and
-the gate each take about 200 ps at ss. We run the pins at 2 Gb/s (500 ps UI) and keep every high-speed stage at
+UI. The StrongARM samplers need close to 500 ps at ss to make a full-swing decision from 20 mV, strx takes about
+185 ps at ss and the gate about 200 ps. We run the pins at 2 Gb/s (500 ps UI) and keep every high-speed stage at
 half rate or below:
 
 - the strobe toggles at 1 GHz and two samplers share it, R on the rising and F on the falling edge of the
@@ -348,9 +357,9 @@ half rate or below:
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| 480.8 ps to resolve 20 mV, limit 500 ps | sampler | ss | clean-clone CI run of 58af0cf | transistors, extracted sampler |
-| 0 bit errors in 128 bits (64 written, 64 read) at each corner | lane | tt, ss, ff | clean-clone CI run of 58af0cf | transistors |
-| write eye width 0.96 UI, limit 0.7 | lane | ss | clean-clone CI run of 58af0cf | transistors |
+| 480.8 ps to resolve 20 mV, limit 500 ps | sampler | ss | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
+| 0 bit errors in 128 bits (64 written, 64 read) at each corner | lane | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
+| write eye width 0.96 UI, limit 0.7 | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
 
 ### Swing: 0.4 V, unterminated push-pull
 
@@ -367,10 +376,10 @@ of about 0.3, so the read eye there is about 110 mV.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| write eye at the far pad 344.1 mV and 0.96 UI, limits 230 mV and 0.7 UI (388.8 mV and 415.4 mV at tt and ff) | lane | ss | clean-clone CI run of 58af0cf | transistors |
-| read eye at the sampler input 109.1, 109.7 and 117.0 mV, 0 read errors in 64 bits at each corner | lane | tt, ss, ff | clean-clone CI run of 58af0cf | transistors |
-| energy 5.15 pJ/bit with the strobe path, limit 12 | lane | tt | clean-clone CI run of 58af0cf | transistors |
-| the three 0.4 V drivers 0.17 pJ/bit of it | lane, with supply meters | tt | this tree, build/signoff/lane_tt | transistors |
+| write eye at the far pad 344.1 mV and 0.96 UI, limits 230 mV and 0.7 UI (388.8 mV and 415.6 mV at tt and ff) | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
+| read eye at the sampler input 109.2, 110.4 and 117.0 mV, 0 read errors in 64 bits at each corner | lane | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
+| energy 5.58 pJ/bit with the strobe path, limit 12 | lane | tt | clean-clone CI run of 2aba2c5 | transistors |
+| the three 0.4 V drivers 0.17 pJ/bit of it | energy, outside CI | tt | `make energy` on 830d36b, same circuits | transistors |
 
 ### Driver and sampler polarity
 
@@ -387,10 +396,10 @@ on the samplers' integrating nodes takes out at bring-up.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| write eye 344.1 mV at ss from the NMOS-over-NMOS driver, limit 230 mV | lane | ss | clean-clone CI run of 58af0cf | transistors |
-| PMOS-input sampler resolves 20 mV in 480.8 ps, limit 500 ps | sampler | ss | clean-clone CI run of 58af0cf | transistors, extracted sampler |
-| residual offset after calibration at most 3.90 mV over 10 seeds a corner, limit 12 mV | offset | tt, ss, ff | clean-clone CI run of 58af0cf | transistors, extracted sampler, with the logic on the model |
-| untrimmed offset 20.5 to 25.8 mV sigma over the same seeds | offset | tt, ss, ff | clean-clone CI run of 58af0cf | transistors, extracted sampler |
+| write eye 344.1 mV at ss from the NMOS-over-NMOS driver, limit 230 mV | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
+| PMOS-input sampler resolves 20 mV in 480.8 ps, limit 500 ps | sampler | ss | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
+| residual offset after calibration at most 3.90 mV over 10 seeds a corner, limit 12 mV | offset | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors, extracted sampler, with the logic on the model |
+| untrimmed offset 20.5 to 25.8 mV sigma over the same seeds | offset | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
 
 ### Strobe idle handling: high-impedance idle, gate enable, idle noise
 
@@ -412,14 +421,14 @@ about 2 ns early that way (doc/design_review.rst). We therefore:
   tell an opening in the idle high from one on the preamble's low
 - serialise the enable through a second ser8, so it moves in 1 UI steps on the same clocks as the data.
 
-The bias settles slowly (16.4 ns at tt, 19.8 ns at ss), so training reads are spaced, and the default READ_GAP
-leaves the bus idle for at least 46 ns between a postamble and the next preamble.
+The bias settles slowly (16.4 ns at tt and 19.8 ns at ss in the strx bench, outside CI), so training reads are
+spaced, and the default READ_GAP leaves the bus idle for at least 46 ns between a postamble and the next preamble.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| 0 edges through the gate before each of two preambles, with 70.9 to 86.3 mV peak noise at the strx pins, limits 0 edges and at least 60 mV | strobe | tt, ss, ff | clean-clone CI run of 58af0cf | transistors |
-| settled idle difference 133.3, 126.7 and 140.0 mV at the strx pins | strobe | tt, ss, ff | clean-clone CI run of 58af0cf | transistors |
-| 81 of 81 arrivals trained with 66 mV peak of idle noise on the model | model | tt, ss, ff | clean-clone CI run of 58af0cf | model |
+| 0 edges through the gate before each of two preambles, with 70.9 to 86.3 mV peak noise at the strx pins, limits 0 edges and at least 60 mV | strobe | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
+| settled idle difference 133.3, 126.7 and 140.0 mV at the strx pins | strobe | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
+| 81 of 81 arrivals trained with 66 mV peak of idle noise on the model | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
 
 ### Preamble length: a two-cycle low preamble
 
@@ -439,22 +448,37 @@ low openings, and the trainer flags both.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| gate opening at least 648.4, 660.1 and 612.4 ps from either end of the low period over 81 arrivals, limit 400 ps | model | tt, ss, ff | clean-clone CI run of 58af0cf | model |
-| 1 UI preamble at four arrivals: one passing position, the isolated-point alarm and the short-preamble error in every bring-up | model | tt, ss, ff | clean-clone CI run of 58af0cf | model |
-| 2 UI preamble: a run of two with two low openings and the short-preamble error | logic (case preamble_2) | tt parameters | clean-clone CI run of 58af0cf | RTL on the model |
-| absent preamble: no run and the absent-preamble error | logic (case no_preamble) | tt parameters | clean-clone CI run of 58af0cf | RTL on the model |
+| gate opening at least 627.7, 643.4 and 597.4 ps from either end of the low period over 81 arrivals, limit 400 ps | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
+| 1 UI preamble at four arrivals: one passing position, the isolated-point alarm and the short-preamble error in every bring-up | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
+| 2 UI preamble: a run of two with two low openings and the short-preamble error | logic (case preamble_2) | tt parameters | clean-clone CI run of 2aba2c5 | RTL on the model |
+| absent preamble: no run and the absent-preamble error | logic (case no_preamble) | tt parameters | clean-clone CI run of 2aba2c5 | RTL on the model |
 
 ## Open items
 
 signoff/pending lists what is not met or not built. For a user of the IP these matter:
 
-- The logic has not been taken through the kit's OpenROAD flow, so its area and timing closure are not known.
+- The six rows of the logic's layout flow (routing violations, setup and hold slack at the slow and fast views,
+  and the 5 % derate) are not measured. The flow script (doc/flow.md) runs outside CI, because the logic, about
+  26,000 cells and 5,334 flip-flops, takes several CPU hours through the kit's stock OpenROAD flow against the 15
+  minutes that CI has for it. At placement the flow missed setup at the slow view by about 2.8 ns on structural
+  paths, while the fast view met setup with 0.96 ns to spare. The logic's area and timing closure are therefore
+  not known.
 - The strobe legs settle to their idle difference 16.4 ns (tt) and 19.8 ns (ss) after release, against a 10 ns
-  target of the plan, which is why reads are spaced (strobe idle chapter).
-- At every arrival and corner the centring pass run starts at code 0, so the run-at-an-end alarm is raised in
-  every normal bring-up and carries no information. The trained code then sits early by half of what the run
-  loses below code 0, which is most of the centring error of up to 35.3 ps.
-- At the crossed corners strx is slow and skewed at ss cold (460 ps, 92 ps duty-cycle error), the delay step
-  reaches 28.8 ps at ss cold, the read eye at the samplers falls to 32.4 mV at ss cold and 24.0 mV at ff hot
-  with low supplies, and the relative insertion leaves its window at ss cold and at ss with low passives. The
-  slice is therefore specified at the three locked corners only.
+  target of the plan, which is why reads are spaced (strobe idle chapter). These figures are from the strx bench,
+  outside CI.
+- The gate takes 155 ps at tt (154.5 ps rising and 150.4 ps falling in the block runs of the CI run) against a
+  40 ps target of the plan. dqdly carries the difference with more stages.
+- The centring pass run starts at code 0 in 161 of the 162 bring-ups at tt and in all 162 at ss and ff, so the
+  run-at-an-end alarm is raised in nearly every normal bring-up and carries no information. The trained code then
+  lies late by about half of what the run loses below code 0, which is most of the centring error of up to
+  25.6 ps.
+- In the Verilator build of the lane model, a forked sampler clock takes the next rising edge's arrival time once
+  the delay line holds more than one strobe period (1000 ps). At ss this would cut every centring run at code 24.
+  No figure of the locked corners reaches it, since the ss runs end at code 21 or 22 in the CI run.
+- At the crossed corners (block benches, outside CI) the read eye at the samplers falls to 32.9 mV at ss cold and
+  23.8 mV at ff hot with low supplies, against about 94 mV needed. The relative insertion leaves its window of
+  -100 to +50 ps at ss cold and at ss with low passives (+103 and +69 ps recomputed with the low-threshold strx).
+  At ss cold the drawn sampler resolves 20 mV in 534 ps, over the 500 ps limit, and its trim range is not
+  measured there (about +33 and -30 mV against +-45 mV in a copy of the bench). strx and the delay line now meet
+  their own bounds at every crossed corner (strx 185.9 / 179.5 ps with a 6.4 ps duty-cycle error and a largest
+  delay step of 23.8 ps at ss cold). The slice is therefore specified at the three locked corners only.
