@@ -30,7 +30,7 @@ Built:
 
 `signoff run` ends in SIGNOFF OPEN: every row of the specification that the benches measure is met, and what
 fails stands in signoff/pending with its reason and best figure. Each design row below has three recorded
-attempts in its note; the flow rows and the sampler's resolve time at ss cold do not yet.
+attempts in its note; the flow rows, the sampler's resolve time at ss cold and the read path's duty-cycle error there do not yet.
 
 | row | best figure | why it stands |
 |---|---|---|
@@ -42,6 +42,7 @@ attempts in its note; the flow rows and the sampler's resolve time at ss cold do
 | crossed_insertion (ss cold, ss with low res and cap) | about +103 ps and +69 ps against -100 to +50 ps | dqdly follows its poly loads and triode mobility while the strobe path does not (doc/notes/dqdly-insertion-passives.md) |
 | crossed_trim (ss cold) | about +33 / -30 mV against +-45 mV | the MOS trim capacitors stop adding capacitance past vdd - \|Vtp\| in the cold (doc/notes/sampler_pair-trim-cold.md) |
 | crossed_sampler_resolve (ss cold) | 534 ps against 500 ps | found at the crossed corners in this round; no attempt yet |
+| crossed_read_dcd (ss cold) | about 70 ps at the delay line's top code against 30 ps | the redrawn delay line halved its own share (57.2 ps from 115.5); within 9 ps over the codes that centring uses at ss (doc/notes/dline-cold-step.md) |
 | model_clock_fork | no figure reaches it | in the Verilator build of the model a forked sampler clock takes the next edge's arrival once the delay line holds more than one strobe period; a fix needs checking in both simulators |
 
 The crossed corners lie outside the locked ones and carry no row of the specification; their misses are the

@@ -481,4 +481,6 @@ signoff/pending lists what is not met or not built. For a user of the IP these m
   At ss cold the drawn sampler resolves 20 mV in 534 ps, over the 500 ps limit, and its trim range is not
   measured there (about +33 and -30 mV against +-45 mV in a copy of the bench). strx and the delay line now meet
   their own bounds at every crossed corner (strx 185.9 / 179.5 ps with a 6.4 ps duty-cycle error and a largest
-  delay step of 23.8 ps at ss cold). The slice is therefore specified at the three locked corners only.
+  delay step of 23.8 ps at ss cold). The read path's duty-cycle error at ss cold still adds to about 70 ps at the
+  delay line's top code (strx 6.4, gate 6.7 and the delay line 57.2 ps) against the 30 ps of the timing budget.
+  The slice is therefore specified at the three locked corners only.
