@@ -304,13 +304,17 @@ own figure for each bench.
 
 `signoff run signoff/aargate.toml` simulates the benches that carry rows (lane, model, strobe, offset with ten
 seeds, delay and sampler at their corners, and logic once) and reruns the model bench at three corners, the logic
-bench once and the delay bench at ss for the three faults on benches; signoff/sampler_pair.toml adds DRC, LVS,
-extraction, the sampler bench at ss and fault_layout, about two minutes. `make test` adds the unit tests, the
-logic's lint, synthesis and unit testbenches, the channel check, the review runs and the layout. The whole of
-.ci/run on a clean clone with an empty HOME took 30 min 7 s of wall time and 145 CPU minutes on this machine's 8
-cores on 2026-12-20 (29 min 2 s in the run before, on the same design), with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows pending, three
-faults caught) and SIGNOFF PASS for sampler_pair. That is 7 s over the 30 minutes that we allow CI, a budget
-missed; the offset seeds and the lane's serial chain on the extracted sampler take most of it.
+bench once and the delay bench at ss for the three faults on benches; signoff/sampler_pair.toml, run beside it,
+adds DRC, LVS, extraction, the sampler bench at ss and fault_layout. `make test` adds the unit tests, the logic's
+lint, synthesis and unit testbenches, the channel check and the review runs, four at a time, and the layout. The
+whole of .ci/run on a clean clone with an empty HOME took 32 min 59 s of wall time and 191 CPU minutes on this
+machine's 8 cores on 2026-12-20 (d06e3f7; 36 min 10 s on 2aba2c5, before the offset seeds and model benches ran
+below the lane's priority), with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows not
+measured and pending, three faults caught) and SIGNOFF PASS for sampler_pair. Both runs shared the machine for
+part of the time with a run of the flow script on four threads, so they overstate what CI needs; they are still
+3 and 6 minutes over the 30 minutes that we allow CI, a budget missed. The rows phase keeps every core busy for
+about 24 minutes: the lane and model benches each repeat their block runs at every corner, and the offset seeds
+take about 80 to 110 CPU s each.
 
 ## Commands
 
