@@ -28,3 +28,13 @@ review benches, the model sweeps two at a time and the two configurations one af
 
 None of this changes a bench's CPU, so the rows phase, which keeps every core busy, gains little. The flow adds
 its own CPU to that phase.
+
+## Result
+
+With the strx and delay-line changes of the same round the lane and model benches each take more CPU, and the
+clean-clone run of 2aba2c5 took 36 min 10 s, its rows phase 26 minutes, while a run of the flow script took four
+threads beside it. The offset seeds (nice 10) and the model benches (nice 5) were then put below the lane's
+priority, and the run of d06e3f7 took 32 min 59 s (rows 24 minutes, faults 6 minutes, the checks ahead of
+sign-off under 3 minutes), again partly beside the flow script. The budget is still missed. What is left is CPU:
+the lane and model benches repeat their block runs (about 1,000 CPU s a corner together), and the offset table
+search takes about 80 to 110 CPU s a seed.
