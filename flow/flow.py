@@ -32,7 +32,7 @@ class FlowError(RuntimeError):
 SECTION = re.compile(r"^== (\S+) (\S+)$")
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+data arrival time\s*$")
-PIN_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+[\^v]\s+(\S+)\s+\((\S+)\)\s*$")
+PIN_LINE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 POINT = re.compile(r"^(Startpoint|Endpoint): (\S+)")
 
 
@@ -89,8 +89,8 @@ def parse_corner_slacks(text):
 
 
 def data_path(lines, what):
-    """Start and end points, the pins and the data path delay (ns) of one path report: data arrival time less the
-    time at the launching register's clock pin, the first pin of the report."""
+    """Start and end points, the pins with their edges and the data path delay (ns) of one path report: data
+    arrival time less the time at the launching register's clock pin, the first pin of the report."""
     points = [matched.groups() for matched in map(POINT.match, lines) if matched]
     arrivals = [index for index, line in enumerate(lines) if ARRIVAL.match(line)]
     if sorted(kind for kind, _ in points) != ["Endpoint", "Startpoint"] or not arrivals:
@@ -102,7 +102,7 @@ def data_path(lines, what):
     if delay <= 0:
         raise FlowError(f"derate report: {what} has a data path delay of {delay} ns")
     points = dict(points)
-    return points["Startpoint"], points["Endpoint"], [pin.group(3) for pin in pins], delay
+    return points["Startpoint"], points["Endpoint"], [pin.group(3, 4) for pin in pins], delay
 
 
 def parse_derate(text):
@@ -116,7 +116,7 @@ def parse_derate(text):
         derated = data_path(found[side, "derated"], f"the {side} path with the derate")
         plain = data_path(found[side, "plain"], f"the {side} path without the derate")
         if derated[:3] != plain[:3]:
-            raise FlowError(f"derate report: the {side} path differs without the derate")
+            raise FlowError(f"derate report: the {side} path or its edges differ without the derate")
         ratio = derated[3] / plain[3]
         derates[side] = (ratio - 1) * 100 if side == "late" else (1 - ratio) * 100
     return derates
@@ -134,15 +134,15 @@ def parse_route_violations(report_text, metrics):
 
 
 def parse_design(metrics):
-    """Cells, their area (um2) and the core area (um2) from the final metrics, fill and tap cells left out."""
+    """Cells, their area (um2) and the core area (um2) from the final metrics. Their instance count and area hold
+    the tap cells but not the fill cells, so the taps are taken out."""
     keys = ("finish__design__instance__count", "finish__design__instance__area", "finish__design__core__area")
     missing = [key for key in keys if not isinstance(metrics.get(key), (int, float))]
     if missing:
         raise FlowError(f"final metrics: no {', '.join(missing)}")
     count, area, core = (metrics[key] for key in keys)
-    for kind in ("fill_cell", "tap_cell"):
-        count -= metrics.get(f"finish__design__instance__count__class:{kind}", 0)
-        area -= metrics.get(f"finish__design__instance__area__class:{kind}", 0)
+    count -= metrics.get("finish__design__instance__count__class:tap_cell", 0)
+    area -= metrics.get("finish__design__instance__area__class:tap_cell", 0)
     if count <= 0 or area <= 0 or core <= 0:
         raise FlowError(f"final metrics: {count} cells of {area} um2 in a core of {core} um2")
     return {"cells": int(count), "area_um2": area, "core_area_um2": core, "utilisation_pct": 100 * area / core}
@@ -309,6 +309,7 @@ def main():
                                         routed)
     slacks = parse_corner_slacks(read_text(files["reports"] / "6_corner_slack.rpt", "the corner slack report"))
     check_worst(slacks, final)
+    # The derate is read to 0.001%, well above the resolution of the reports' 1 fs figures on a path of 0.4 ns.
     derates = parse_derate(read_text(files["reports"] / "6_derate.rpt", "the derate report"))
     design = parse_design(final)
     print(f"derate on one path: {derates['late']:.3f}% late at slow, {derates['early']:.3f}% early at fast")
@@ -319,7 +320,7 @@ def main():
     values = {"route_violations": violations,
               "setup_slack_slow_ns": slacks["setup", "slow"], "hold_slack_slow_ns": slacks["hold", "slow"],
               "setup_slack_fast_ns": slacks["setup", "fast"], "hold_slack_fast_ns": slacks["hold", "fast"],
-              "derate_pct": min(derates.values()), "cells": design["cells"], "area_um2": design["area_um2"],
+              "derate_pct": round(min(derates.values()), 3), "cells": design["cells"], "area_um2": design["area_um2"],
               "core_area_um2": design["core_area_um2"], "utilisation_pct": design["utilisation_pct"],
               "reset_unknowns_routed": reset_unknowns, "cpu_s": cpu_s}
     for key, value in values.items():

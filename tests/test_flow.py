@@ -87,6 +87,11 @@ class DerateTests(unittest.TestCase):
         with self.assertRaises(FlowError):
             parse_derate(text)
 
+    def test_another_edge_without_the_derate_fails(self):
+        text = DERATE.replace("0.6000    3.4000 ^ _21001_/Y", "0.6000    3.4000 v _21001_/Y")
+        with self.assertRaises(FlowError):
+            parse_derate(text)
+
     def test_missing_and_garbled_reports_fail(self):
         head, _, _ = DERATE.partition("== early plain")
         for text in (head, DERATE.replace("             1.0000   data arrival time", ""),

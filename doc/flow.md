@@ -71,7 +71,7 @@ write side's reset. Each direction is bounded to one clk2x period of data path (
 | route_violations | markers in the detailed router's report (5_route_drc.rpt), which must equal its own count in the route metrics |
 | setup_slack_slow_ns and the other three slacks | the least slack of the worst path of every path group, reported at each view on the routed, extracted design (6_corner_slack.rpt); the worst of the two views must equal the final metrics' worst slack |
 | derate_pct | the worst register-to-register path, timed with the derate and again through the same pins without it (6_derate.rpt): late at the slow view, early at the fast view, the lesser of the two in percent of the data path delay |
-| cells, area_um2, core_area_um2, utilisation_pct | final metrics, fill and tap cells left out |
+| cells, area_um2, core_area_um2, utilisation_pct | final metrics, tap cells left out (the final metrics hold no fill cells) |
 | cpu_s | CPU time of the flow's processes (getrusage of the children) |
 | reset_unknowns_routed | the reset test (benches/sv/reset_test.sv) in Icarus on 6_final.v with the kit's cell models, flip-flops switching 0.1 ns after their clock |
 
@@ -82,7 +82,33 @@ metrics file that disagrees, or a test that cannot run stops the bench with a me
 
 ## Results
 
-RESULTS
+The figures below come from one run of the bench (`signoff sim signoff/aargate.toml flow --corner tt`, 4 threads
+by NUM_CORES, with the RTL, constraints and configuration of this page) up to the end of global routing and
+timing repair. Its detailed router did not finish in the time this machine gave it: each of its search-and-repair
+iterations takes about 45 CPU minutes, and the router was stopped twice in its second iteration. The violation
+count is the router's own, logged at the end of its first iteration. The same run was then finished from its
+global route with the stock flow's own target and detailed routing skipped, so that the final report times the
+design on global-route parasitics, and the bench's parsers and reset test were run on that (the timing and design
+rows below).
+
+| figure | value | row |
+|---|---|---|
+| cells (taps left out) | 27,410 | |
+| cell area | 317,661 um2 | |
+| core area, utilisation | 502,282 um2, 63.2% | |
+| setup slack, slow | -2.986 ns | flow_setup_slow, not met |
+| hold slack, slow | +0.255 ns | flow_hold_slow, met |
+| setup slack, fast | +0.934 ns | flow_setup_fast, met |
+| hold slack, fast | +0.050 ns | flow_hold_fast, met |
+| derate on one path | 5.000% late at slow, 5.000% early at fast | flow_derate, met |
+| routing violations | 23,974 after the router's first iteration | flow_violations, not met |
+| reset test on the final netlist | 0 unknown output bits (step 7 after bring-up, 8,694 samples, as on the RTL) | |
+| CPU time | 2,275 s to the end of global routing; 1,025 s for the detailed router's pin access and about 2,650 s for its first iteration | budget 900 s, not met |
+
+The slacks are on global-route parasitics, not on an extracted layout. At the slow view the worst paths are the
+read FIFO's write enables in wclk, the register read and the FIFO read into the gearbox
+(doc/notes/flow-slow-setup.md). The worst setup path of the fast view and the hold paths are met with the 50 ps
+hold margin.
 
 ## Open items
 

@@ -1,17 +1,18 @@
 # Flow: CPU time far over the 15-minute budget
 
 The flow must take at most 15 CPU minutes. On this machine the logic, about 26,000 cells after synthesis, takes
-several times that. The stock flow's own logs give each step's CPU time; the figures below are from runs with
-4 threads on a shared machine.
+about 3,300 CPU s before the detailed router's first iteration and about 2,700 s for each iteration after it. The
+stock flow's own logs give each step's CPU time; the figures below are from runs with 4 threads on a shared
+machine.
 
 | step | CPU time |
 |---|---|
 | synthesis (yosys, abc) | 92 s |
 | floorplan, placement, clock tree | 240 to 250 s |
-| global route: pin access | 840 to 1010 s |
-| global route: route, repair_design, repair_timing | several minutes, repair not converged |
-| detailed route: pin access again | about 850 s |
-| detailed route: each search-and-repair iteration | 1,450 to 1,550 s at 45% utilisation (17,392 violations after the first) |
+| global route: pin access | 960 to 1,010 s |
+| global route: route, repair_design, repair_timing (10% of the failing endpoints) | about 970 s |
+| detailed route: pin access again | about 1,025 s |
+| detailed route: each search-and-repair iteration | about 2,700 s at 55% utilisation (23,974 violations after the first), 1,450 to 1,550 s at 45% (17,392) |
 
 A first run with the stock defaults spent 706 CPU s in timing- and routability-driven global placement alone.
 
