@@ -110,6 +110,18 @@ read FIFO's write enables in wclk, the register read and the FIFO read into the 
 (doc/notes/flow-slow-setup.md). The worst setup path of the fast view and the hold paths are met with the 50 ps
 hold margin.
 
+## Changes to the logic for timing
+
+The flow found paths far too long for the slow view, and these changes to the RTL shortened them. Each keeps the
+logic's function: the unit testbenches and the logic bench (24 cases, 13,664 checks, no failure, no unknown output
+in the reset test) pass unchanged.
+
+| change | note |
+|---|---|
+| the PRBS check and the ones count work on a copy of the read beat held for a clk cycle, and the error sums on mismatches held one more | doc/notes/flow-held-beat.md |
+| the register read ORs one decoded word an address, each write checks only its own range, the gate curve class is formed a position at a time, and clear comes from a flip-flop of its own | doc/notes/flow-register-paths.md |
+| the FIFO and gearbox flush reaches the clk2x domain through one clk2x flip-flop | doc/notes/flow-flush-crossing.md |
+
 ## Open items
 
 - The flow takes far more than its 15-minute CPU budget (doc/notes/flow-cpu.md).

@@ -1,8 +1,9 @@
 # Flow: setup not met at the slow view
 
-After the fixes of flow-held-beat, flow-register-paths and flow-synthesis-structure, and timing repair after
-global routing, the logic still misses setup at ss_100C_1v60 with the 5% derate by about 2.8 ns, on 2,633
-endpoints (placement parasitics, run of doc/flow.md). The fast view meets setup with 0.96 ns to spare.
+After the fixes of flow-held-beat, flow-register-paths, flow-flush-crossing and flow-synthesis-structure, and
+timing repair after global routing, the logic still misses setup at ss_100C_1v60 with the 5% derate by about
+2.8 ns, on 2,633 endpoints (placement parasitics, run of doc/flow.md). The fast view meets setup with 0.96 ns to
+spare.
 
 ## Cause
 
