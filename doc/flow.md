@@ -84,12 +84,12 @@ metrics file that disagrees, or a test that cannot run stops the bench with a me
 
 The figures below come from one run of the bench (`signoff sim signoff/aargate.toml flow --corner tt`, 4 threads
 by NUM_CORES, with the RTL, constraints and configuration of this page) up to the end of global routing and
-timing repair. Its detailed router did not finish in the time this machine gave it: each of its search-and-repair
-iterations takes about 45 CPU minutes, and the router was stopped twice in its second iteration. The violation
-count is the router's own, logged at the end of its first iteration. The same run was then finished from its
-global route with the stock flow's own target and detailed routing skipped, so that the final report times the
-design on global-route parasitics, and the bench's parsers and reset test were run on that (the timing and design
-rows below).
+timing repair, 15.7 minutes of wall time. Its detailed router did not finish: each of its search-and-repair
+iterations takes about 45 CPU minutes, and its process was terminated three times before it finished, twice in
+its second iteration. The violation count is the router's own, logged at the end of its first iteration. The same
+run was then finished from its global route with the stock flow's own target and detailed routing skipped, so that
+the final report times the design on global-route parasitics, and the bench's parsers and reset test were run on
+that (the timing and design rows below).
 
 | figure | value | row |
 |---|---|---|
