@@ -42,7 +42,7 @@ module seq (
 
   assign step       = state;
   assign ready      = state == DONE;
-  // clear reaches the clk2x half of the gearbox and the FIFO within half a clk cycle, so it comes straight from a
+  // clear fans out to every trainer, the burst engine, the flags and the FIFO flush, so it comes straight from a
   // flop rather than from a decode of the state.
   assign slice_hold = resetting;
   assign clear      = resetting;
