@@ -14,9 +14,9 @@ signoff/pending.
 
 ## Flow
 
-The bench calls `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` for the final report of the stock flow,
+The script calls `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` for the final report of the stock flow,
 with TMPDIR=/tmp (yosys's abc hangs under a long TMPDIR without a terminal), NUM_CORES from nproc and the whole
-work tree (WORK_HOME) inside the bench's run folder. The flow stops after its final report and routed netlist. It
+work tree (WORK_HOME) inside its run folder (build/flow, or the folder that signoff gives a bench). The flow stops after its final report and routed netlist. It
 draws no GDS, and its LVS step, which fails as installed, is not used.
 
 | step | settings and reasons |
@@ -85,7 +85,7 @@ metrics file that disagrees, or a test that cannot run stops the bench with a me
 
 ## Results
 
-The figures below come from one run of the bench (`signoff sim signoff/aargate.toml flow --corner tt`, 4 threads
+The figures below come from one run of the script (`signoff sim signoff/aargate.toml flow --corner tt` while it was still a bench, 4 threads
 by NUM_CORES, with the RTL, constraints and configuration of this page) up to the end of global routing and
 timing repair, 15.7 minutes of wall time. Its detailed router did not finish: each of its search-and-repair
 iterations takes about 45 CPU minutes, and its process was terminated three times before it finished, twice in
