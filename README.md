@@ -34,7 +34,7 @@ attempts in its note; the flow rows, the sampler's resolve time at ss cold and t
 
 | row | best figure | why it stands |
 |---|---|---|
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate (specification) | setup about -2.8 ns at the slow view after placement; the fast view met setup with 0.96 ns to spare | the logic (about 27,000 cells, 5,334 flip-flops) takes several CPU hours through the stock flow against the 15 minutes CI has for it, so `make flow` runs it outside CI; the slow-view misses are structural paths in the FIFO, the register read and the gearbox (doc/flow.md, doc/notes/flow-cpu.md, flow-slow-setup.md) |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate (specification) | one run to global routing: setup -2.986 ns at slow; hold +0.255 ns at slow, setup +0.934 ns and hold +0.050 ns at fast, derate 5.000 %; 23,974 violations after the detailed router's first iteration, not finished | the logic (27,410 cells, 5,334 flip-flops) takes hours of CPU through the stock flow (2,275 CPU s to global routing, about 2,650 s a detailed-route iteration) against the 15 minutes CI has for it, so `make flow` runs it outside CI; the slow-view misses are structural paths in the FIFO, the register read and the gearbox (doc/flow.md, doc/notes/flow-cpu.md, flow-slow-setup.md) |
 | strx_idle_settling (plan: 10 ns) | 16.4 ns at tt, 19.8 ns at ss | 10 ns needs about 1 kohm of idle bias, half the low end of the reviewed 2 to 5 kohm range; a vdd divider met it outside that range (doc/notes/strx-idle-settling.md) |
 | gate_delay (plan: 40 ps) | 80.6 ps at tt, not kept | fewer clock inverters leave the latch too little time, and a faster gate moves the relative insertion out of its window unless dqdly drops stages (doc/notes/gate-delay.md) |
 | centring_run_at_code0 (review D4) | the run touches an end in 161 of 162 bring-ups at tt and in all at ss and ff; centre_error 25.6, 18.6 and 23.0 ps, within the 40 ps row | code 0 already samples inside the eye, by the relative insertion plus the sampler's aperture, so the run-at-an-end alarm carries no information (doc/notes/centring-code0.md) |

@@ -458,11 +458,12 @@ low openings, and the trainer flags both.
 signoff/pending lists what is not met or not built. For a user of the IP these matter:
 
 - The six rows of the logic's layout flow (routing violations, setup and hold slack at the slow and fast views,
-  and the 5 % derate) are not measured. The flow script (doc/flow.md) runs outside CI, because the logic, about
-  26,000 cells and 5,334 flip-flops, takes several CPU hours through the kit's stock OpenROAD flow against the 15
-  minutes that CI has for it. At placement the flow missed setup at the slow view by about 2.8 ns on structural
-  paths, while the fast view met setup with 0.96 ns to spare. The logic's area and timing closure are therefore
-  not known.
+  and the 5 % derate) are not measured in CI. The flow script (doc/flow.md) runs outside CI, because the logic,
+  27,410 cells and 5,334 flip-flops, takes hours of CPU through the kit's stock OpenROAD flow against the 15
+  minutes that CI has for it. Its one run reached global routing: setup slack -2.986 ns at the slow view on
+  structural paths, the other slacks met and the 5 % derate measured, on global-route parasitics; the detailed
+  router left 23,974 violations after its first iteration and did not finish. The logic's timing closure is
+  therefore not reached.
 - The strobe legs settle to their idle difference 16.4 ns (tt) and 19.8 ns (ss) after release, against a 10 ns
   target of the plan, which is why reads are spaced (strobe idle chapter). These figures are from the strx bench,
   outside CI.
