@@ -289,7 +289,7 @@ own figure for each bench.
 | logic (no corner) | 97 | | | 300 | logic_* |
 | offset, a seed (mean and largest of ten) | 84, 118 | 80, 89 | 108, 130 | 100 | offset_* |
 | energy (`make energy`, outside CI; the lane with a meter on every block, sparse solver) | 1406 (418, 57, 0.4, 931) | | | | none |
-| flow (`make flow`, outside CI) | several hours | | | 900 | flow_* (pending) |
+| flow (`make flow`, outside CI; doc/flow.md) | 2,275 to global routing, 1,025 pin access, about 2,650 a detailed-route iteration | | | 900 | flow_* (pending) |
 | strobe | 99 | 107 | 90 | 150 | idle_gate_edges, idle_noise |
 | delay | 60 | 56 | 59 | | delay_span, delay_step, delay_monotone |
 | sampler (extracted) | | about 90 | | | sampler_resolve |
