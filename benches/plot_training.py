@@ -101,10 +101,7 @@ def main():
     args.plots.mkdir(parents=True, exist_ok=True)
     draw_trace(trace, args.source, args.plots / "training_trace.png")
     draw_bathtub(trace, args.plots / "bathtub.png")
-    for sampler, eye in sorted(trace.eyes.items()):
-        print(f"sampler {sampler}: edges {eye['left']:.1f} and {eye['right']:.1f} ps, opening at 1e-12 "
-              f"{training_trace.opening_at(1e-12, eye):.1f} ps")
-    print(f"model read window of pin {training_trace.training.LANE_PIN}: {trace.window['window']:.1f} ps")
+    print(training_trace.eye_summary(trace))
 
 
 if __name__ == "__main__":

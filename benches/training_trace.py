@@ -182,10 +182,15 @@ def main():
         sys.exit(1)
     b = trace.bring_up
     print(f"gate {b.gate}, scan {b.curve}, code {b.code} (run {b.centre_first} to {b.centre_last})")
-    for sampler, eye in sorted(trace.eyes.items()):
-        print(f"sampler {sampler}: edges {eye['left']:.1f} and {eye['right']:.1f} ps, opening at 1e-12 "
-              f"{opening_at(1e-12, eye):.1f} ps")
-    print(f"model read window {trace.window['window']:.1f} ps")
+    print(eye_summary(trace))
+
+
+def eye_summary(trace):
+    """Each sampler's eye edges and opening at 1e-12, and the model's read window of the lane pin."""
+    lines = [f"sampler {sampler}: edges {eye['left']:.1f} and {eye['right']:.1f} ps, opening at 1e-12 "
+             f"{opening_at(1e-12, eye):.1f} ps" for sampler, eye in sorted(trace.eyes.items())]
+    lines.append(f"model read window of pin {training.LANE_PIN}: {trace.window['window']:.1f} ps")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
