@@ -30,7 +30,8 @@ Built:
 
 `signoff run` ends in SIGNOFF OPEN: every row of the specification that the benches measure is met, and what
 fails stands in signoff/pending with its reason and best figure. Each design row below has three recorded
-attempts in its note; the flow rows, the sampler's resolve time at ss cold and the read path's duty-cycle error there do not yet.
+attempts in its note; the flow rows, the sampler's resolve time at ss cold, the read path's duty-cycle error there
+and the model's forked clock do not yet.
 
 | row | best figure | why it stands |
 |---|---|---|
