@@ -86,7 +86,8 @@ The figures below come from one run of the bench (`signoff sim signoff/aargate.t
 by NUM_CORES, with the RTL, constraints and configuration of this page) up to the end of global routing and
 timing repair, 15.7 minutes of wall time. Its detailed router did not finish: each of its search-and-repair
 iterations takes about 45 CPU minutes, and its process was terminated three times before it finished, twice in
-its second iteration. The violation count is the router's own, logged at the end of its first iteration. The same
+its second iteration. A later run of the same design, its router stopped after two iterations, logged the second
+count before its antenna repair started another routing pass. The violation counts are the router's own. The same
 run was then finished from its global route with the stock flow's own target and detailed routing skipped, so that
 the final report times the design on global-route parasitics, and the bench's parsers and reset test were run on
 that (the timing and design rows below).
@@ -101,7 +102,7 @@ that (the timing and design rows below).
 | setup slack, fast | +0.934 ns | flow_setup_fast, met |
 | hold slack, fast | +0.050 ns | flow_hold_fast, met |
 | derate on one path | 5.000% late at slow, 5.000% early at fast | flow_derate, met |
-| routing violations | 23,974 after the router's first iteration | flow_violations, not met |
+| routing violations | 23,974 after the router's first iteration, 13,853 after its second | flow_violations, not met |
 | reset test on the final netlist | 0 unknown output bits (step 7 after bring-up, 8,694 samples, as on the RTL) | |
 | CPU time | 2,275 s to the end of global routing; 1,025 s for the detailed router's pin access and about 2,650 s for its first iteration | budget 900 s, not met |
 
