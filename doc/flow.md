@@ -88,8 +88,8 @@ metrics file that disagrees, or a test that cannot run stops the bench with a me
 The figures below come from one run of the script (`signoff sim signoff/aargate.toml flow --corner tt` while it was still a bench, 4 threads
 by NUM_CORES, with the RTL, constraints and configuration of this page) up to the end of global routing and
 timing repair, 15.7 minutes of wall time. Its detailed router did not finish: each of its search-and-repair
-iterations takes about 45 CPU minutes, and its process was terminated three times before it finished, twice in
-its second iteration. A later run of the same design, its router stopped after two iterations, logged the second
+iterations takes about 45 CPU minutes, and its process was stopped from outside five times before it finished, to keep
+the machine free for clean-clone CI runs, twice in its second iteration. A later run of the same design, its router stopped after two iterations, logged the second
 count before its antenna repair started another routing pass. The violation counts are the router's own. The same
 run was then finished from its global route with the stock flow's own target and detailed routing skipped, so that
 the final report times the design on global-route parasitics, and the bench's parsers and reset test were run on
