@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import os
 import re
@@ -22,9 +23,18 @@ CLOCK_OHMS = 50
 LOGIC_EDGE = 100e-12
 LOGIC_OHMS = 200
 
-# WRITE AND READ TIMES
+# CONTROLLER OUTPUTS
+# The logic launches w, g, oe_dq and oe_dqs from flip-flops on the clk2x edge that rises with ck250, and the
+# serialisers take them at the following edge.
+CONTROLLER_DELAY = 0.5e-9
+
+# WRITE, READ AND CALIBRATION TIMES
 # The read arrives off the controller grid on purpose.
 WRITE_WORD = 2          # first write word is taken by the ck250 edge at 2 x 4 ns
+# The serialisers hold what the operating point left in them until the first word that they take leaves, at
+# 5.6 ns, so nothing is sent and the slice stays in reset until that has gone.
+CALIBRATION_WORD = 3
+CALIBRATION_RELEASE = 7e-9
 LANE_READ = 47.137e-9   # memory strobe leaves high impedance
 PREAMBLE = 2e-9
 POSTAMBLE = 1e-9
@@ -175,18 +185,27 @@ def steps(changes, initial):
     return points
 
 
+def word_change(edge):
+    """The time at which the controller's outputs change to the word that ck250 edge number edge takes."""
+    return (edge - 1) * CLOCKS["ck250"][0] + CONTROLLER_DELAY
+
+
 def word_sources(prefix, nodes, stream, first_word, volts):
-    """Eight logic sources that hold word j of stream (8 bits a word, bit 0 first) around the ck250 edge
-    first_word + j, changing half a period before it."""
-    period = CLOCKS["ck250"][0]
+    """Eight logic sources that hold word j of stream (8 bits a word, bit 0 first) for the ck250 edge
+    first_word + j, launched on the edge before it."""
     words = len(stream) // 8
     lines = []
     for bit, node in enumerate(nodes):
-        changes = [((first_word + j) * period - period / 2, int(stream[8 * j + bit])) for j in range(words)
-                   if first_word + j > 0]
-        changes.append(((first_word + words) * period - period / 2, 0))
+        changes = [(word_change(first_word + j), int(stream[8 * j + bit])) for j in range(words) if first_word + j > 0]
+        changes.append((word_change(first_word + words), 0))
         lines += logic(f"{prefix}{bit}", node, steps(changes, 0), volts)
     return lines
+
+
+def enable_source(node, first_word, words, volts):
+    """A driver enable that the logic sends with words first_word to first_word + words - 1."""
+    changes = [(word_change(first_word), 1), (word_change(first_word + words), 0)] if words else []
+    return logic(node, node, steps(changes, 0), volts)
 
 
 def memory_driver(name, pad, bits, start, oe_from, oe_to, volts, rest=0, enabled=True):
@@ -350,13 +369,13 @@ def lane_deck(corner, schedule, codes, sel_count, saved, metered=False):
         lines += clock(name, name, f"{name}b")
 
     # WRITE BURST
-    # Without a write, the data and neighbour drivers stay at high impedance and the words stay zero.
+    # The enables come with the burst's eight words, as the logic sends them. Without a write, the data and
+    # neighbour drivers stay at high impedance and the words stay zero.
     write_from, write_to = schedule.write_window
-    drive = int(schedule.writes)
     stream = schedule.write if schedule.writes else np.zeros(BURST, dtype=int)
     lines += word_sources("w", [f"w{k}" for k in range(8)], stream, WRITE_WORD, corner.vdd)
-    lines += logic("oe_dq", "oe_dq", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
-    lines += logic("oe_dqs", "oe_dqs", steps([(write_from, drive), (write_to, 0)], 0), corner.vdd)
+    for node in ("oe_dq", "oe_dqs"):
+        lines += enable_source(node, WRITE_WORD, BURST // 8 if schedule.writes else 0, corner.vdd)
     near_start = schedule.write_launch + 250e-12
     for side in ("a", "c"):
         lines += memory_driver(f"near_{side}", f"nbr_{side}", schedule.neighbours[f"write_{side}"], near_start,
@@ -375,8 +394,40 @@ def lane_deck(corner, schedule, codes, sel_count, saved, metered=False):
     return "\n".join(lines) + "\n"
 
 
+def quiet_lane(corner, title, sel_count, stop):
+    """The slice on its pads and channel with the bench clocks, the memory die and every neighbour at high
+    impedance: the start of a deck in which only the controller drives."""
+    lines = [title, *includes(corner), *supplies(), *channel_and_pads(), *slice_instance(sel_count)]
+    for name in CLOCKS:
+        lines += clock(name, name, f"{name}b")
+    for name, pad in (("mem_dq", "far_dq"), ("mem_dqs_t", "far_dqs_t"), ("mem_dqs_c", "far_dqs_c"),
+                      ("far_a", "far_a"), ("far_c", "far_c"), ("near_a", "nbr_a"), ("near_c", "nbr_c")):
+        lines += memory_driver(name, pad, [0], stop, 0.0, 0.0, corner.vdd, enabled=False)
+    return lines
+
+
+def calibration_deck(corner, sel_count, saved):
+    """One burst of offset calibration on the slice: cal closed, oe_dq low, and oe_dqs and the gate enable high
+    over the same eight words, sent together as the logic sends them, at delay code 0 and trims 0 as before
+    training."""
+    first_ui = 8 * CALIBRATION_WORD
+    stop = CALIBRATION_WORD * CLOCKS["ck250"][0] + LAUNCH + BURST * UI + 4e-9
+    lines = quiet_lane(corner, f"aargate calibration burst at {corner.name}", sel_count, stop)
+    lines += word_sources("w", [f"w{k}" for k in range(8)], np.zeros(BURST, dtype=int), CALIBRATION_WORD, corner.vdd)
+    lines += enable_source("oe_dq", CALIBRATION_WORD, 0, corner.vdd)
+    lines += enable_source("oe_dqs", CALIBRATION_WORD, BURST // 8, corner.vdd)
+    lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(first_ui, first_ui + BURST - 1, stop), 0,
+                          corner.vdd)
+    lines += logic("rstn", "rstn", steps([(CALIBRATION_RELEASE, 1)], 0), corner.vdd)
+    lines += static_sources(corner, Codes(), 1, sel_count)
+    lines += transient(stop, "calibration.txt", saved)
+    return "\n".join(lines) + "\n"
+
+
 # RUNS
 
+CALIBRATION_SAVED = ["v(wclk)", *(f"v(edges{k})" for k in range(7)), "v(dqs_t)", "v(dqs_c)", "v(xslice.strobe)",
+                     "v(xslice.enable)", "v(xslice.ck)"]
 READ_SAVED = ["time", "v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xslice.dly_p)", "v(xslice.dly_n)", "v(xslice.ck)"]
 LANE_SAVED = ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(far_dq)", "v(ck1g)", "v(xslice.dq_serial)", "v(wclk)",
               *(f"v(word{k})" for k in range(8)), *(f"v(edges{k})" for k in range(7)), "i(Vvdd)", "i(Vvddq)",
@@ -396,6 +447,21 @@ def edges_in(t, v, level, direction, start, stop):
     return found[(found >= start) & (found <= stop)]
 
 
+def followed_delays(starts, ends, longest):
+    """Delays from each start to the first end within longest after it, for the starts that have one. Edges of
+    one direction lie at least 2 UI apart, so within 2 UI no start can take the end of the next. Bits sent while
+    the driver is off leave their starts without an end; a direction with none at all fails."""
+    ends = np.sort(np.asarray(ends, dtype=float))
+    found = []
+    for start in np.asarray(starts, dtype=float):
+        later = ends[(ends >= start) & (ends <= start + longest)]
+        if later.size:
+            found.append(later[0] - start)
+    if not found:
+        raise LaneError("no serial edge of one direction reaches the far pad")
+    return np.array(found)
+
+
 def write_starts(data, schedule, vdd, vddq):
     """The time at which each write bit starts at the far pad."""
     t = data["time"]
@@ -410,7 +476,7 @@ def write_starts(data, schedule, vdd, vddq):
     serial_edges = {edge: edges_in(t, serial, half, edge, *window) for edge in (+1, -1)}
     clock_to_q = measure.since_last(np.concatenate(list(serial_edges.values())), clock_edges, UI)
     far = data["v(far_dq)"]
-    to_pad = np.concatenate([measure.delays(serial_edges[edge], edges_in(t, far, vddq / 2, edge, window[0], window[1] + 1e-9), 2 * UI)
+    to_pad = np.concatenate([followed_delays(serial_edges[edge], edges_in(t, far, vddq / 2, edge, window[0], window[1] + 1e-9), 2 * UI)
                              for edge in (+1, -1)])
     launches = np.array([clock_edges[np.argmin(np.abs(clock_edges - (launch + k * UI)))] for k in range(BURST)])
     return launches + float(np.mean(clock_to_q)) + float(np.mean(to_pad))
@@ -433,9 +499,33 @@ def analyse_read(corner, data, schedule):
     words = [[int(measure.bits_at(t, data[f"v(word{k})"], [clock_edge + 1e-9], half)[0]) for k in range(8)]
              for clock_edge in clocks]
     bits, errors = compare_read(schedule.read, words)
-    last = [int(data[f"v(edges{k})"][-1] > half) for k in range(7)]
     return {"read_errors": errors, "read_bits": bits, "read_words": len(clocks),
-            "read_edges": sum(bit << k for k, bit in enumerate(last))}
+            "read_edges": settled_count(data, [f"v(edges{k})" for k in range(7)], corner.vdd)}
+
+
+def settled_count(data, names, vdd):
+    """The binary number that the settled logic outputs names (bit 0 first) show at the end of a run. An output
+    between 20 % and 80 % of vdd there has not settled, which fails."""
+    bits = []
+    for name in names:
+        if name not in data:
+            raise LaneError(f"the run saved no {name}")
+        level = float(data[name][-1])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise LaneError(f"{name} ends at {level:.3f} V, between the logic levels")
+        bits.append(int(level > vdd / 2))
+    return sum(bit << k for k, bit in enumerate(bits))
+
+
+def analyse_calibration(corner, data):
+    """Gated edges and demux words of the calibration burst: the edge count left in edges and the wclk rises
+    after the reset's release."""
+    if "v(wclk)" not in data:
+        raise LaneError("the calibration run saved no v(wclk)")
+    t = data["time"]
+    clocks = edges_in(t, data["v(wclk)"], corner.vdd / 2, +1, CALIBRATION_RELEASE, t[-1])
+    return {"cal_edges": settled_count(data, [f"v(edges{k})" for k in range(7)], corner.vdd),
+            "cal_words": int(clocks.size)}
 
 
 def compare_read(sent, words):
@@ -685,12 +775,20 @@ def main(metered=False):
     codes = model_codes(trained.lane, training.LANE_SHIFT_PS * 1e-12)
     print(f"lane: codes from the logic on the model {codes}", file=sys.stderr)
 
-    # TRANSISTOR LANE
+    # TRANSISTOR LANE AND CALIBRATION BURST
+    # The two decks run side by side; the energy run has no calibration burst.
     before = training.children_cpu()
     saved = METERED_SAVED if metered else LANE_SAVED
-    data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, saved, metered), saved, "lane.txt")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        calibration = None if metered else pool.submit(
+            simulate, corner, "calibration", calibration_deck(corner, sel_count, CALIBRATION_SAVED), CALIBRATION_SAVED,
+            "calibration.txt")
+        data = simulate(corner, "lane", lane_deck(corner, schedule, codes, sel_count, saved, metered), saved, "lane.txt")
+        calibration_data = calibration.result() if calibration else None
     cpu["lane"] = training.children_cpu() - before
     figures = {**analyse_write(corner, data, schedule), **analyse_read(corner, data, schedule)}
+    if calibration_data is not None:
+        figures |= analyse_calibration(corner, calibration_data)
     figures["errors"] = figures["write_errors"] + figures["read_errors"]
     figures["bits"] = figures["write_bits"] + figures["read_bits"]
     figures["energy_pj_per_bit"] = lane_energy(corner, data, schedule)

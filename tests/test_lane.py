@@ -55,6 +55,68 @@ class CompareRead(unittest.TestCase):
             lane.compare_read(self.sent, words)
 
 
+# CALIBRATION BURST
+# wclk rises once before the reset's release and then once per word; edges settles to its count.
+def calibration_run(words, count, release_clock=True, mid_bit=None):
+    t = np.arange(0.0, 50e-9, 5e-12)
+    rises = ([2e-9] if release_clock else []) + [lane.CALIBRATION_RELEASE + 10e-9 + 4e-9 * k for k in range(words)]
+    wclk = square(t, [change for rise in rises for change in ((rise, 1), (rise + 0.5e-9, 0))], 0.0, 1.8, 0)
+    data = {"time": t, "v(wclk)": wclk}
+    for k in range(7):
+        level = 1.8 * ((count >> k) & 1)
+        data[f"v(edges{k})"] = np.full_like(t, 0.9 if k == mid_bit else level)
+    return data
+
+
+class CalibrationBurst(unittest.TestCase):
+    corner = lane.Corner("tt", 1.8, 0.4, Path(), Path(), Path())
+
+    def test_known_counts(self):
+        self.assertEqual(lane.analyse_calibration(self.corner, calibration_run(8, 64)), {"cal_edges": 64, "cal_words": 8})
+        self.assertEqual(lane.analyse_calibration(self.corner, calibration_run(6, 54)), {"cal_edges": 54, "cal_words": 6})
+
+    def test_edge_bits_in_order(self):
+        self.assertEqual(lane.analyse_calibration(self.corner, calibration_run(8, 1))["cal_edges"], 1)
+        self.assertEqual(lane.analyse_calibration(self.corner, calibration_run(8, 63))["cal_edges"], 63)
+
+    def test_word_clock_before_the_release_is_left_out(self):
+        for early in (True, False):
+            with self.subTest(early=early):
+                found = lane.analyse_calibration(self.corner, calibration_run(7, 56, release_clock=early))
+                self.assertEqual(found["cal_words"], 7)
+
+    def test_unsettled_or_missing_output_fails(self):
+        with self.assertRaises(lane.LaneError):
+            lane.analyse_calibration(self.corner, calibration_run(8, 64, mid_bit=6))
+        for name in ("v(wclk)", "v(edges3)"):
+            data = calibration_run(8, 64)
+            del data[name]
+            with self.subTest(name=name), self.assertRaises(lane.LaneError):
+                lane.analyse_calibration(self.corner, data)
+
+
+class WriteDelays(unittest.TestCase):
+    def test_starts_without_an_end_are_left_out(self):
+        found = lane.followed_delays([1e-9, 3e-9, 5e-9], [1.3e-9, 3.25e-9], 1e-9)
+        np.testing.assert_allclose(found, [0.3e-9, 0.25e-9])
+
+    def test_no_end_at_all_fails(self):
+        with self.assertRaises(lane.LaneError):
+            lane.followed_delays([1e-9, 3e-9], [0.5e-9, 4.5e-9], 1e-9)
+
+
+class ControllerWords(unittest.TestCase):
+    def test_word_launched_on_the_edge_before_it_is_taken(self):
+        self.assertAlmostEqual(lane.word_change(2), 4.5e-9)
+        self.assertAlmostEqual(lane.word_change(3), 8.5e-9)
+
+    def test_enable_with_its_words(self):
+        source = lane.enable_source("oe_dq", 2, 8, 1.8)[0]
+        self.assertIn("4.450000e-09 0 4.550000e-09 1.8", source)
+        self.assertIn("3.645000e-08 1.8 3.655000e-08 0", source)
+        self.assertEqual(lane.enable_source("oe_dq", 2, 0, 1.8)[0], "Voe_dq oe_dq_src 0 pwl(0.000000e+00 0)")
+
+
 class ParameterFile(unittest.TestCase):
     def write(self, text):
         folder = tempfile.TemporaryDirectory()
