@@ -61,7 +61,7 @@ def includes(corner, metered=False):
     models."""
     levels = (metered_levels(corner.folder) if metered
               else [ROOT / "spice" / f"{name}.sp" for name in ("dq_path", "strobe_path", "slice")])
-    files = [corner.header, corner.netlist, ROOT / "spice" / "ser8.sp", *levels,
+    files = [corner.header, corner.netlist, ROOT / "spice" / "ser8.sp", ROOT / "spice" / "oe_retime.sp", *levels,
              *(ROOT / "benches" / f"{name}.sp" for name in ("channel", "memdrv", "loads"))]
     return [f'.include "{path}"' for path in files]
 
@@ -70,9 +70,11 @@ def includes(corner, metered=False):
 # The energy run (`python3 -m benches.lane energy`, bench energy) simulates copies of the slice's SPICE levels in which every block takes vcore or vio through a 0 V
 # source of its own, so that its supply current can be read. The supplies themselves are unchanged.
 LEVELS = {"dq_path": "xslice.xdq", "strobe_path": "xslice.xstrobe", "slice": "xslice"}
-BLOCK_CELLS = {"ser2", "ser8", "predrv", "drv", "vref", "dqdly", "strx", "gate", "dline", "sampler_pair", "demux"}
+BLOCK_CELLS = {"ser2", "ser8", "oe_retime", "predrv", "drv", "vref", "dqdly", "strx", "gate", "dline", "sampler_pair",
+               "demux"}
 INSTANCES = {
     ("dq_path", "xser"): ("dq_ser8", "vcore"),
+    ("dq_path", "xoe"): ("dq_oe_retime", "vcore"),
     ("dq_path", "xpre"): ("dq_predrv", "vcore"),
     ("dq_path", "xdrv"): ("dq_drv", "vio"),
     ("dq_path", "xdly"): ("dqdly", "vcore"),
@@ -80,6 +82,7 @@ INSTANCES = {
     ("dq_path", "xdemux"): ("demux", "vcore"),
     ("strobe_path", "xser_t"): ("dqs_ser2", "vcore"),
     ("strobe_path", "xser_c"): ("dqs_ser2", "vcore"),
+    ("strobe_path", "xoe"): ("dqs_oe_retime", "vcore"),
     ("strobe_path", "xpre_t"): ("dqs_predrv", "vcore"),
     ("strobe_path", "xpre_c"): ("dqs_predrv", "vcore"),
     ("strobe_path", "xdrv_t"): ("dqs_drv", "vio"),

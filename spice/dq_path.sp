@@ -8,8 +8,10 @@
 + dq dq_serial dly_p dly_n vcore vio vss
 
 * WRITE
+* oe_dq reaches the predriver through its retimer, with the bits of the word it came with.
 Xser w0 w1 w2 w3 w4 w5 w6 w7 ck250 ck250b ck500 ck500b ck1g ck1gb dq_serial vcore vss ser8
-Xpre dq_serial oe_dq pu pd vcore vss predrv
+Xoe oe_dq ck250 ck250b ck500 ck500b ck1g ck1gb oe_serial vcore vss oe_retime
+Xpre dq_serial oe_serial pu pd vcore vss predrv
 Xdrv pu pd dq vio vss drv
 
 * READ

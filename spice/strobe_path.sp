@@ -12,10 +12,12 @@
 + ck ckb dqs_t dqs_c strobe enable lvl vcore vio vss
 
 * WRITE STROBE
+* oe_dqs is retimed as oe_dq is, so the strobe drivers are on over the bits of the words it came with.
 Xser_t vcore vss ck1gq ck1gqb serial_t vcore vss ser2
 Xser_c vss vcore ck1gq ck1gqb serial_c vcore vss ser2
-Xpre_t serial_t oe_dqs pu_t pd_t vcore vss predrv
-Xpre_c serial_c oe_dqs pu_c pd_c vcore vss predrv
+Xoe oe_dqs ck250 ck250b ck500 ck500b ck1g ck1gb oe_serial vcore vss oe_retime
+Xpre_t serial_t oe_serial pu_t pd_t vcore vss predrv
+Xpre_c serial_c oe_serial pu_c pd_c vcore vss predrv
 Xdrv_t pu_t pd_t dqs_t vio vss drv
 Xdrv_c pu_c pd_c dqs_c vio vss drv
 

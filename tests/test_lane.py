@@ -400,7 +400,7 @@ class MeteredLevels(unittest.TestCase):
         texts = [path.read_text() for path in lane.metered_levels(folder.name)]
         meters = sum(text.count("Vmeter_") for text in texts)
         self.assertEqual(meters, len(lane.INSTANCES))
-        self.assertNotRegex("".join(texts), r"(?m)^X\S* .*\bvcore .*(ser2|ser8|predrv|dqdly|strx|gate|dline|demux)$")
+        self.assertNotRegex("".join(texts), r"(?m)^X\S* .*\bvcore .*(ser2|ser8|oe_retime|predrv|dqdly|strx|gate|dline|demux)$")
 
 
 if __name__ == "__main__":

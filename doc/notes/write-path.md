@@ -1,6 +1,6 @@
 # Write path: ser2, ser8, predrv and drv
 
-The write path turns an 8-bit word at 250 MHz into 2 Gb/s NRZ on the pad. ser8 is a tree of seven ser2 stages, predrv makes the two driver gates on 1.8 V, and drv is an NMOS-over-NMOS push-pull on the 0.4 V vddq. The same ser8 serves the strobe-gate enable, and drv is used three times (DQ, DQS_t, DQS_c).
+The write path turns an 8-bit word at 250 MHz into 2 Gb/s NRZ on the pad. ser8 is a tree of seven ser2 stages, predrv makes the two driver gates on 1.8 V, and drv is an NMOS-over-NMOS push-pull on the 0.4 V vddq. The same ser8 serves the strobe-gate enable, and drv is used three times (DQ, DQS_t, DQS_c). oe_dq and oe_dqs reach their predrivers through oe_retime, so each driver is on over the bits of the word that its enable came with.
 
 ## ser2
 
@@ -65,6 +65,10 @@ Pin loads are the sums of the stage loads and the ser8 wire loads.
 | ck250, ck250b | 50 fF, 56 fF |
 | ck500, ck500b | 25 fF, 28 fF |
 | ck1g, ck1gb | 12.5 fF, 14 fF |
+
+## oe_retime
+
+Three ser2 stages with tied inputs, on ck250, ck500 and ck1g, the clocks of the ser8 branch Xa, Xe, Xg. Each stage passes the level that it took at its own clock's rising edge, so the enable is taken at the ck250 edge that takes its word and leaves on the ck1g edge of that word's bit 0, 1.6 ns later, through the same clock-to-q as the data. One copy drives the DQ predriver and one the two strobe predrivers. The drivers turn on and off a few tens of ps after the bit boundaries at their gates, because the predriver's oe inverter drives both of its NOR halves (driver deck of the block runs, doc/model_parameters.rst).
 
 ## predrv
 
