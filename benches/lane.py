@@ -410,15 +410,15 @@ def quiet_lane(corner, title, sel_count, stop):
 
 
 def calibration_deck(corner, sel_count, saved):
-    """One burst of offset calibration on the slice: cal closed, oe_dq low, and oe_dqs and the gate enable high
-    over the same eight words, sent together as the logic sends them, at delay code 0 and trims 0 as before
+    """One burst of offset calibration on the slice as the logic sends it: cal closed, oe_dq low, the gate enable
+    high over eight words and oe_dqs over the word before them too, at delay code 0 and trims 0 as before
     training."""
     first_ui = 8 * CALIBRATION_WORD
     stop = CALIBRATION_WORD * CLOCKS["ck250"][0] + LAUNCH + BURST * UI + 4e-9
     lines = quiet_lane(corner, f"aargate calibration burst at {corner.name}", sel_count, stop)
     lines += word_sources("w", [f"w{k}" for k in range(8)], np.zeros(BURST, dtype=int), CALIBRATION_WORD, corner.vdd)
     lines += enable_source("oe_dq", CALIBRATION_WORD, 0, corner.vdd)
-    lines += enable_source("oe_dqs", CALIBRATION_WORD, BURST // 8, corner.vdd)
+    lines += enable_source("oe_dqs", CALIBRATION_WORD - 1, BURST // 8 + 1, corner.vdd)
     lines += word_sources("g", [f"g{k}" for k in range(8)], gate_words(first_ui, first_ui + BURST - 1, stop), 0,
                           corner.vdd)
     lines += logic("rstn", "rstn", steps([(CALIBRATION_RELEASE, 1)], 0), corner.vdd)

@@ -292,8 +292,11 @@ about 13 to 27 ns after T\ :sub:`r`. A testbench with another read latency sets 
 
 A write's command comes first. Let T\ :sub:`w` be the clk edge that samples mem_write high; the engine sets up the
 four write beats in the four cycles after the command's, so bit 0 leaves at T\ :sub:`w` + LAUNCH + 4 ns, and oe_dq
-and oe_dqs are high with the eight words of the burst (doc/notes/write-command-order.md). A calibration burst has
-no command. Its enable ones and oe_dqs cover 64 UI counted the same way from one clk period after its first beat.
+and oe_dqs are high with the eight words of the burst (doc/notes/write-command-order.md). The slices take each
+enable with its word, so the drivers are on over the burst's 64 UI. A calibration burst has no command. Its
+enable ones cover 64 UI counted the same way from one clk period after its first beat, and oe_dqs covers the same
+words and the one before them, so the strobe toggles for 4 ns before the gate opens
+(doc/notes/calibration-strobe-lead.md).
 
 The testbench must give clk and clk2x rising edges in the same time step (both set in the active region, for
 example from one process).
@@ -377,10 +380,10 @@ the flush, while wclk has no edges.
 Offset calibration
 ------------------
 
-With cal closed and oe_dq low, each burst holds oe_dqs and the gate enable high over the same 64 UI, so the
-controller's own strobe driver gives each sampler 32 decisions with its input tied to vref. The samplers are
-calibrated one at a time: R of pins 0 to 8, then F of pins 0 to 8. The rising-edge sampler's ones are counted from
-the even word bits of its pin, the falling-edge sampler's from the odd ones.
+With cal closed and oe_dq low, each burst holds the gate enable high over 64 UI and oe_dqs over them and the
+word before, so the controller's own strobe driver gives each sampler 32 decisions with its input tied to vref.
+The samplers are calibrated one at a time: R of pins 0 to 8, then F of pins 0 to 8. The rising-edge sampler's
+ones are counted from the even word bits of its pin, the falling-edge sampler's from the odd ones.
 
 - The sampler's trim register steps from -15 upwards, one burst a code, and the step stops at the first crossing
   of 16 ones: a code with exactly 16 is kept, otherwise of the two codes about the crossing the one nearer to 16

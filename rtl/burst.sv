@@ -62,10 +62,13 @@ module burst (
 
   // TRANSMIT
   // Write beats and enable beats are set up a cycle ahead of the edge at which the gearbox takes them. A write's
-  // beats follow its command, so that the memory has the command before the first bit.
+  // beats follow its command, so that the memory has the command before the first bit. A calibration burst turns
+  // its strobe on one word ahead of the gate enable, because the gate's latch takes a standing enable only after
+  // the strobe has been low for about 0.6 UI, longer than the first low of a strobe driver that comes on with it.
   assign write_take = state == WBEATS;
   assign tx_oe_dq   = {2{write_take}};
-  assign tx_oe_dqs  = {2{write_take || (state == STREAM && kind_held == CAL)}};
+  assign tx_oe_dqs  = {2{write_take || (state == STREAM && kind_held == CAL)}}
+                      | {state == GAP && kind_held == CAL, 1'b0};
 
   // UI i of the beat is enabled when to_open <= i < to_close. Each bound is first placed before, inside or after
   // the beat's 16 UI, so that the 16 bits are two thermometer decodes of four bits.
