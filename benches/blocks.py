@@ -672,6 +672,68 @@ def gate_setup(corner):
                             SETUP_PHASES)
 
 
+# GATE MINIMUM LOW
+# Each trial takes 4 ns: a long strobe low with the enable low leaves 0 in the latch, the enable rises while the
+# strobe is high, and the strobe then goes low for the trial's width and rises. The trial took effect when that
+# rise passed, so the boundary is the shortest low in which the latch takes a standing enable. The latch opens
+# only once the clock has passed the gate's clock inverters, so this is far longer than the setup.
+
+LOW_TRIAL = 4e-9
+LOW_WIDTHS = np.arange(50e-12, 551e-12, 50e-12)
+
+
+def low_falls(count):
+    """Scheduled falls of the short lows of count trials."""
+    return [TRIAL_FIRST + index * LOW_TRIAL + 2e-9 for index in range(count)]
+
+
+def low_deck(corner, phases, name="low"):
+    strobe_changes, enable_changes = [(TRIAL_FIRST - 1.5e-9, 1)], []
+    for fall, width in zip(low_falls(len(phases["low"])), phases["low"]):
+        strobe_changes += [(fall - 2e-9, 0), (fall - 1e-9, 1), (fall, 0), (fall + width, 1)]
+        enable_changes += [(fall - 0.7e-9, 1), (fall + width + 0.6e-9, 0)]
+    sels = " ".join(f"sel{k}" for k in range(SELECTS))
+    lines = [f"aargate gate minimum low at {corner.name}", *includes(corner, "loads"), "Vvdd vcore 0 {vdd}",
+             *gate_instance(corner, "strobe", "en", "rstn", "gated"), f"Xdline gated ck ckb {sels} vcore 0 dline",
+             "Xload_ck ck vcore 0 logic_load", "Xload_ckb ckb vcore 0 logic_load", *static("rstn", "rstn", corner.vdd),
+             f"Vstrobe strobe_src 0 {lane.stimulus.pwl(level_points(strobe_changes, corner.vdd, lane.CLOCK_EDGE))}",
+             f"Rstrobe strobe_src strobe {lane.CLOCK_OHMS}",
+             f"Ven en_src 0 {lane.stimulus.pwl(level_points(enable_changes, corner.vdd))}",
+             f"Ren en_src en {lane.LOGIC_OHMS}"]
+    for bit in range(SELECTS):
+        lines += static(f"sel{bit}", f"sel{bit}", 0.0)
+    saved = ["v(strobe)", "v(gated)"]
+    lines += transient(20e-12, TRIAL_FIRST + len(phases["low"]) * LOW_TRIAL, f"{name}.txt", saved)
+    return lines, saved
+
+
+def low_outcomes(t, strobe, output, level, falls):
+    """For each short low scheduled to start at falls, its measured width (strobe crossings at level) and
+    whether the rise that ends it passed to output."""
+    downs = measure.crossings(t, strobe, level, -1)
+    ups = measure.crossings(t, strobe, level, +1)
+    passed_at = measure.crossings(t, output, level, +1)
+    widths, effects = [], []
+    for scheduled in falls:
+        fall = downs[np.abs(downs - scheduled) < 100e-12]
+        if fall.size != 1:
+            raise BlockError(f"the short low scheduled at {scheduled:.4g} s shows {fall.size} falling crossings")
+        rise = ups[ups > fall[0]]
+        if rise.size == 0 or rise[0] - fall[0] > 1e-9:
+            raise BlockError(f"the short low from {fall[0]:.4g} s has no rising crossing within 1 ns")
+        widths.append(rise[0] - fall[0])
+        effects.append(bool(np.any((passed_at > rise[0]) & (passed_at < rise[0] + lane.UI))))
+    return np.array(widths), np.array(effects)
+
+
+def gate_low(corner):
+    def trials(data, phases):
+        found = low_outcomes(data["time"], data["v(strobe)"], data["v(gated)"], corner.vdd / 2,
+                             low_falls(len(phases["low"])))
+        return {"low": found}
+    return two_round_search(corner, "low", low_deck, trials, ("low",), LOW_WIDTHS)
+
+
 # LEVEL FLOP SETUP
 # Each pair of trials takes 8 ns. A first enable pulse sets lvl to the strobe's old level, the strobe then
 # changes at the gate's ck, and the enable rises again at a phase after that change. The trial took effect when
@@ -911,10 +973,105 @@ def launch_delays(t, clock, wave, level, clock_level, bits, first_launch, ui=lan
     return {direction: np.array(values) for direction, values in delays.items()}
 
 
+# DRIVER ENABLES
+# The slice as it is wired sends a write of two words with oe_dq and oe_dqs launched alongside them, as the logic
+# sends them. A driver is on while one of its gates (pu, pd) is high. Its turn-on and turn-off at the gates are
+# timed against bit 0 of the first word and the end of the last bit, each carried to the gates by the data's own
+# delay there, which the changes inside the burst give. The strobe drivers are timed against the same DQ bits.
+
+DRIVE_WORD = 3
+DRIVE_QUIET = 7e-9      # the serialisers' state from the operating point has left by then
+DRIVE_STREAM = (1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0)   # ends low, so no data edge meets the turn-off
+DQ_GATES = ("v(xslice.xdq.pu)", "v(xslice.xdq.pd)")
+DQS_GATES = ("v(xslice.xstrobe.pu_t)", "v(xslice.xstrobe.pd_t)", "v(xslice.xstrobe.pu_c)", "v(xslice.xstrobe.pd_c)")
+
+
+def drive_first_launch():
+    return DRIVE_WORD * lane.CLOCKS["ck250"][0] + lane.LAUNCH
+
+
+def drive_deck(corner):
+    words = len(DRIVE_STREAM) // 8
+    stop = drive_first_launch() + len(DRIVE_STREAM) * lane.UI + 1.5e-9
+    lines = lane.quiet_lane(corner, f"aargate driver enables at {corner.name}", SELECTS, stop)
+    lines += lane.word_sources("w", [f"w{k}" for k in range(8)], np.array(DRIVE_STREAM), DRIVE_WORD, corner.vdd)
+    lines += lane.word_sources("g", [f"g{k}" for k in range(8)], np.zeros(8, dtype=int), DRIVE_WORD, corner.vdd)
+    for node in ("oe_dq", "oe_dqs"):
+        lines += lane.enable_source(node, DRIVE_WORD, words, corner.vdd)
+    lines += static("rstn", "rstn", 0.0)
+    lines += lane.static_sources(corner, lane.Codes(), 0, SELECTS)
+    saved = ["v(ck1g)", *DQ_GATES, *DQS_GATES]
+    lines += transient(20e-12, stop, "drive.txt", saved)
+    return lines, saved
+
+
+def data_gate_delays(t, clock, gates, level, clock_level, bits, first_launch, window, ui=lane.UI):
+    """Mean delays (rise, fall) from the ck1g crossing that launches each change of bits after bit 0 to the
+    crossings of the driver gates (pu, pd) at level that it causes: the rising gate for rise, the falling one
+    for fall. Only changes whose UI lies inside window (on, off), while the driver is on, count."""
+    edges = measure.crossings(t, clock, clock_level)
+    delays = {+1: [], -1: []}
+    for index in range(1, len(bits)):
+        nominal = first_launch + index * ui
+        if bits[index] == bits[index - 1] or not window[0] < nominal < nominal + ui < window[1]:
+            continue
+        near = edges[np.abs(edges - nominal) < ui / 4]
+        if near.size != 1:
+            raise BlockError(f"no single ck1g crossing near the launch at {nominal:.4g} s")
+        launch = float(near[0])
+        rising, falling = (gates[0], gates[1]) if bits[index] else (gates[1], gates[0])
+        for direction, gate in ((+1, rising), (-1, falling)):
+            found = measure.crossings(t, gate, level, direction)
+            found = found[(found > launch) & (found < launch + ui)]
+            if found.size != 1:
+                raise BlockError(f"a change launched at {launch:.4g} s gives {found.size} "
+                                 f"{'rising' if direction > 0 else 'falling'} gate crossings within 1 UI")
+            delays[direction].append(float(found[0]) - launch)
+    if not delays[+1]:
+        raise BlockError("the burst has no data change after bit 0 while the driver is on")
+    return float(np.mean(delays[+1])), float(np.mean(delays[-1]))
+
+
+def driver_window(t, gates, level, start):
+    """First rise and last fall of the driver's on state (any gate above level) after start. The driver must be
+    off at start and at the end."""
+    on = np.max(np.vstack(gates), axis=0)
+    if measure.values_at(t, on, [start])[0] > level:
+        raise BlockError(f"the driver is on at {start:.4g} s, before its burst")
+    if on[-1] > level:
+        raise BlockError("the driver is still on at the end of the run")
+    rises = measure.crossings(t, on, level, +1)
+    falls = measure.crossings(t, on, level, -1)
+    rises, falls = rises[rises > start], falls[falls > start]
+    if rises.size == 0 or falls.size == 0:
+        raise BlockError("the driver never turns on")
+    return float(rises[0]), float(falls[-1])
+
+
+def drive_timing(corner, data, bits=DRIVE_STREAM, first_launch=None):
+    """oe_dq_on, oe_dq_off, oe_dqs_on and oe_dqs_off (s): each driver's turn-on at its gates less the start of
+    bit 0 there, and its turn-off less the end of the last bit there. Negative is ahead."""
+    first_launch = drive_first_launch() if first_launch is None else first_launch
+    t, level = data["time"], corner.vdd / 2
+    missing = [name for name in ("v(ck1g)", *DQ_GATES, *DQS_GATES) if name not in data]
+    if missing:
+        raise BlockError(f"the driver run saved no {', '.join(missing)}")
+    windows = {name: driver_window(t, [data[gate] for gate in gates], level, DRIVE_QUIET)
+               for name, gates in (("oe_dq", DQ_GATES), ("oe_dqs", DQS_GATES))}
+    rise, fall = data_gate_delays(t, data["v(ck1g)"], [data[name] for name in DQ_GATES], level, level, bits,
+                                  first_launch, windows["oe_dq"])
+    start, end = first_launch + rise, first_launch + len(bits) * lane.UI + fall
+    result = {}
+    for name, (on, off) in windows.items():
+        result[f"{name}_on"], result[f"{name}_off"] = on - start, off - end
+    return result
+
+
 # PARAMETER FILE
 
-TIME_NAMES = ["write_ps", "enable_ps", "dqs_pad_rise_ps", "dqs_pad_fall_ps", "dqs_swing_mv", "idle_mv", "idle_tau_ps",
-              "strx_rise_ps", "strx_fall_ps", "gate_rise_ps", "gate_fall_ps", "gate_setup_ps", "lvl_setup_ps"]
+TIME_NAMES = ["write_ps", "enable_ps", "oe_dq_on_ps", "oe_dq_off_ps", "oe_dqs_on_ps", "oe_dqs_off_ps",
+              "dqs_pad_rise_ps", "dqs_pad_fall_ps", "dqs_swing_mv", "idle_mv", "idle_tau_ps", "strx_rise_ps",
+              "strx_fall_ps", "gate_rise_ps", "gate_fall_ps", "gate_setup_ps", "gate_low_ps", "lvl_setup_ps"]
 
 
 def parameter_names(points):
@@ -1010,6 +1167,11 @@ def run_setup(corner):
     return {"gate_setup_ps": 0.5 * (found["open"] + found["close"]) * 1e12}, figures, runs
 
 
+def run_low(corner):
+    found, runs = gate_low(corner)
+    return {"gate_low_ps": found["low"] * 1e12}, {}, runs
+
+
 def run_lvl(corner):
     found, runs = lvl_setup(corner)
     figures = {"lvl_setup_rise_ps": found["rise"] * 1e12, "lvl_setup_fall_ps": found["fall"] * 1e12}
@@ -1040,9 +1202,16 @@ def run_launch(corner):
     return values, figures, [run]
 
 
+def run_drive(corner):
+    run = simulate(corner, "drive", *drive_deck(corner))
+    found = drive_timing(corner, run.data)
+    values = {f"{name}_ps": value * 1e12 for name, value in found.items()}
+    return values, dict(values), [run]
+
+
 # The delay table is the longest, so its parts go first and the other decks take the slots as they free.
 DECKS = {"trim": run_trim, "aperture": run_aperture, "strobe": run_strobe, "read": run_read, "setup": run_setup,
-         "word": run_word, "lvl": run_lvl, "launch": run_launch}
+         "word": run_word, "lvl": run_lvl, "low": run_low, "launch": run_launch, "drive": run_drive}
 
 
 def measure_corner(corner, parallel=4):

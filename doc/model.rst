@@ -19,10 +19,21 @@ Times are in ps and voltages in mV. UI is 500 ps. Names in ``code`` are paramete
 Controller side
   A word (w, g, oe_dq, oe_dqs) is taken at a rising edge of clk2x at T. Bit m leaves at
   L = T + 1600 + 500 m. The gate enable en takes g[m] at L + ``enable_ps``. The write data of pin p reaches the
-  far pad at L + ``write_ps`` (zero while oe_dq is low). While oe_dqs is high the write strobe is low for the
-  first half of bit 0 and toggles at L + 250 + ``write_ps`` of every bit, rising in even bits, so far_dqs edges
-  sit in the middle of the write bits. The same strobe drives the controller's own pads at the far-pad time,
-  which is how offset calibration clocks the samplers.
+  far pad at L + ``write_ps``.
+
+  The DQ drivers turn on at L\ :sub:`0` + ``write_ps`` + ``oe_dq_on_ps``, where L\ :sub:`0` is bit 0 of a
+  word taken with oe_dq high after one taken with it low, and off at L\ :sub:`0` + ``write_ps`` +
+  ``oe_dq_off_ps`` of the first word taken with it low again. far_dq is the data while they are on and low
+  while they are off. The strobe drivers turn on and off alike with ``oe_dqs_on_ps`` and ``oe_dqs_off_ps``. The
+  four figures are each driver's turn-on and turn-off at its gates less the start of bit 0 and the end of the
+  last bit there, measured on the slice as it is wired, so a slice whose enables miss their words moves its
+  drivers by the miss.
+
+  The write strobe serialiser rises at L + 250 + ``write_ps`` of every even bit and falls at that of every odd
+  bit, in the words taken with oe_dqs high and in the word after them, and the pads follow it while the strobe
+  drivers are on, so far_dqs edges sit in the middle of the write bits. A strobe driver that turns on takes the
+  serialiser's level at that time, low in the first half of bit 0. The same strobe drives the controller's own
+  pads at the far-pad time, which is how offset calibration clocks the samplers.
 
 Strobe at the pads
   A change of the memory strobe driver (mem_dqs, mem_dqs_oe) at t reaches the pads at t + ``dqs_pad_rise_ps``
@@ -41,7 +52,8 @@ Strobe at the pads
 
 Gate and lvl
   The latch is transparent while ck is low and closes on each rising edge of ck, taking en as it was
-  ``gate_setup_ps`` before that edge. out is ck and the latch, delayed by ``gate_rise_ps`` or ``gate_fall_ps``.
+  ``gate_setup_ps`` before that edge. It opens only once ck has been low for ``gate_low_ps``, so a rising edge
+  that ends a shorter low leaves it holding the enable it took last. out is ck and the latch, delayed by ``gate_rise_ps`` or ``gate_fall_ps``.
   An enable that falls while ck is high therefore holds the gate until ck falls, so a closing in the high half
   of bit 62 still passes bit 63's falling edge. lvl takes ck as it was ``lvl_setup_ps`` before each rising edge
   of en, or after it when the figure is negative (doc/notes/model-lvl-setup.md). rstn low clears the latch (out
@@ -102,7 +114,7 @@ The controller ports have the widths and meanings of ``aargate_ctrl`` (pin p of 
    * - oe_dq, oe_dqs
      - in
      - 1, 1
-     - write drivers on, taken with the word
+     - write drivers on, taken with the word and applied to its bits
    * - sel
      - in
      - 48
@@ -202,6 +214,10 @@ written at the corner by the block runs (benches/blocks.py).
      - ps
      - 0 to 3000
      - ser8 (enable copy) into the gate's en
+   * - oe_dq_on_ps, oe_dq_off_ps, oe_dqs_on_ps, oe_dqs_off_ps
+     - ps
+     - -10000 to 10000
+     - the slice's write side, enables sent with their words
    * - dqs_pad_rise_ps, dqs_pad_fall_ps
      - ps
      - 0 to 3000
@@ -229,6 +245,10 @@ written at the corner by the block runs (benches/blocks.py).
    * - gate_setup_ps, lvl_setup_ps
      - ps
      - -500 to 500
+     - gate
+   * - gate_low_ps
+     - ps
+     - 0 to 2000
      - gate
    * - dline_rise_ps_C, dline_fall_ps_C (C 0 to 48)
      - ps

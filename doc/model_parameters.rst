@@ -64,6 +64,18 @@ source resistors with real edges, and each block is loaded by its next stage.
        phase before each. A coarse round of 13 phases 25 ps apart, then 10 phases inside the bracket found;
        the boundary is the midpoint of the measured phases either side. The parameter is the mean of the
        opening and closing boundaries.
+   * - low
+     - gate with its enable from a 200 ohm source, dline at code 0 as its load
+     - ``gate_low_ps``: a long strobe low with the enable low leaves 0 in the latch, the enable rises while the
+       strobe is high, and the strobe then goes low for a trial width and rises. The boundary between the widths
+       whose rise is blocked and those whose rise passes is searched as the gate setup is, over 50 to 550 ps.
+   * - drive
+     - the slice with its pads, chan3 and chan1, the memory die and the neighbours at high impedance
+     - ``oe_dq_on_ps``, ``oe_dq_off_ps``, ``oe_dqs_on_ps``, ``oe_dqs_off_ps``: a write of two words with oe_dq
+       and oe_dqs launched with them, as the logic sends them. A driver is on while one of its gates (pu, pd)
+       is above vdd/2. Its turn-on is timed against bit 0's arrival at the DQ driver gates and its turn-off
+       against the end of the last bit there, both the ck1g crossing plus the data's own delay to the gates,
+       the mean over the changes inside the burst while the DQ driver is on.
    * - lvl
      - gate with the lvl output, as the setup deck
      - ``lvl_setup_ps``: a first enable pulse sets lvl to the strobe's old level, the strobe changes, and the

@@ -45,14 +45,15 @@ module lane_model
   localparam int  MEMORY_EDGES = 256;
   localparam int  LOG = 512;                // gated edges kept per read
   localparam int  DECISIONS = 256;
-  localparam int  SLOTS = 22 + 2 * CODES + 2 * TRIMS + 4 * MAX_POINTS + 2 * PINS;
+  localparam int  SLOTS = 27 + 2 * CODES + 2 * TRIMS + 4 * MAX_POINTS + 2 * PINS;
 
   // PARAMETERS
   real vdd_v, vddq_v, temp_c;
   real write_ps, enable_ps;
+  real oe_dq_on_ps, oe_dq_off_ps, oe_dqs_on_ps, oe_dqs_off_ps;
   real dqs_pad_rise_ps, dqs_pad_fall_ps, dqs_swing_mv, idle_mv, idle_tau_ps;
   real strx_rise_ps, strx_fall_ps;
-  real gate_rise_ps, gate_fall_ps, gate_setup_ps, lvl_setup_ps;
+  real gate_rise_ps, gate_fall_ps, gate_setup_ps, gate_low_ps, lvl_setup_ps;
   real dline_rise_ps [0:CODES-1];
   real dline_fall_ps [0:CODES-1];
   real aperture_r_ps, aperture_f_ps;
@@ -85,8 +86,12 @@ module lane_model
   // STATE
   int   code = 0;
   logic enable_next = 0;
-  logic [8:0] far_dq_next = '0;
-  logic own_next = 0;
+  logic [8:0] far_data_next = '0;
+  logic [8:0] far_data = '0;                // write data at the far pad, driven or not
+  logic dq_next = 0, dq_driven = 0;         // oe_dq of the last word taken, and the DQ drivers
+  logic own_next = 0, own_driven = 0;       // the same for oe_dqs and the strobe drivers
+  logic own_level = 0;                      // write strobe serialiser output, driven or not
+  logic own_tail = 0;                       // the last word was taken with oe_dqs high
   logic die_dqs = 0, die_oe = 0;
   int   die_state = 0, mem_pad = 0, own_pad = 0;
   int   edges_since_drive = 0;
@@ -95,7 +100,8 @@ module lane_model
   int   relax_epoch = 0;
   real  noise_time, noise_from, noise_to;
   logic strobe = 1;                         // strx out, the gate's ck
-  logic latched = 0, gated = 0;
+  logic held = 0, latched = 0, gated = 0;  // the latch's enable, out following ck, out
+  real  strobe_fall = -1.0e9;
   int   edge_count = 0, demux_epoch = 0;
   real  pad_last [0:1];
   real  strx_last = 0.0, gate_last = 0.0, clock_last = 0.0;
@@ -150,6 +156,10 @@ module lane_model
     else if (family == "temp_c") temp_c = value;
     else if (family == "write_ps") write_ps = value;
     else if (family == "enable_ps") enable_ps = value;
+    else if (family == "oe_dq_on_ps") oe_dq_on_ps = value;
+    else if (family == "oe_dq_off_ps") oe_dq_off_ps = value;
+    else if (family == "oe_dqs_on_ps") oe_dqs_on_ps = value;
+    else if (family == "oe_dqs_off_ps") oe_dqs_off_ps = value;
     else if (family == "dqs_pad_rise_ps") dqs_pad_rise_ps = value;
     else if (family == "dqs_pad_fall_ps") dqs_pad_fall_ps = value;
     else if (family == "dqs_swing_mv") dqs_swing_mv = value;
@@ -160,6 +170,7 @@ module lane_model
     else if (family == "gate_rise_ps") gate_rise_ps = value;
     else if (family == "gate_fall_ps") gate_fall_ps = value;
     else if (family == "gate_setup_ps") gate_setup_ps = value;
+    else if (family == "gate_low_ps") gate_low_ps = value;
     else if (family == "lvl_setup_ps") lvl_setup_ps = value;
     else if (family == "dline_rise_ps") dline_rise_ps[index] = value;
     else if (family == "dline_fall_ps") dline_fall_ps[index] = value;
@@ -378,26 +389,47 @@ module lane_model
                            input logic drive_dqs);
     real launch;
     logic [8:0] bits;
+
+    // DRIVER ENABLES
+    // A driver turns on or off at bit 0 of the first word taken with its enable changed, moved by its turn-on or
+    // turn-off at the driver gates against the data there.
+    launch = taken + LAUNCH_PS;
+    if (drive_dq != dq_next) begin
+      dq_next = drive_dq;
+      schedule_dq_driver(launch + write_ps + (drive_dq ? oe_dq_on_ps : oe_dq_off_ps), drive_dq);
+    end
+    if (drive_dqs != own_next) begin
+      own_next = drive_dqs;
+      schedule_write_strobe(launch + write_ps + (drive_dqs ? oe_dqs_on_ps : oe_dqs_off_ps), drive_dqs,
+                            serial_strobe_high(drive_dqs ? oe_dqs_on_ps : oe_dqs_off_ps));
+    end
+
     for (int m = 0; m < 8; m++) begin
       launch = taken + LAUNCH_PS + m * UI_PS;
       if ((gate_bits[m] === 1'b1) != enable_next) begin
         enable_next = gate_bits[m] === 1'b1;
         schedule_enable(launch + enable_ps, enable_next);
       end
-      for (int p = 0; p < PINS; p++) bits[p] = drive_dq && (data[8 * p + m] === 1'b1);
-      if (bits != far_dq_next) begin
-        far_dq_next = bits;
+      for (int p = 0; p < PINS; p++) bits[p] = data[8 * p + m] === 1'b1;
+      if (bits != far_data_next) begin
+        far_data_next = bits;
         schedule_far_dq(launch + write_ps, bits);
       end
 
-      // The write strobe is low for the first half of bit 0 and toggles in the middle of every bit.
-      if (m == 0 && drive_dqs != own_next) begin
-        own_next = drive_dqs;
-        schedule_write_strobe(launch + write_ps, drive_dqs, 1'b0);
-      end
-      if (drive_dqs) schedule_write_strobe(launch + QUARTER_PS + write_ps, 1'b1, m % 2 == 0);
+      // The strobe serialiser rises in the middle of even bits and falls in the middle of odd ones. Its toggles
+      // are scheduled in the words taken with oe_dqs high and in the word after them.
+      if (drive_dqs || own_tail) schedule_strobe_toggle(launch + QUARTER_PS + write_ps, m % 2 == 0);
     end
+    own_tail = drive_dqs;
   endtask
+
+  // The strobe serialiser's level at shift ps from the launch of an even bit.
+  function automatic logic serial_strobe_high(real shift);
+    real phase;
+    phase = shift - QUARTER_PS;
+    phase = phase - 2.0 * UI_PS * $floor(phase / (2.0 * UI_PS));
+    return phase < UI_PS;
+  endfunction
 
   task automatic schedule_enable(input real at, input logic value);
     fork enable_at(at, value); join_none
@@ -427,6 +459,8 @@ module lane_model
     if (epoch == demux_epoch && rstn === 1'b1) lvl = strobe_at(at);
   endtask
 
+  // WRITE DATA AT THE FAR PAD
+  // far_dq holds the data while the DQ drivers are on and reads low while they are off.
   task automatic schedule_far_dq(input real at, input logic [8:0] bits);
     fork far_dq_at(at, bits); join_none
     #0;
@@ -434,20 +468,51 @@ module lane_model
 
   task automatic far_dq_at(input real at, input logic [8:0] bits);
     wait_until(at);
-    far_dq = bits;
+    far_data = bits;
+    far_dq = dq_driven ? far_data : '0;
   endtask
 
+  task automatic schedule_dq_driver(input real at, input logic drive);
+    fork dq_driver_at(at, drive); join_none
+    #0;
+  endtask
+
+  task automatic dq_driver_at(input real at, input logic drive);
+    wait_until(at);
+    dq_driven = drive;
+    far_dq = dq_driven ? far_data : '0;
+  endtask
+
+  // OWN WRITE STROBE
+  // The controller's own strobe reaches its own pads at the far-pad time; the 4 mm flight is left out. A driver
+  // that turns on takes the serialiser's level at that time.
   task automatic schedule_write_strobe(input real at, input logic drive, input logic level);
     fork write_strobe_at(at, drive, level); join_none
     #0;
   endtask
 
-  // The controller's own strobe reaches its own pads at the far-pad time; the 4 mm flight is left out.
   task automatic write_strobe_at(input real at, input logic drive, input logic level);
     wait_until(at);
-    far_dqs_oe = drive;
-    far_dqs = drive && level;
-    pad_at(at, OWN, !drive ? 0 : level ? 1 : -1, OWN_TAG);
+    own_driven = drive;
+    if (drive) own_level = level;
+    own_strobe(at);
+  endtask
+
+  task automatic schedule_strobe_toggle(input real at, input logic level);
+    fork strobe_toggle_at(at, level); join_none
+    #0;
+  endtask
+
+  task automatic strobe_toggle_at(input real at, input logic level);
+    wait_until(at);
+    own_level = level;
+    if (own_driven) own_strobe(at);
+  endtask
+
+  task automatic own_strobe(input real at);
+    far_dqs_oe = own_driven;
+    far_dqs = own_driven && own_level;
+    pad_at(at, OWN, !own_driven ? 0 : own_level ? 1 : -1, OWN_TAG);
   endtask
 
   function automatic logic enable_at_time(real at);
@@ -627,14 +692,18 @@ module lane_model
 
   // GATE
   // The latch is transparent while ck is low and closes on ck rising with the enable of gate_setup_ps before;
-  // out is ck and the latch. An enable that falls while ck is high holds the gate until ck falls.
+  // out is ck and the latch. An enable that falls while ck is high holds the gate until ck falls. The latch
+  // opens only once ck has been low for gate_low_ps, so a shorter low leaves it holding its last enable.
   task automatic gate_clock(input real at, input logic value, input real tag);
     if (value) begin
-      latched = rstn === 1'b1 && enable_at_time(at - gate_setup_ps);
+      if (rstn !== 1'b1) held = 0;
+      else if (at - strobe_fall >= gate_low_ps) held = enable_at_time(at - gate_setup_ps);
+      latched = held;
       if (latched) schedule_gate(at + gate_rise_ps, 1'b1, tag, at);
     end else begin
       if (latched) schedule_gate(at + gate_fall_ps, 1'b0, tag, at);
       latched = 0;
+      strobe_fall = at;
     end
   endtask
 
@@ -665,6 +734,7 @@ module lane_model
   task automatic clear_slice(input real now);
     if (latched) schedule_gate(now + gate_fall_ps, 1'b0, IDLE_TAG, now);
     latched = 0;
+    held = 0;
     lvl = 0;
     edge_count = 0;
     edges = '0;

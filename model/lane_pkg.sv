@@ -25,8 +25,8 @@ package lane_pkg;
   // Every name of the parameter file and of the die file, with the physical range a value must lie in. A
   // count of 1 is a plain name; a family of count n takes names family_0 .. family_(n-1), and count 0 means
   // step_points names.
-  localparam int FAMILIES = 32;
-  localparam int FIRST_DIE_FAMILY = 30;
+  localparam int FAMILIES = 37;
+  localparam int FIRST_DIE_FAMILY = 35;
 
   task automatic table_entry(input int i, output string family, output int count, output real low, output real high);
     /*verilator no_inline_task*/
@@ -61,8 +61,13 @@ package lane_pkg;
       27: begin family = "dq_fall_mv";      count = 0;  low = -2000.0; high = 2000.0;  end
       28: begin family = "xt_rise_mv";      count = 0;  low = -500.0;  high = 500.0;   end
       29: begin family = "xt_fall_mv";      count = 0;  low = -500.0;  high = 500.0;   end
-      30: begin family = "offset_r_mv";     count = 9;  low = -200.0;  high = 200.0;   end
-      31: begin family = "offset_f_mv";     count = 9;  low = -200.0;  high = 200.0;   end
+      30: begin family = "oe_dq_on_ps";     count = 1;  low = -10000.0; high = 10000.0; end
+      31: begin family = "oe_dq_off_ps";    count = 1;  low = -10000.0; high = 10000.0; end
+      32: begin family = "oe_dqs_on_ps";    count = 1;  low = -10000.0; high = 10000.0; end
+      33: begin family = "oe_dqs_off_ps";   count = 1;  low = -10000.0; high = 10000.0; end
+      34: begin family = "gate_low_ps";     count = 1;  low = 0.0;     high = 2000.0;  end
+      35: begin family = "offset_r_mv";     count = 9;  low = -200.0;  high = 200.0;   end
+      36: begin family = "offset_f_mv";     count = 9;  low = -200.0;  high = 200.0;   end
       default: begin family = ""; count = 0; low = 0.0; high = 0.0; end
     endcase
   endtask

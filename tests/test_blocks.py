@@ -449,6 +449,102 @@ class Launch(unittest.TestCase):
             blocks.launch_delays(t, ck, wave, 0.2, HALF, bits, blocks.LAUNCH_FIRST)
 
 
+class GateLow(unittest.TestCase):
+    # Short lows of 150, 250 and 350 ps; the latch takes the standing enable from 300 ps up.
+    falls = blocks.low_falls(3)
+    widths = (150e-12, 250e-12, 350e-12)
+
+    def data(self, passing=(0, 0, 1), lost=None):
+        changes, gated = [(0.5e-9, 1)], []
+        for index, (fall, width) in enumerate(zip(self.falls, self.widths)):
+            changes += [(fall - 2e-9, 0), (fall - 1e-9, 1), (fall, 0)]
+            if index != lost:
+                changes.append((fall + width, 1))
+            if passing[index]:
+                gated += [(fall + width + 150e-12, 1), (fall + 2e-9 + 150e-12, 0)]
+        t, strobe = logic_wave(changes, 14e-9)
+        _, output = logic_wave(gated, 14e-9)
+        return t, strobe, output
+
+    def test_widths_and_outcomes(self):
+        t, strobe, output = self.data()
+        widths, effects = blocks.low_outcomes(t, strobe, output, HALF, self.falls)
+        np.testing.assert_allclose(widths, self.widths, atol=0.5e-12)
+        np.testing.assert_array_equal(effects, [False, False, True])
+        self.assertAlmostEqual(np.mean(blocks.boundary(widths, effects, "low")), 300e-12, delta=0.5e-12)
+
+    def test_lost_rise_fails(self):
+        t, strobe, output = self.data(lost=1)
+        with self.assertRaises(blocks.BlockError):
+            blocks.low_outcomes(t, strobe, output, HALF, self.falls)
+
+
+# DRIVER ENABLES
+# A synthetic driver run on a 1 ps grid: the data reaches a gate 200 ps after its ck1g launch when the gate rises
+# and 190 ps after it when it falls, and each driver's gates are held low outside its own window.
+RISE, FALL = 200e-12, 190e-12
+
+
+def driver_run(windows, bits=blocks.DRIVE_STREAM, stop=30e-9):
+    first = blocks.drive_first_launch()
+    t = np.arange(0.0, stop, 1e-12)
+    clock = [change for k in range(30) for change in ((0.6e-9 + k * 1e-9, 1), (1.1e-9 + k * 1e-9, 0))]
+    _, ck = logic_wave(clock, stop)
+    stream = [0, *bits, 0]
+    high = np.zeros_like(t, dtype=bool)
+    for index in range(1, len(stream)):
+        launch = first + (index - 1) * 500e-12
+        if stream[index] != stream[index - 1]:
+            at = launch + (RISE if stream[index] else FALL)
+            high = np.where(t >= at, bool(stream[index]), high)
+    low = np.ones_like(t, dtype=bool)
+    for index in range(1, len(stream)):
+        launch = first + (index - 1) * 500e-12
+        if stream[index] != stream[index - 1]:
+            at = launch + (FALL if stream[index] else RISE)
+            low = np.where(t >= at, not stream[index], low)
+    data = {"time": t, "v(ck1g)": ck}
+    for name, gates in (("oe_dq", blocks.DQ_GATES), ("oe_dqs", blocks.DQS_GATES)):
+        on, off = windows[name]
+        enabled = (t >= on) & (t < off)
+        for gate in gates:
+            data[gate] = np.where(enabled & (high if ".pu" in gate else low), VDD, 0.0)
+    return data
+
+
+class DriverEnables(unittest.TestCase):
+    first = blocks.drive_first_launch()
+    end = first + len(blocks.DRIVE_STREAM) * 500e-12
+
+    def windows(self, dq, dqs):
+        return {"oe_dq": (self.first + RISE + dq[0], self.end + FALL + dq[1]),
+                "oe_dqs": (self.first + RISE + dqs[0], self.end + FALL + dqs[1])}
+
+    def check(self, dq, dqs):
+        found = blocks.drive_timing(CORNER, driver_run(self.windows(dq, dqs)))
+        for name, (on, off) in (("oe_dq", dq), ("oe_dqs", dqs)):
+            self.assertAlmostEqual(found[f"{name}_on"], on, delta=1e-12)
+            self.assertAlmostEqual(found[f"{name}_off"], off, delta=1e-12)
+
+    def test_known_offsets_either_side(self):
+        self.check((-30e-12, 20e-12), (45e-12, -60e-12))
+        self.check((45e-12, -60e-12), (-30e-12, 20e-12))
+
+    def test_enables_a_whole_burst_ahead(self):
+        self.check((-5.1e-9, -5.1e-9), (-5.1e-9, -5.1e-9))
+
+    def test_missing_gate_fails(self):
+        data = driver_run(self.windows((0.0, 0.0), (0.0, 0.0)))
+        del data[blocks.DQS_GATES[2]]
+        with self.assertRaises(blocks.BlockError):
+            blocks.drive_timing(CORNER, data)
+
+    def test_driver_on_outside_its_burst_fails(self):
+        for dq in ((3e-9 - self.first - RISE, 0.0), (0.0, 20e-9)):
+            with self.subTest(dq=dq), self.assertRaises(blocks.BlockError):
+                blocks.drive_timing(CORNER, driver_run(self.windows(dq, (0.0, 0.0))))
+
+
 class ParameterFile(unittest.TestCase):
     def values(self, points=3):
         return {name: float(index) for index, name in enumerate(blocks.parameter_names(points))} | {"step_points": points}

@@ -282,11 +282,15 @@ class IdleNoiseTests(unittest.TestCase):
         self.assertRegex(run_case("noise", extra=["+idle_noise_mv=60"]).output, line(r"^noise edges 64$"))
 
     def test_noise_above_the_idle_level_adds_edges_and_repeats_by_seed(self):
-        first = run_case("noise", extra=["+idle_noise_mv=300", "+seed=1"]).output
-        again = run_case("noise", extra=["+idle_noise_mv=300", "+seed=1"]).output
+        first = run_case("noise", extra=["+idle_noise_mv=500", "+seed=1"]).output
+        again = run_case("noise", extra=["+idle_noise_mv=500", "+seed=1"]).output
         count = int(figures(first, r"^noise edges (\d+)$")[0])
         self.assertGreater(count, 64)
         self.assertEqual(printed(first), printed(again))
+
+    def test_noise_lows_shorter_than_the_gate_takes_add_no_edge(self):
+        # At 300 mV peak the noise crosses zero, but no low it makes lasts gate_low_ps, so the latch never opens.
+        self.assertRegex(run_case("noise", extra=["+idle_noise_mv=300", "+seed=1"]).output, line(r"^noise edges 64$"))
 
 
 class CalibrationTests(unittest.TestCase):
@@ -305,6 +309,41 @@ class CalibrationTests(unittest.TestCase):
                     self.assertLessEqual(abs(ones - 288 * share), spread, (share, ones))
         self.assertTrue(all(ones <= 2 for ones in counts[1]), counts[1])
         self.assertTrue(all(ones > 144 for ones in counts[17]), counts[17])
+
+
+class DriverEnableTests(unittest.TestCase):
+    def early_file(self, enables):
+        """The nominal file with the drivers of the enables named turning on and off 5.1 ns ahead of their bits."""
+        header = [f"# Deliberate test bug: the drivers of {' and '.join(enables)} turn on and off 5.1 ns ahead of the bits",
+                  "# of their words, as they did while the enables bypassed the serialisers' word of latency."]
+        moved = [f"{enable}_{edge}_ps -5100" for enable in enables for edge in ("on", "off")]
+        return derived(f"model_early_{'_'.join(enables)}.txt", nominal_lines(tuple(f"{enable}_" for enable in enables))
+                       + moved, header)
+
+    def test_calibration_burst_with_its_enables(self):
+        output = run_case("calburst").output
+        self.assertRegex(output, line(r"^calburst edges 64 words 8$"))
+
+    def test_strobe_on_with_the_enable_loses_its_first_period(self):
+        # The strobe's first low after its driver comes on is shorter than gate_low_ps, as on the transistors.
+        values = parameters(NOMINAL)
+        first_low = 250 - values["oe_dqs_on_ps"] + values["strx_rise_ps"] - values["strx_fall_ps"]
+        self.assertLess(first_low, values["gate_low_ps"])
+        output = run_case("calburst_together").output
+        self.assertRegex(output, line(r"^calburst edges 62 words 7$"))
+
+    def test_enables_ahead_of_their_bits_cut_the_calibration_burst(self):
+        output = run_case("calburst", params=self.early_file(["oe_dqs"])).output
+        edges, words = (int(value) for value in figures(output, r"^calburst edges (\d+) words (\d+)$")[0])
+        self.assertLess(edges, 64)
+        self.assertLess(words, 8)
+
+    def test_enables_ahead_of_their_bits_lose_the_write_tail(self):
+        good = run_case("words").output
+        self.assertRegex(good, line(r"^readback read 8 errors 0 of 576$"))
+        output = run_case("words", params=self.early_file(["oe_dq"])).output
+        self.assertRegex(output, line(r"^readback: pin \d+ word 7 was not the word written$"))
+        self.assertNotRegex(output, line(r"^readback: pin \d+ word [0-5] was not the word written$"))
 
 
 class DelayCodeTests(unittest.TestCase):

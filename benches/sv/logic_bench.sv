@@ -332,22 +332,27 @@ module logic_bench;
     if (pending) strx_edge(crossing, 1, strx_last);
   endfunction
 
-  // The latch takes the enable gate_setup_ps before each rising ck edge, and out is ck and the latch.
+  // The latch takes the enable gate_setup_ps before each rising ck edge that ends a low of at least
+  // gate_low_ps, and holds it through a shorter low; out is ck and the latch.
   function automatic int gated_edges(input real open_at, input int hold_ui);
     /*verilator no_inline_task*/
     int  count;
-    bit  latched;
-    real taken;
+    bit  held, latched;
+    real taken, fell;
     count = 0;
+    held = 0;
     latched = 0;
+    fell = -1.0e12;
     for (int i = 0; i < cks; i++)
       if (ck_high[i]) begin
         taken = ck_at[i] - model.gate_setup_ps;
-        latched = open_at <= taken && taken < open_at + hold_ui * UI_PS;
+        if (ck_at[i] - fell >= model.gate_low_ps) held = open_at <= taken && taken < open_at + hold_ui * UI_PS;
+        latched = held;
         if (latched) count++;
       end else begin
         if (latched) count++;
         latched = 0;
+        fell = ck_at[i];
       end
     return count;
   endfunction

@@ -45,7 +45,7 @@ module model_check;
   // CONTROLLER STAND-IN
   // Gate and write streams are counted in UI from the clk2x edge origin; each word is set half a cycle ahead
   // of the edge that takes it.
-  real  gate_origin = 1.0e12, write_origin = 1.0e12;
+  real  gate_origin = 1.0e12, write_origin = 1.0e12, cal_origin = 1.0e12;
   int   gate_open = 0, gate_hold = 0;
   bit   gate_always = 0;
   logic [71:0] write_word [0:7];
@@ -56,12 +56,19 @@ module model_check;
     set_words($realtime + CLK2X_PS / 2);
   end
 
+  // A calibration burst sends the gate enable with eight words and oe_dqs with the word before them too, as the
+  // logic does, or with the same eight words where cal_lead is 0.
+  int   cal_lead = 1;
+
   task automatic set_words(input real edge_at);
     int first, j;
     logic [7:0] bits;
+    bit calibrating, strobing;
+    calibrating = edge_at >= cal_origin - 1.0 && $rtoi((edge_at - cal_origin) / CLK2X_PS + 0.5) < 8;
+    strobing = edge_at >= cal_origin - cal_lead * CLK2X_PS - 1.0 && $rtoi((edge_at - cal_origin) / CLK2X_PS + 0.5) < 8;
     for (int m = 0; m < 8; m++) begin
       first = $rtoi((edge_at - gate_origin) / UI_PS + 0.5) + m;
-      bits[m] = gate_always || (edge_at >= gate_origin && first >= gate_open && first < gate_open + gate_hold);
+      bits[m] = gate_always || calibrating || (edge_at >= gate_origin && first >= gate_open && first < gate_open + gate_hold);
     end
     g <= bits;
     j = $rtoi((edge_at - write_origin) / CLK2X_PS + 0.5);
@@ -72,7 +79,7 @@ module model_check;
     end else begin
       w <= '0;
       oe_dq <= 0;
-      oe_dqs <= strobe_always;
+      oe_dqs <= strobe_always || strobing;
     end
   endtask
 
@@ -227,6 +234,18 @@ module model_check;
       print_read_figures();
       print_reports(0);
       print_reports(4);
+
+    // One calibration burst as the logic sends it, and one with the strobe and the enable on the same words
+    end else if (name == "calburst" || name == "calburst_together") begin
+      cal = 1;
+      cal_lead = name == "calburst";
+      pulse_rstn();
+      word_count = 0;
+      @(negedge clk);
+      cal_origin = $realtime + 2.0 * CLK2X_PS;
+      #(14 * CLK2X_PS);
+      cal_origin = 1.0e12;
+      $display("calburst edges %0d words %0d", edges, word_count);
 
     // Offset calibration's view: cal closed, the own strobe toggling and the gate open
     end else if (name == "cal") begin
