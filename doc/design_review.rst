@@ -313,3 +313,9 @@ whose parts are not built yet stand in signoff/pending under the key given.
      - misleads
      - The hold stays at preamble + BL - 3 = 65 UI, as landed.
      - Logic bench on-grid cases; bench ``model`` over 81 arrivals at every corner (no false alarm).
+   * - E12
+     - Driver enables skipped ser8's word of latency: writes lost their last 11 UI, calibration bursts their last
+       strobe edges.
+     - breaks writes
+     - Enables retimed with their words; the calibration strobe starts one word early.
+     - Bench ``lane``: write rows, ``cal_burst_edges``, ``cal_burst_words``.

@@ -69,9 +69,9 @@ set_output_delay {*}$host -max 1.0 $host_outputs
 set_output_delay {*}$host -min 0.0 $host_outputs
 
 # SLICE SIDE, CK250 WORDS
-# Each slice's serialiser takes w, g and the enables at the clk2x edge after the one that launched them, on a
-# ck250 that reaches the slices about when clk2x reaches our registers. 1.0 ns covers its setup and the route to
-# the slices, and the serialiser's hold is taken as 0.1 ns.
+# Each slice's serialisers and enable retimers take w, g and the enables at the clk2x edge after the one that
+# launched them, on a ck250 that reaches the slices about when clk2x reaches our registers. 1.0 ns covers their
+# setup and the route to the slices, and their hold is taken as 0.1 ns.
 set slice [at_mean_arrival clk2x]
 set slice_words [get_ports {w[*] g[*] oe_dq oe_dqs}]
 set_output_delay {*}$slice -max 1.0 $slice_words

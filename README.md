@@ -54,6 +54,7 @@ design review's, judged by what the lane needs from each block (doc/crossed_corn
 ```
  logic 250 MHz              controller die (this IP)                            interposer        memory die (bench)
  w[7:0] ----> ser8 --> predrv --> drv ------------------------------- DQ pad ==== 4 mm ==== pad <-> memdrv
+ oe_dq -> oe_retime ----^
                                                                         |   coupled RLGC,
  word[7:0] <-- demux <-- sampler_pair <======= dqdly <-- cal switch <---+   neighbours A, B     (bench drivers)
  wclk, edges    ^           ^    ^    ck, ckb        (vref on the other input)
@@ -63,11 +64,14 @@ design review's, judged by what the lane needs from each block (doc/crossed_corn
                     +-- strx <-------------------------- DQS_t, DQS_c pads ==== 4 mm ==== pads <-> memdrv
                          (idle bias: DQS_t to bias_hi, DQS_c to bias_lo, from vref)
  ck1gq ---> ser2 x2 --> predrv x2 --> drv x2 ------------------------^ (write strobe)
+ oe_dqs -> oe_retime ----^
 ```
 
 Leaf cells are xschem schematics of kit devices in xschem/, one block a file: ser2, predrv, drv, vref, dqdly,
-strx, gate (with its lvl flop), dline, sampler_pair and demux. The levels above them (spice/ser8.sp, spice/dq_path.sp,
-spice/strobe_path.sp and spice/slice.sp) are hand-written SPICE. The interposer channel, the pads and the memory
+strx, gate (with its lvl flop), dline, sampler_pair and demux. The levels above them (spice/ser8.sp,
+spice/oe_retime.sp, spice/dq_path.sp, spice/strobe_path.sp and spice/slice.sp) are hand-written SPICE. Each driver
+enable passes oe_retime, three ser2 stages on the clocks of one ser8 branch, so the drivers are on over the bits of
+the words that the enables came with. The interposer channel, the pads and the memory
 die are bench models in benches/.
 
 ## Results

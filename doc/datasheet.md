@@ -18,7 +18,8 @@ slice. The channel and the memory die are our own bench models, and no complianc
 ```
                  controller die (this IP)                                 interposer (coupled RLGC)   memory die (bench)
 
- w[7:0], oe_dq --> ser8 --> predrv --> drv --------------------------------+--- DQ pad ===== 4 mm ===== pad <-> driver
+ w[7:0] ---------> ser8 --> predrv --> drv --------------------------------+--- DQ pad ===== 4 mm ===== pad <-> driver
+ oe_dq --> oe_retime -------^
                                                                            |   (neighbours A and C beside it)
  word[7:0], wclk, edges <-- demux <-- sampler_pair <-- dqdly <-- cal switch+
                               ^            ^             ^
@@ -30,12 +31,15 @@ slice. The channel and the memory die are our own bench models, and no complianc
                g[7:0] --> ser8 ---- enable ---------+  lvl    bias_hi, bias_lo from the vref ladder, 2 kohm a leg
 
  ck1gq --> ser2 x2 --> predrv x2 --> drv x2 ---------------------------------------> DQS_t, DQS_c pads (write strobe)
+ oe_dqs --> oe_retime --^
 ```
 
 The read strobe passes strx, the gate and the delay line (dline) to the sampler clock pair. Sampler R decides on
 the rising edge of ck and F on the falling edge, and the demux groups their decisions into 8-bit words clocked
 by a strobe-derived wclk. The gate's enable comes from a second ser8 in 1 UI steps, and its lvl output gives the
-strobe level at each opening of the enable.
+strobe level at each opening of the enable. Each driver enable passes a retimer of three ser2 stages on the clocks
+of one ser8 branch, so it reaches its predrivers with bit 0 of the word it came with and leaves with the end of
+that word's bit 7.
 
 ## Pads and supplies
 
@@ -55,7 +59,7 @@ One slice has these signals to the logic. Static signals change only between rea
 |---|---|---|---|---|
 | w | to slice | 8 | ck250 | write word, bit 0 sent first |
 | g | to slice | 8 | ck250 | gate enable, one bit a UI, whose first one opens the gate |
-| oe_dq, oe_dqs | to slice | 1 each | ck250 | write drivers on |
+| oe_dq, oe_dqs | to slice | 1 each | ck250 | write drivers on over the bits of the word taken with them |
 | sel | to slice | 48 | static | delay-line thermometer code, code c sets sel[c-1:0] |
 | trim_r, trim_f | to slice | 5 each | static | sampler trim, bit 4 set for negative codes, bits 3 to 0 the magnitude |
 | cal | to slice | 1 | static | cal switch closed, DQ input tied to vref |
@@ -65,7 +69,8 @@ One slice has these signals to the logic. Static signals change only between rea
 | lvl | from slice | 1 | settled after a read | strobe level at the enable's last rising edge |
 
 The serialisers take words at 250 MHz from bench clock phases (ck250, ck500, ck1g and the quadrature ck1gq, each
-with its complement). A word taken at a ck250 edge at T sends bit m at T + 1.6 ns + m × 500 ps.
+with its complement). A word taken at a ck250 edge at T sends bit m at T + 1.6 ns + m × 500 ps, and the enables
+taken with it turn their drivers on and off at the bit boundaries T + 1.6 ns and T + 5.6 ns.
 
 ## Controller logic ports
 
@@ -85,7 +90,7 @@ bus is bits [8p+7:8p], of a 45-bit bus bits [5p+4:5p], and of a 128-bit host bea
 | ready | out | 1 | clk | bring-up done |
 | error, alarm | out | 1 each | clk | any error flag, any alarm flag set |
 | mem_read, mem_write | out | 1 each | clk | one-cycle commands to the memory die |
-| w, g, oe_dq, oe_dqs | out | 72, 8, 1, 1 | clk2x | to the slices' serialisers |
+| w, g, oe_dq, oe_dqs | out | 72, 8, 1, 1 | clk2x | to the slices' serialisers and enable retimers |
 | sel, trim_r, trim_f, cal | out | 48, 45, 45, 1 | static | delay code, sampler trims, cal switches |
 | slice_rstn | out | 1 | asynchronous | the slices' rstn, low while rst_n is low |
 | word, wclk, edges, lvl | in | 72, 1, 7, 1 | | from the slices (wclk, edges and lvl from slice 0) |

@@ -74,7 +74,7 @@ Every exception carries its reason in the constraint file:
 |---|---|---|
 | reg_*, host_* inputs | 2.0 ns max, 0.5 ns min after clk | the host's flops on the same tree: clock-to-output and wire at the slow view |
 | reg_rdata, host outputs, mem_read, mem_write | 1.0 ns max, 0 ns min before clk | setup and wire at the host's flops; host_rdata and host_rvalid come through the buffer's read mux and the DBI decode, every other output leaves a flop |
-| w, g, oe_dq, oe_dqs | 1.0 ns max, -0.1 ns min before clk2x | setup and route at the slices' serialisers, 0.1 ns hold |
+| w, g, oe_dq, oe_dqs | 1.0 ns max, -0.1 ns min before clk2x | setup and route at the slices' serialisers and enable retimers, which take them at the next clk2x edge, 0.1 ns hold |
 | word | 3.0 ns max, 2.0 ns min after wclk at the port | the demux sets a word about 1.45 ns ahead of wclk and holds it until the next, 4 ns later |
 | sel, trim_r, trim_f, cal, slice_rstn | max delay 8 ns, no hold | change only between bursts, many clk cycles before the next read |
 | edges, lvl | max delay 4 ns, no hold | settle after a read and are taken through bit_sync after the settle count |
