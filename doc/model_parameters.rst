@@ -156,7 +156,9 @@ the same netlist took 204 s in all at a lower load.
      - 218
 
 The delay deck is half of it: the sampler pair, which must load the line, regenerates on every edge, and the
-table takes 115 pulses, which is why it is split into four decks.
+table takes 115 pulses, which is why it is split into four decks. The low and drive decks came later: at tt
+21.9 and 202 CPU s, at ss 28.7 and 188 (``make model-nominal``, ``make model-ss``). The drive deck simulates the
+whole slice on its pads and lines.
 
 Results
 -------
@@ -255,7 +257,34 @@ with the lvl output (ports ``ck en rstn out lvl vdd vss``).
      - 0.078, -0.064
 
 A negative ``lvl_setup_ps`` means that lvl still takes a strobe change that comes that long after the enable's
-rising crossing. Every delay-line step is positive at every corner, and the largest trim step is 3.5 mV at tt
+rising crossing.
+
+The driver and low decks, from the block runs of the model bench in the clean-clone CI run of 54fda04
+(schematic with the extracted sampler):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12
+
+   * - parameter
+     - tt
+     - ss
+     - ff
+   * - oe_dq_on_ps, oe_dq_off_ps
+     - 44.4, 74.3
+     - 66.0, 96.4
+     - 34.2, 62.8
+   * - oe_dqs_on_ps, oe_dqs_off_ps
+     - 65.5, 79.0
+     - 87.4, 102.9
+     - 49.8, 67.2
+   * - gate_low_ps
+     - 297.7
+     - 370.5
+     - 243.2
+
+Every driver comes on a few tens of ps after bit 0 reaches its gates and goes off about as long after the end of
+the last bit. Every delay-line step is positive at every corner, and the largest trim step is 3.5 mV at tt
 and ss and 4.0 mV at ff.
 
 Since then every bench simulates the extraction of the drawn sampler_pair, with its longer trim unit. The block

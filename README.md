@@ -21,24 +21,24 @@ Built:
   the offset bench (doc/offset.md), which calibrates ten mismatch seeds a corner;
 - the drawn sampler pair (layout/sampler_pair.tcl, doc/sampler_pair_layout.md): a common-centroid layout drawn by
   one Magic script, clean in DRC and LVS, whose capacitance extraction every bench and the lane simulate;
-- the logic's script for the kit's stock OpenROAD flow (flow/, doc/flow.md), which runs outside CI;
+- the logic's script for the kit's stock OpenROAD flow (flow/, doc/flow.md), which CI runs as the bench `flow`;
 - the four faults (fault_logic, fault_circuit_model, fault_circuit, fault_layout), the timing, voltage and write
   budget (budget/, `make budget`) and the datasheet (doc/datasheet.md), with a chapter on each change from the
   HBM-style original.
 
-## Rows that stand unmet
+## Open items
 
-`signoff run` ends in SIGNOFF OPEN: every row of the specification that the benches measure is met, and what
-fails stands in signoff/pending with its reason and best figure. Each design row below has three recorded
-attempts in its note; the flow rows, the sampler's resolve time at ss cold, the read path's duty-cycle error there
-and the model's forked clock do not yet.
+`signoff run` ends in SIGNOFF PASS for aargate.toml and sampler_pair.toml in the clean-clone CI run of 54fda04:
+every row of the specification and the project's own rows are met. The items below are targets of the plan and
+of the design review that no row carries. They stand in signoff/pending with their reason and best figure. Each
+design item below has three recorded attempts in its note; the sampler's resolve time at ss cold, the read
+path's duty-cycle error there and the model's forked clock do not yet.
 
 | row | best figure | why it stands |
 |---|---|---|
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate (specification) | one run to global routing: setup -2.986 ns at slow; hold +0.255 ns at slow, setup +0.934 ns and hold +0.050 ns at fast, derate 5.000 %; 23,974 violations after the detailed router's first iteration, not finished | the logic (27,410 cells, 5,334 flip-flops) takes hours of CPU through the stock flow (2,275 CPU s to global routing, about 2,650 s a detailed-route iteration) against the 15 minutes CI has for it, so `make flow` runs it outside CI; the slow-view misses are structural paths in the FIFO, the register read and the gearbox (doc/flow.md, doc/notes/flow-cpu.md, flow-slow-setup.md) |
 | strx_idle_settling (plan: 10 ns) | 16.4 ns at tt, 19.8 ns at ss | 10 ns needs about 1 kohm of idle bias, half the low end of the reviewed 2 to 5 kohm range; a vdd divider met it outside that range (doc/notes/strx-idle-settling.md) |
 | gate_delay (plan: 40 ps) | 80.6 ps at tt, not kept | fewer clock inverters leave the latch too little time, and a faster gate moves the relative insertion out of its window unless dqdly drops stages (doc/notes/gate-delay.md) |
-| centring_run_at_code0 (review D4) | the run touches an end in 161 of 162 bring-ups at tt and in all at ss and ff; centre_error 25.6, 18.6 and 23.0 ps, within the 40 ps row | code 0 already samples inside the eye, by the relative insertion plus the sampler's aperture, so the run-at-an-end alarm carries no information (doc/notes/centring-code0.md) |
+| centring_run_at_code0 (review D4) | the run touches an end in every bring-up at tt and ss and in 161 of 162 at ff; centre_error 25.8, 18.7 and 23.1 ps, within the 40 ps row | code 0 already samples inside the eye, by the relative insertion plus the sampler's aperture, so the run-at-an-end alarm carries no information (doc/notes/centring-code0.md) |
 | crossed_dqdly_eye (ss cold, ff hot at low supply) | 32.9 mV and 23.8 mV against about 94 mV | fifteen stages raise a stage gain of 0.92 or 0.86 to the fifteenth power; no bias holds unity gain across the corners (doc/notes/dqdly-gain-corners.md) |
 | crossed_insertion (ss cold, ss with low res and cap) | about +103 ps and +69 ps against -100 to +50 ps | dqdly follows its poly loads and triode mobility while the strobe path does not (doc/notes/dqdly-insertion-passives.md) |
 | crossed_trim (ss cold) | about +33 / -30 mV against +-45 mV | the MOS trim capacitors stop adding capacitance past vdd - \|Vtp\| in the cold (doc/notes/sampler_pair-trim-cold.md) |
@@ -80,7 +80,7 @@ Every block but sampler_pair is simulated from its schematic, netlisted by xsche
 estimated wire loads. sampler_pair is simulated from the capacitance extraction of its layout in every bench,
 the lane included; figures marked extracted rest on it. Figures marked model come from the lane model, whose
 parameters the block runs measured on these netlists in the same run. The lane, model, offset, strobe, logic,
-delay and sampler figures are those of the clean-clone CI run of 2aba2c5 (`.ci/run`, 2026-12-20), all at the
+delay, sampler and flow figures are those of the clean-clone CI run of 54fda04 (`.ci/run`, 2026-12-21), all at the
 locked corners (tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -40 C); other figures are runs of
 `signoff sim signoff/aargate.toml BENCH --corner tt|ss|ff` on the same netlists unless said otherwise.
 
@@ -88,8 +88,12 @@ locked corners (tt 1.8 V/0.40 V 25 C; ss 1.71 V/0.38 V 125 C; ff 1.89 V/0.42 V -
 
 A 64-bit PRBS7 write burst through ser8, predrv and drv to the far pad, then a 64-bit PRBS7 read burst from the
 memory die through dqdly, strx, gate, dline, sampler_pair and demux, both neighbours switching with their own
-seeds. Every bit is compared with the bit sent by its index, bit 0 and bit 63 included, and the bit counts are the
-bits actually compared. 128 bits a corner is a short run and proves no low error rate.
+seeds. w, g, oe_dq and oe_dqs change 0.5 ns after the ck250 edge before the one that takes their word, as the
+logic launches them, and the enables come with their burst's words. A second deck runs one offset-calibration
+burst on the same slice as the logic sends it (cal closed, the gate enable over eight words and oe_dqs over them
+and the word before) and counts its gated edges and demux words. Every bit is compared with the bit sent by its
+index, bit 0 and bit 63 included, and the bit counts are the bits actually compared. 128 bits a corner is a short
+run and proves no low error rate.
 
 The bench first runs the block decks of the corner, then the controller logic brings the lane model up at the
 lane's own read arrival (model pin 4, with the lane's neighbours on pins 3 and 5), and the transistor lane runs
@@ -102,23 +106,28 @@ at the sampler input, by the same definitions in the model and on the transistor
 | bit errors / bits compared (write and read) | 0 / 128 | 0 / 128 | 0 / 128 |
 | write errors / bits | 0 / 64 | 0 / 64 | 0 / 64 |
 | read errors / bits (8 words, 64 gated edges) | 0 / 64 | 0 / 64 | 0 / 64 |
-| write eye at the far pad, height (mV) | 388.8 | 344.1 | 415.6 |
-| write eye at the far pad, width (UI) | 0.99 | 0.96 | 0.985 |
+| write eye at the far pad, height (mV) | 388.9 | 337.0 | 415.7 |
+| write eye at the far pad, width (UI) | 0.88 | 0.825 | 0.905 |
+| calibration burst, gated edges / demux words (cal_burst_edges, cal_burst_words: 64, 8) | 64 / 8 | 64 / 8 | 64 / 8 |
 | codes from the logic: trim R and F, delay code, gate position (enable from UI) | -1, -1, 16, 38 (94) | -1, -1, 11, 38 (94) | -1, -1, 23, 38 (94) |
-| read eye height at the sampling instants, transistors / model (mV) | 109.2 / 108.3 | 110.4 / 118.5 | 117.0 / 115.7 |
-| difference (lane.eye_height_error_pct, at most 20) | 0.87 % | 7.28 % | 1.10 % |
-| sampling margin, transistors / model (ps) | 218.1 / 222.5 | 214.3 / 226.3 | 219.0 / 224.2 |
-| difference (lane.margin_error_pct, at most 20) | 2.04 % | 5.60 % | 2.36 % |
-| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +8.1 | -1.6 | +17.5 |
-| energy per bit, every supply, strobe path included (pJ/bit) | 5.58 | 4.81 | 6.88 |
+| read eye height at the sampling instants, transistors / model (mV) | 109.3 / 108.3 | 110.4 / 118.5 | 117.0 / 115.7 |
+| difference (lane.eye_height_error_pct, at most 20) | 0.89 % | 7.28 % | 1.08 % |
+| sampling margin, transistors / model (ps) | 218.1 / 222.5 | 214.3 / 226.3 | 219.1 / 224.2 |
+| difference (lane.margin_error_pct, at most 20) | 2.03 % | 5.60 % | 2.35 % |
+| relative insertion, strobe pad to sampler clock at code 0 less DQ pad to sampler input (ps) | +8.1 | -1.6 | +17.3 |
+| energy per bit, every supply, strobe path included (pJ/bit) | 5.58 | 4.81 | 6.89 |
+
+The write eye is narrowest at bit 0, which starts from the undriven pad as its driver turns on 34 to 66 ps after
+the bit's boundary at the driver gates (oe_dq_on_ps of the block runs). A re-analysis of the tt run's waveform
+over bits 1 to 63 alone gives 0.99 UI (doc/notes/driver-enable-latency.md).
 
 The low-threshold strx shortened the strobe path by about 20 ps at tt (doc/notes/strx-cold-headroom.md), so the
 relative insertion fell by 18 to 21 ps and the sampling margin grew by 8 to 14 ps against the run of 58af0cf; its
 larger current raised the energy by 0.43 pJ/bit at tt. `make energy` splits the energy by block
-(doc/datasheet.md): dqdly takes 2.79 of the 5.58 pJ/bit at tt.
+(doc/datasheet.md): dqdly takes 2.79 of the 5.58 pJ/bit at tt in its run, which predates the enable retimers.
 
 doc/plots/eyes_tt.png, eyes_ss.png and eyes_ff.png show the write eye at the far pad and the read eye at the
-controller's DQ pad and at the sampler input of the clean-clone CI run of 2aba2c5 (benches/plot_eyes.py).
+controller's DQ pad and at the sampler input of the clean-clone CI run of 54fda04 (benches/plot_eyes.py).
 
 ### Training on the model (bench `model`, model; parameters from the schematics and the extracted sampler)
 
@@ -133,34 +142,45 @@ noise (doc/model.rst).
 |---|---|---|---|---|
 | arrivals trained (model.arrivals) | at least 81 | 81 | 81 | 81 |
 | gate margin, least (ps) | at least 400 | 627.7 | 643.4 | 597.4 |
-| centring error, largest over pins and arrivals (ps) | at most 40 | 25.6 | 18.6 | 23.0 |
+| centring error, largest over pins and arrivals (ps) | at most 40 | 25.8 | 18.7 | 23.1 |
 | isolated-point alarms on wider windows / missed on one-point windows | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | trainings on a one-point window | at least 1 | 4 | 4 | 4 |
-| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.768 | 0.848 |
+| read margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.769 | 0.845 |
 | read errors at the trained codes / bits | | 0 / 93,312 | 0 / 93,312 | 0 / 93,312 |
 | first gated edge samples bit 0 (R1 checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
 
-The centring pass run touches an end of the code range in 161 of 162 bring-ups at tt and in every one at ss and
-ff, so the run-at-an-end alarm is raised in almost every bring-up (listed in signoff/pending as
+The centring pass run touches an end of the code range in every bring-up at tt and ss and in 161 of 162 at ff,
+so the run-at-an-end alarm is raised in almost every bring-up (listed in signoff/pending as
 `centring_run_at_code0`). The faster strx brought the centring error down from 35.3, 27.0 and 35.1 ps in the run
 of 58af0cf to the figures above.
 
 ### Logic (bench `logic`, RTL around the model, no process corner)
 
 A Verilator testbench of the controller logic around the model on the tt parameter file
-(tests/cases/model_nominal.txt, from the extracted sampler, the low-threshold strx and the redrawn delay line), 24 cases (the nine of the specification and the
-design review's cases, doc/logic.rst), and an Icarus reset test of the RTL alone. The trim check accepts either
+(tests/cases/model_nominal.txt, from the extracted sampler, the low-threshold strx and the redrawn delay line),
+31 cases (the nine of the specification and the design review's cases, doc/logic.rst), and an Icarus reset test
+of the RTL alone. The trim check accepts either
 code about the crossing when both counts can read 0 and 32 (doc/notes/logic-bench-trim-ties.md).
 
 | figure | limit | value |
 |---|---|---|
-| failed checks (logic.failures) | 0 | 0 of 13,544 |
-| cases (logic.cases) | at least 9 | 24 |
+| failed checks (logic.failures) | 0 | 0 of 17,395 |
+| cases (logic.cases) | at least 9 | 31 |
 | unknown outputs after reset (logic.reset_unknowns) | 0 | 0 of 389 output bits |
 
-`make rtl-synth` synthesises the logic with Yosys (read_slang) to about 27,200 generic cells and 5,334
-flip-flops with no latch (the read beats held and the register paths shortened for the stock flow, doc/flow.md); `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs eight unit
-testbenches with no failure.
+`make rtl-synth` synthesises the logic with Yosys (read_slang) to 9,566 generic cells and 1,871 flip-flops with no
+latch, inside the budget of 10,000 and 2,000; `make rtl-lint` gives no Verilator warning; `make rtl-unit` runs
+nine unit testbenches with no failure. The bench `flow` takes the logic through the kit's stock OpenROAD flow on
+sky130hd (doc/flow.md):
+
+| figure | limit | value |
+|---|---|---|
+| routing violations (flow.route_violations) | 0 | 0 |
+| setup and hold slack at the slow view, ss_100C_1v60 (ns) | at least 0 | +0.336, +0.310 |
+| setup and hold slack at the fast view, ff_n40C_1v95 (ns) | at least 0 | +0.958, +0.103 |
+| derate (flow.derate_pct) | at least 5 % | 5.000 % |
+| cells (taps left out), utilisation | | 10,569, 50.3 % |
+| unknown outputs of the reset test on the routed netlist | | 0 |
 
 ### Sampler pair layout (signoff/sampler_pair.toml, extracted)
 
@@ -201,11 +221,11 @@ first layout, a row-and-channel plan, held 714 fF of wiring and resolved in 692 
 For each of the kit's mismatch seeds 1 to 10, the bench measures both samplers' thresholds at every trim code
 through dqdly with the cal switch closed, lets the controller's offset calibration choose the codes on the lane
 model with that table (Icarus), and measures the residual at those codes on the same transistors
-(doc/offset.md). Runs of 2026-12-20 by `signoff sim signoff/aargate.toml offset --corner C --samples 10`.
+(doc/offset.md). Figures of the clean-clone CI run of 54fda04, ten samples a corner.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset after calibration, worse sampler, worst seed (offset.residual_mv, mV) | at most 12 | 3.32 | 3.85 | 3.90 |
+| residual offset after calibration, worse sampler, worst seed (offset.residual_mv, mV) | at most 12 | 3.32 | 2.99 | 3.86 |
 | untrimmed offset of the worse sampler, sigma over the seeds (offset.untrimmed_mv, mV) | reported | 21.7 | 25.8 | 20.5 |
 | untrimmed offset, largest magnitude (offset.untrimmed_abs_mv, mV) | reported | 47.9 | 52.7 | 46.3 |
 | seeds calibrated | | 10 of 10 | 10 of 10 | 10 of 10 |
@@ -281,21 +301,23 @@ vref, demux and the memory die held at all four. The lane itself was not run at 
 ### CPU time of each bench (design review R8)
 
 CPU seconds, user and system, from the bench's own tally of its child processes (`cpu_s`) in the clean-clone CI
-run of 2aba2c5, where every bench shared the 8 cores with the others (which moves them by 10 to 30 % and more);
-the rows below the offset row are earlier runs of `signoff sim` under /usr/bin/time. The lane and model benches
-run their block decks four at a time, the delay table split into four decks (doc/notes/ci-run-time.md). The lane
-at every corner, the model bench at ss and ff and the offset seeds at tt and ff went past the budget column, our
-own figure for each bench.
+run of 54fda04, where every bench shared the 8 cores with the others and with the flow's eight threads (which
+moves them by 10 to 30 % and more); the rows below the strobe row are earlier runs of `signoff sim` under
+/usr/bin/time. The lane and model benches run their block decks four at a time, the delay table split into four
+decks (doc/notes/ci-run-time.md). The block runs now include the slice's driver deck (about 200 CPU s) and the
+gate's minimum-low deck (about 25 CPU s), and the lane's transistor part its calibration burst beside the lane.
+The lane, the model bench and the offset seeds went past the budget column, our own figure for each bench, at
+every corner.
 
 | bench | tt | ss | ff | budget | rows it carries |
 |---|---|---|---|---|---|
-| lane (block runs, Verilator build, training, transistor lane) | 1153 (554, 62, 0.4, 537) | 1086 (520, 63, 0.4, 502) | 1271 (586, 62, 0.4, 623) | 900 | prbs_*, write_eye_*, model_*_agreement, energy |
-| model (block runs, Verilator build, sweeps) | 491 (368, 64, 88) | 547 (424, 64, 88) | 605 (481, 67, 85) | 500 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
-| logic (no corner) | 97 | | | 300 | logic_* |
-| offset, a seed (mean and largest of ten) | 84, 118 | 80, 89 | 108, 130 | 100 | offset_* |
-| energy (`make energy`, outside CI; the lane with a meter on every block, sparse solver) | 1406 (418, 57, 0.4, 931) | | | | none |
-| flow (`make flow`, outside CI; doc/flow.md) | 2,275 to global routing, 1,025 pin access, about 2,650 a detailed-route iteration | | | 900 | flow_* (pending) |
-| strobe | 99 | 107 | 90 | 150 | idle_gate_edges, idle_noise |
+| lane (block runs, Verilator build, training, transistor lane and calibration burst) | 1853 (837, 46, 0.4, 969) | 1724 (761, 48, 0.5, 914) | 2097 (900, 50, 0.6, 1146) | 900 | prbs_*, write_eye_*, model_*_agreement, energy, cal_burst_* |
+| model (block runs, Verilator build, sweeps) | 1026 (865, 52, 158) | 942 (775, 58, 159) | 1053 (867, 62, 186) | 500 | training_arrivals, gate_margin, centre_error, alarm_*, read_margin_1e12 |
+| logic (no corner) | 114 | | | 300 | logic_* |
+| offset, a seed (mean and largest of ten) | 116, 159 | 133, 146 | 193, 211 | 100 | offset_* |
+| flow (no corner, 8 threads; doc/flow.md) | 4,919 (19.8 min of wall time) | | | 900 | flow_* |
+| strobe | 152 | 157 | 163 | 150 | idle_gate_edges, idle_noise |
+| energy (`make energy`, outside CI; the lane with a meter on every block, sparse solver, before the enable retimers) | 1406 (418, 57, 0.4, 931) | | | | none |
 | delay | 60 | 56 | 59 | | delay_span, delay_step, delay_monotone |
 | sampler (extracted) | | about 90 | | | sampler_resolve |
 | gate | 126 | 137 | 119 | | none; run by `signoff sim` only, and at tt by `make review` |
@@ -307,19 +329,17 @@ own figure for each bench.
 | demux | 98 | 91 | 96 | | none; run at tt by `make review` |
 | memdie | 12 | 12 | 13 | | none |
 
-`signoff run signoff/aargate.toml` simulates the benches that carry rows (lane, model, strobe, offset with ten
-seeds, delay and sampler at their corners, and logic once) and reruns the model bench at three corners, the logic
-bench once and the delay bench at ss for the three faults on benches; signoff/sampler_pair.toml, run beside it,
-adds DRC, LVS, extraction, the sampler bench at ss and fault_layout. `make test` adds the unit tests, the logic's
-lint, synthesis and unit testbenches, the channel check and the review runs, four at a time, and the layout. The
-whole of .ci/run on a clean clone with an empty HOME took 32 min 59 s of wall time and 191 CPU minutes on this
-machine's 8 cores on 2026-12-20 (d06e3f7; 36 min 10 s on 2aba2c5, before the offset seeds and model benches ran
-below the lane's priority), with the verdicts SIGNOFF OPEN for aargate (26 of 32 rows met, the six flow rows not
-measured and pending, three faults caught) and SIGNOFF PASS for sampler_pair. Both runs shared the machine for
-part of the time with a run of the flow script on four threads, so they overstate what CI needs; they are still
-3 and 6 minutes over the 30 minutes that we allow CI, a budget missed. The rows phase keeps every core busy for
-about 24 minutes: the lane and model benches each repeat their block runs at every corner, and the offset seeds
-take about 80 to 110 CPU s each.
+`signoff run signoff/aargate.toml` runs the flow bench first, simulates the benches that carry rows (lane, model,
+strobe, offset with ten seeds, delay and sampler at their corners, and logic once) and reruns the model bench at
+three corners, the logic bench once and the delay bench at ss for the three faults on benches;
+signoff/sampler_pair.toml, run beside it, adds DRC, LVS, extraction, the sampler bench at ss and fault_layout.
+`make test` adds the unit tests, the logic's lint, synthesis and unit testbenches, the channel check and the
+review runs, four at a time, and the layout. The whole of .ci/run on a clean clone with an empty HOME took 66 min
+25 s of wall time on this machine's 8 cores on 2026-12-21 (54fda04), with the verdicts SIGNOFF PASS for aargate
+(34 of 34 rows met, three faults caught) and SIGNOFF PASS for sampler_pair. The rows took 48 minutes of it and the
+faults 14, and the whole run's CPU time was not measured. That is more than twice the 30 minutes that the
+specification aims at and well over the 40 minutes of our own budget, a budget missed: the lane and model benches each
+repeat their block runs at every corner, and the model bench runs three times more for fault_circuit_model.
 
 ## Commands
 
@@ -335,7 +355,7 @@ take about 80 to 110 CPU s each.
 | `make crossed` | every block bench at the four crossed corners, outside CI; its table lands in build/crossed/table.md |
 | `make budget` | prints the read timing, read voltage and write budgets from budget/inputs.txt, with the measured figures of budget/measured.txt and their runs beside them |
 | `make energy` | the lane at tt with a supply meter on every block, for the energy by block (outside CI) |
-| `make flow` | the logic through the kit's stock OpenROAD flow, its six row figures and the reset test on the routed netlist, into build/flow (outside CI, several CPU hours) |
+| `make flow` | the logic through the kit's stock OpenROAD flow, its six row figures and the reset test on the routed netlist, into build/flow (the same script as the bench `flow` of sign-off) |
 | `make layout` | draws sampler_pair with Magic into build/layout/sampler_pair.gds (`make test` runs it before sign-off) |
 | `make layout-plot` | redraws doc/plots/sampler_pair_layout.png from that GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make plots` | redraws doc/plots/channel_loss.png, the eyes at tt, ss and ff from the lane runs in LANE_RUNS (by default those of the last whole sign-off run), and the training trace and bathtub from the model (needs matplotlib) |

@@ -150,9 +150,9 @@ this page.
 
 ## Results
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of 2aba2c5, `signoff run
-signoff/aargate.toml` on a fresh clone, at tt, ss and ff. That run met every row that it measured. The six rows of
-the logic's layout flow were not measured (open items). Every figure names its source:
+Unless a row says otherwise, the figures come from the clean-clone CI run of 54fda04, `signoff run
+signoff/aargate.toml` on a fresh clone, at tt, ss and ff. That run met all 34 rows and caught its three faults.
+Every figure names its source:
 
 - transistors: every block of the data path from its schematic, with junction areas and estimated wire loads,
   and sampler_pair from the capacitance extraction of its layout
@@ -167,21 +167,28 @@ index. A rate from the model is an estimate with the noise and jitter that the m
 A 64-bit PRBS7 write burst to the far pad, then a 64-bit PRBS7 read burst back through the receive path, both
 neighbours switching, on the trims, gate position and delay code that the logic found on the model at the lane's
 own read arrival. Eye height and sampling margin are taken at the sampler input at the trained codes, by the
-same definitions in the model and on the transistors (doc/model.rst).
+same definitions in the model and on the transistors (doc/model.rst). The controller's words and driver enables
+come as the logic launches them. A second deck runs one offset-calibration burst on the same slice, as the logic
+sends it.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | write bit errors / bits compared | 0 | 0 / 64 | 0 / 64 | 0 / 64 |
 | read bit errors / bits compared (8 words, 64 gated edges) | 0 | 0 / 64 | 0 / 64 | 0 / 64 |
-| write eye height at the far pad (mV) | at least 230 | 388.8 | 344.1 | 415.6 |
-| write eye width at the far pad (UI) | at least 0.7 | 0.99 | 0.96 | 0.985 |
-| read eye height at the sampling instants (mV) | | 109.2 | 110.4 | 117.0 |
-| sampling margin, R and F (ps) | | 218.1, 225.1 | 214.3, 236.2 | 219.0, 222.3 |
-| model against transistors, eye height | at most 20 % | 0.87 % | 7.28 % | 1.10 % |
-| model against transistors, sampling margin | at most 20 % | 2.04 % | 5.60 % | 2.36 % |
-| relative insertion at code 0 (ps) | -100 to +50 | +8.1 | -1.6 | +17.5 |
+| write eye height at the far pad (mV) | at least 230 | 388.9 | 337.0 | 415.7 |
+| write eye width at the far pad (UI) | at least 0.7 | 0.88 | 0.825 | 0.905 |
+| calibration burst: gated edges, demux words | 64, 8 | 64, 8 | 64, 8 | 64, 8 |
+| read eye height at the sampling instants (mV) | | 109.3 | 110.4 | 117.0 |
+| sampling margin, R and F (ps) | | 218.1, 225.0 | 214.3, 236.2 | 219.1, 222.3 |
+| model against transistors, eye height | at most 20 % | 0.89 % | 7.28 % | 1.08 % |
+| model against transistors, sampling margin | at most 20 % | 2.03 % | 5.60 % | 2.35 % |
+| relative insertion at code 0 (ps) | -100 to +50 | +8.1 | -1.6 | +17.3 |
 | trained codes: trim R, F, delay code, gate position | | -1, -1, 16, 38 | -1, -1, 11, 38 | -1, -1, 23, 38 |
-| energy, every supply, strobe path included (pJ/bit) | at most 12 at tt | 5.58 | 4.81 | 6.88 |
+| energy, every supply, strobe path included (pJ/bit) | at most 12 at tt | 5.58 | 4.81 | 6.89 |
+
+The write eye is narrowest at bit 0, which starts from the undriven pad as its driver turns on 34 to 66 ps after
+the bit's boundary at the driver gates; over bits 1 to 63 alone the tt waveform gives 0.99 UI
+(doc/notes/driver-enable-latency.md).
 
 Over the three corners that is 384 bits compared with no error. doc/plots/eyes_tt.png, eyes_ss.png and
 eyes_ff.png show the write eye at the far pad and the read eye at the controller's pad and at the sampler
@@ -194,7 +201,9 @@ input of this run.
 The energy bench is the lane at tt with every block's supply taken through a 0 V source of its own, and the
 energy of each block is integrated over the same two bursts as the total, 128 bits. It is not part of the CI
 run. The figures come from `make energy` (`signoff sim signoff/aargate.toml energy --corner tt`) on 830d36b, which
-has the same circuits and model parameters as 2aba2c5 and the logic before its changes for the layout flow. The
+has the circuits and model parameters of 2aba2c5, before the enable retimers, and the logic before its changes
+for the layout flow. The retimers add six ser2 stages, and the lane's total at tt rose from 5.579 to 5.583 pJ/bit
+between the two CI runs. The
 lane trained to the same codes in both runs.
 
 | block | path | supply | pJ/bit | share |
@@ -243,11 +252,11 @@ strobe's duty-cycle error and a 40 ps aperture allowance off the eye width.
 |---|---|---|---|---|
 | arrivals trained in both sweeps | at least 81 | 81 | 81 | 81 |
 | gate opening from either end of the preamble's low period, least (ps) | at least 400 | 627.7 | 643.4 | 597.4 |
-| trained strobe from the read eye's centre, largest (ps) | at most 40 | 25.6 | 18.6 | 23.0 |
+| trained strobe from the read eye's centre, largest (ps) | at most 40 | 25.8 | 18.7 | 23.1 |
 | isolated-point alarms on wider windows | 0 | 0 | 0 | 0 |
 | one-point windows without the alarm | 0 | 0 | 0 | 0 |
 | trainings on a one-point window | at least 1 | 4 | 4 | 4 |
-| read timing margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.768 | 0.848 |
+| read timing margin at 1e-12, estimate (UI) | at least 0.3 (stretch) | 0.813 | 0.769 | 0.845 |
 | read bits at the trained codes, errors | | 93,312, 0 | 93,312, 0 | 93,312, 0 |
 | first gated edge samples bit 0 (checks, failures) | | 162, 0 | 162, 0 | 162, 0 |
 
@@ -270,7 +279,7 @@ each of two reads 40 ns apart.
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | time to a full-swing decision for 20 mV (ps) | at most 500 at ss | | 480.8 | |
-| residual offset after calibration, worse sampler, worst of 10 seeds (mV) | at most 12 | 3.32 | 3.85 | 3.90 |
+| residual offset after calibration, worse sampler, worst of 10 seeds (mV) | at most 12 | 3.32 | 2.99 | 3.86 |
 | untrimmed offset, sigma over 10 seeds (mV) | reported | 21.7 | 25.8 | 20.5 |
 | untrimmed offset, largest magnitude (mV) | reported | 47.9 | 52.7 | 46.3 |
 
@@ -293,7 +302,7 @@ largest of either edge.
 | figure | limit | value |
 |---|---|---|
 | failed checks of the self-checking bench around the model | 0 | 0 |
-| cases run | at least 9 | 24 |
+| cases run | at least 9 | 31 |
 | outputs unknown after reset (Icarus) | 0 | 0 |
 
 ### Sampler pair layout (signoff/sampler_pair.toml)
@@ -310,7 +319,7 @@ Every plot is drawn by a committed script through `make plots` (matplotlib neede
 | plot | what | source | script |
 |---|---|---|---|
 | channel_loss.png | S21 of the victim line and its pulse against an inverse FFT | channel model | benches/plot_channel.py |
-| eyes_tt.png, eyes_ss.png, eyes_ff.png | write eye at the far pad, read eye at the controller pad and at the sampler input | transistors, clean-clone CI run of 2aba2c5 | benches/plot_eyes.py |
+| eyes_tt.png, eyes_ss.png, eyes_ff.png | write eye at the far pad, read eye at the controller pad and at the sampler input | transistors, clean-clone CI run of 54fda04 | benches/plot_eyes.py |
 | training_trace.png | gate scan and centring sweep of one bring-up at the lane's read arrival | model, tt parameters | benches/plot_training.py |
 | bathtub.png | bit error ratio against sampling offset, an estimate | model, tt parameters | benches/plot_training.py |
 | sampler_pair_layout.png | the drawn sampler pair | layout | benches/plot_layout.py |
@@ -361,9 +370,9 @@ half rate or below:
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| 480.8 ps to resolve 20 mV, limit 500 ps | sampler | ss | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
-| 0 bit errors in 128 bits (64 written, 64 read) at each corner | lane | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
-| write eye width 0.96 UI, limit 0.7 | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
+| 480.8 ps to resolve 20 mV, limit 500 ps | sampler | ss | clean-clone CI run of 54fda04 | transistors, extracted sampler |
+| 0 bit errors in 128 bits (64 written, 64 read) at each corner | lane | tt, ss, ff | clean-clone CI run of 54fda04 | transistors |
+| write eye width 0.825 UI, limit 0.7 | lane | ss | clean-clone CI run of 54fda04 | transistors |
 
 ### Swing: 0.4 V, unterminated push-pull
 
@@ -380,9 +389,9 @@ of about 0.3, so the read eye there is about 110 mV.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| write eye at the far pad 344.1 mV and 0.96 UI, limits 230 mV and 0.7 UI (388.8 mV and 415.6 mV at tt and ff) | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
-| read eye at the sampler input 109.2, 110.4 and 117.0 mV, 0 read errors in 64 bits at each corner | lane | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
-| energy 5.58 pJ/bit with the strobe path, limit 12 | lane | tt | clean-clone CI run of 2aba2c5 | transistors |
+| write eye at the far pad 337.0 mV and 0.825 UI, limits 230 mV and 0.7 UI (388.9 mV and 415.7 mV at tt and ff) | lane | ss | clean-clone CI run of 54fda04 | transistors |
+| read eye at the sampler input 109.3, 110.4 and 117.0 mV, 0 read errors in 64 bits at each corner | lane | tt, ss, ff | clean-clone CI run of 54fda04 | transistors |
+| energy 5.58 pJ/bit with the strobe path, limit 12 | lane | tt | clean-clone CI run of 54fda04 | transistors |
 | the three 0.4 V drivers 0.17 pJ/bit of it | energy, outside CI | tt | `make energy` on 830d36b, same circuits | transistors |
 
 ### Driver and sampler polarity
@@ -400,10 +409,10 @@ on the samplers' integrating nodes takes out at bring-up.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| write eye 344.1 mV at ss from the NMOS-over-NMOS driver, limit 230 mV | lane | ss | clean-clone CI run of 2aba2c5 | transistors |
-| PMOS-input sampler resolves 20 mV in 480.8 ps, limit 500 ps | sampler | ss | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
-| residual offset after calibration at most 3.90 mV over 10 seeds a corner, limit 12 mV | offset | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors, extracted sampler, with the logic on the model |
-| untrimmed offset 20.5 to 25.8 mV sigma over the same seeds | offset | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors, extracted sampler |
+| write eye 337.0 mV at ss from the NMOS-over-NMOS driver, limit 230 mV | lane | ss | clean-clone CI run of 54fda04 | transistors |
+| PMOS-input sampler resolves 20 mV in 480.8 ps, limit 500 ps | sampler | ss | clean-clone CI run of 54fda04 | transistors, extracted sampler |
+| residual offset after calibration at most 3.86 mV over 10 seeds a corner, limit 12 mV | offset | tt, ss, ff | clean-clone CI run of 54fda04 | transistors, extracted sampler, with the logic on the model |
+| untrimmed offset 20.5 to 25.8 mV sigma over the same seeds | offset | tt, ss, ff | clean-clone CI run of 54fda04 | transistors, extracted sampler |
 
 ### Strobe idle handling: high-impedance idle, gate enable, idle noise
 
@@ -430,9 +439,9 @@ spaced, and the default READ_GAP leaves the bus idle for at least 46 ns between 
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| 0 edges through the gate before each of two preambles, with 70.9 to 86.3 mV peak noise at the strx pins, limits 0 edges and at least 60 mV | strobe | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
-| settled idle difference 133.3, 126.7 and 140.0 mV at the strx pins | strobe | tt, ss, ff | clean-clone CI run of 2aba2c5 | transistors |
-| 81 of 81 arrivals trained with 66 mV peak of idle noise on the model | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
+| 0 edges through the gate before each of two preambles, with 70.9 to 86.3 mV peak noise at the strx pins, limits 0 edges and at least 60 mV | strobe | tt, ss, ff | clean-clone CI run of 54fda04 | transistors |
+| settled idle difference 133.3, 126.7 and 140.0 mV at the strx pins | strobe | tt, ss, ff | clean-clone CI run of 54fda04 | transistors |
+| 81 of 81 arrivals trained with 66 mV peak of idle noise on the model | model | tt, ss, ff | clean-clone CI run of 54fda04 | model |
 
 ### Preamble length: a two-cycle low preamble
 
@@ -452,31 +461,24 @@ low openings, and the trainer flags both.
 
 | figure | bench | corner | run | source |
 |---|---|---|---|---|
-| gate opening at least 627.7, 643.4 and 597.4 ps from either end of the low period over 81 arrivals, limit 400 ps | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
-| 1 UI preamble at four arrivals: one passing position, the isolated-point alarm and the short-preamble error in every bring-up | model | tt, ss, ff | clean-clone CI run of 2aba2c5 | model |
-| 2 UI preamble: a run of two with two low openings and the short-preamble error | logic (case preamble_2) | tt parameters | clean-clone CI run of 2aba2c5 | RTL on the model |
-| absent preamble: no run and the absent-preamble error | logic (case no_preamble) | tt parameters | clean-clone CI run of 2aba2c5 | RTL on the model |
+| gate opening at least 627.7, 643.4 and 597.4 ps from either end of the low period over 81 arrivals, limit 400 ps | model | tt, ss, ff | clean-clone CI run of 54fda04 | model |
+| 1 UI preamble at four arrivals: one passing position, the isolated-point alarm and the short-preamble error in every bring-up | model | tt, ss, ff | clean-clone CI run of 54fda04 | model |
+| 2 UI preamble: a run of two with two low openings and the short-preamble error | logic (case preamble_2) | tt parameters | clean-clone CI run of 54fda04 | RTL on the model |
+| absent preamble: no run and the absent-preamble error | logic (case no_preamble) | tt parameters | clean-clone CI run of 54fda04 | RTL on the model |
 
 ## Open items
 
 signoff/pending lists what is not met or not built. For a user of the IP these matter:
 
-- The six rows of the logic's layout flow (routing violations, setup and hold slack at the slow and fast views,
-  and the 5 % derate) are not measured in CI. The flow script (doc/flow.md) runs outside CI, because the logic,
-  27,410 cells and 5,334 flip-flops, takes hours of CPU through the kit's stock OpenROAD flow against the 15
-  minutes that CI has for it. Its one run reached global routing: setup slack -2.986 ns at the slow view on
-  structural paths, the other slacks met and the 5 % derate measured, on global-route parasitics; the detailed
-  router left 23,974 violations after its first iteration and did not finish. The logic's timing closure is
-  therefore not reached.
 - The strobe legs settle to their idle difference 16.4 ns (tt) and 19.8 ns (ss) after release, against a 10 ns
   target of the plan, which is why reads are spaced (strobe idle chapter). These figures are from the strx bench,
   outside CI.
 - The gate takes 155 ps at tt (154.5 ps rising and 150.4 ps falling in the block runs of the CI run) against a
   40 ps target of the plan. dqdly carries the difference with more stages.
-- The centring pass run starts at code 0 in 161 of the 162 bring-ups at tt and in all 162 at ss and ff, so the
+- The centring pass run starts at code 0 in all 162 bring-ups at tt and ss and in 161 of the 162 at ff, so the
   run-at-an-end alarm is raised in nearly every normal bring-up and carries no information. The trained code then
   lies late by about half of what the run loses below code 0, which is most of the centring error of up to
-  25.6 ps.
+  25.8 ps.
 - In the Verilator build of the lane model, a forked sampler clock takes the next rising edge's arrival time once
   the delay line holds more than one strobe period (1000 ps). At ss this would cut every centring run at code 24.
   No figure of the locked corners reaches it, since the ss runs end at code 21 or 22 in the CI run.

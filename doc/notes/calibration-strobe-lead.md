@@ -11,9 +11,8 @@ edge and the falling edge after it never passed the gate.
 The strobe driver comes on in the low half of the strobe serialiser's cycle, so the pads go from the idle high
 to a driven low and rise again about 185 ps later, the first low of the burst. The gate's latch is transparent
 only once the clock has passed its four clock inverters. With a standing enable it takes the enable only after a
-low of 297.7 ps at tt and 370.5 ps at ss (low deck of the block runs, `make model-nominal` and `make model-ss`),
-and a scratch sweep in 25 ps steps put ff between 225 and 250 ps. The memory's reads have a 2 ns low preamble, so
-only the controller's own strobe meets this. The model's gate took the enable after any low, so it passed all 64
+low of 297.7, 370.5 and 243.2 ps at tt, ss and ff (low deck of the block runs, clean-clone CI run of 54fda04). The
+memory's reads have a 2 ns low preamble, so only the controller's own strobe meets this. The model's gate took the enable after any low, so it passed all 64
 edges.
 
 ## Fix
@@ -21,7 +20,7 @@ edges.
 The logic turns the strobe on one word ahead of the gate enable in a calibration burst (burst.sv), so the gate
 opens in a full strobe low. The model's gate now holds its enable through a low shorter than ``gate_low_ps``,
 which the block runs measure, and its check shows 62 edges for a burst without the lead, as the transistors do.
-With the lead and the retimed enables the lane bench at tt gives 64 edges and 8 words
-(`signoff sim signoff/aargate.toml lane --corner tt`), and scratch runs gave the same at ss. At 300 mV of idle
+With the lead and the retimed enables the lane bench gives 64 edges and 8 words at tt, ss and ff (clean-clone CI
+run of 54fda04). At 300 mV of idle
 noise the model's check now sees no extra edge, because no low that the noise makes lasts ``gate_low_ps``; its
 noise test runs at 500 mV for the extra edges and keeps the 300 mV case with its new outcome.

@@ -68,7 +68,7 @@ Pin loads are the sums of the stage loads and the ser8 wire loads.
 
 ## oe_retime
 
-Three ser2 stages with tied inputs, on ck250, ck500 and ck1g, the clocks of the ser8 branch Xa, Xe, Xg. Each stage passes the level that it took at its own clock's rising edge, so the enable is taken at the ck250 edge that takes its word and leaves on the ck1g edge of that word's bit 0, 1.6 ns later, through the same clock-to-q as the data. One copy drives the DQ predriver and one the two strobe predrivers. The drivers turn on and off a few tens of ps after the bit boundaries at their gates, because the predriver's oe inverter drives both of its NOR halves (driver deck of the block runs, doc/model_parameters.rst).
+Three ser2 stages with tied inputs, on ck250, ck500 and ck1g, the clocks of the ser8 branch Xa, Xe, Xg. Each stage passes the level that it took at its own clock's rising edge, so the enable is taken at the ck250 edge that takes its word and leaves on the ck1g edge of that word's bit 0, 1.6 ns later, through the same clock-to-q as the data. One copy drives the DQ predriver and one the two strobe predrivers. The drivers turn on and off 34 to 103 ps after the bit boundaries at their gates over the three corners (driver deck of the block runs, doc/model_parameters.rst).
 
 ## predrv
 
