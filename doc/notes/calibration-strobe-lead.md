@@ -19,8 +19,8 @@ edges.
 
 The logic turns the strobe on one word ahead of the gate enable in a calibration burst (burst.sv), so the gate
 opens in a full strobe low. The model's gate now holds its enable through a low shorter than ``gate_low_ps``,
-which the block runs measure, and its check shows 62 edges for a burst without the lead, as the transistors do.
-With the lead and the retimed enables the lane bench gives 64 edges and 8 words at tt, ss and ff (clean-clone CI
-run of 54fda04). At 300 mV of idle
-noise the model's check now sees no extra edge, because no low that the noise makes lasts ``gate_low_ps``; its
-noise test runs at 500 mV for the extra edges and keeps the 300 mV case with its new outcome.
+which the block runs measure, and its check shows 62 edges for a burst whose strobe starts with the enable, as
+the transistors do. With the early strobe word and the retimed enables the lane bench gives 64 edges and 8 words
+at tt, ss and ff (clean-clone CI run of 54fda04). At 300 mV of idle noise the model's check now sees no extra
+edge, because no low that the noise makes lasts ``gate_low_ps``; its noise test runs at 500 mV for the extra
+edges and keeps the 300 mV case with its new outcome.
