@@ -1013,7 +1013,7 @@ def data_gate_delays(t, clock, gates, level, clock_level, bits, first_launch, wi
     delays = {+1: [], -1: []}
     for index in range(1, len(bits)):
         nominal = first_launch + index * ui
-        if bits[index] == bits[index - 1] or not window[0] < nominal < nominal + ui < window[1]:
+        if bits[index] == bits[index - 1] or not (window[0] < nominal and nominal + ui < window[1]):
             continue
         near = edges[np.abs(edges - nominal) < ui / 4]
         if near.size != 1:

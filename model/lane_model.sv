@@ -401,7 +401,7 @@ module lane_model
     if (drive_dqs != own_next) begin
       own_next = drive_dqs;
       schedule_write_strobe(launch + write_ps + (drive_dqs ? oe_dqs_on_ps : oe_dqs_off_ps), drive_dqs,
-                            serial_strobe_high(drive_dqs ? oe_dqs_on_ps : oe_dqs_off_ps));
+                            serial_strobe_high(oe_dqs_on_ps));
     end
 
     for (int m = 0; m < 8; m++) begin
@@ -423,7 +423,7 @@ module lane_model
     own_tail = drive_dqs;
   endtask
 
-  // The strobe serialiser's level at shift ps from the launch of an even bit.
+  // The strobe serialiser's level at shift ps from the launch of an even bit, which a driver takes as it turns on.
   function automatic logic serial_strobe_high(real shift);
     real phase;
     phase = shift - QUARTER_PS;
